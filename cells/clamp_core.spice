@@ -1,4 +1,32 @@
-* stub
+* Cerap shunt clamp core
 .subckt clamp_core VRECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS
-r1 VRECT VSS 1meg
-.ends
+
+* trigger string, each pMOS in its own n-well tied to its source
+* W/L of 1/3.8 puts 0.8 V source-gate at 0.04 to 0.5 uA, in moderate inversion,
+* where the log slope is large enough for 0.6 V of trim range
+xstring1 string1 string1 VRECT VRECT sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstring2 string2 string2 string1 string1 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstring3 gate gate string2 string2 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* shunt
+* 12 mm wide so that 5 mA needs under 0.5 V more gate than 1 uA, 1200 fingers of 10 um
+* L of 0.6 um rated for the full rail
+xshunt VRECT gate VSS VSS sg13_hv_nmos w=12000u l=0.6u ng=1200 as=2283p ad=2280p ps=12477u pd=12456u
+
+* R3, 250 kohm units of 0.5 um rppd
+* fixed 3.5 units keep the string under half of 1 uA at code 31
+xr3_fixed gate seg16 VSS rppd w=0.5u l=1682.7u b=0
+xr3_seg16 seg16 seg8 VSS rppd w=0.5u l=7692.3u b=0
+xr3_seg8 seg8 seg4 VSS rppd w=0.5u l=3846.2u b=0
+xr3_seg4 seg4 seg2 VSS rppd w=0.5u l=1923.1u b=0
+xr3_seg2 seg2 seg1 VSS rppd w=0.5u l=961.5u b=0
+xr3_seg1 seg1 VSS VSS rppd w=0.5u l=480.8u b=0
+
+* trim switches at the foot of R3
+* each under 5 % of its segment at 5 mA, ss and 0 C, with 1.164 V on its gate
+xtrim4 seg16 TRIM4 seg8 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim3 seg8 TRIM3 seg4 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim2 seg4 TRIM2 seg2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim1 seg2 TRIM1 seg1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrim0 seg1 TRIM0 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends clamp_core
