@@ -1,0 +1,184 @@
+* ldo bench: regulation over DC load, loop gain, rail rejection, load-step dip, start-up
+* ctl, bias and ldo from the rail at {vdd}; FB reaches VCORE through 1 GH (a short at DC)
+* and takes the loop-gain test signal through 1 F.
+
+
+* rail: {vdd} through 10 ohm onto 10 nF
+vsup vsrc 0 dc {vdd} ac 0
+rsup vsrc vrect 10
+crail vrect 0 10n
+
+* reference, 1.2 V through 10 kohm
+vvref vref_src 0 dc {vref}
+rvref vref_src vref 10k
+
+* TEST low through 1 kohm; REF_OK at the rail level through 1 kohm. In the transient
+* REF_OK drops at 2 us and rises again at 20 us, to show the start when EN rises.
+rtest test 0 1k
+vrok rok_src 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.1u 0 20u 0 20.1u {vdd})
+rrok rok_src ref_ok 1k
+
+xctl test ref_ok en enb run runb vrect 0 ctl
+xbias vrect vref en enb ib_ldo ib_por 0 bias
+* IB_POR goes to a separate 1.2 V source, so the rail current is ldo plus bias
+vpor ib_por 0 dc 1.2
+xldo vrect vref fb vcore ib_ldo en enb 0 ldo
+
+* 100 pF on VCORE
+cload vcore 0 100p
+* DC load, swept 0 to 200 uA
+iload vcore 0 dc 0
+* transient load (zero in DC and AC): 10 uA, stepped to 200 uA at 80 us with a 1 us edge
+* and back to 10 uA at 120 us;
+* lctl carries the current in uA; the load fades below 0.2 V so VCORE cannot go negative
+vlctl lctl 0 dc 0 pwl(0 10 80u 10 81u 200 120u 200 121u 10)
+bload vcore 0 i = v(lctl) * 1u * min(1, max(0, v(vcore) / 0.2))
+
+* loop break at FB
+lbrk vcore fb 1g
+cinj fb inj 1
+vinj inj 0 dc 0 ac 0
+
+.control
+set num_threads=1
+option klu=0
+
+* ---- regulation over DC loads, 0 to 200 uA
+dc iload 0 200u 10u
+meas dc vcore_min_v min v(vcore)
+meas dc vcore_max_v max v(vcore)
+
+* ---- quiescent at zero load
+op
+let iq_ldo_ua = -i(vsup) * 1e6
+print iq_ldo_ua
+let ib_por_ua = -i(vpor) * 1e6
+print ib_por_ua
+
+* ---- loop gain at 0, 10 and 200 uA
+alter vinj acmag=1
+alter iload dc = 0
+ac dec 20 10 100meg
+let tl = -v(vcore) / v(fb)
+let tdb = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac ugf0 when tdb=0 fall=last
+meas ac phu0 find tph at=ugf0
+let pm0 = 180 + phu0
+* gain margin: largest loop gain where the phase is past -180 degrees
+let lag0 = tph lt -180
+let gm0 = -vecmax(tdb * lag0 - 1000 * (1 - lag0))
+set gmv0 = $&gm0
+print pm0
+set pmv0 = $&pm0
+set ugv0 = $&ugf0
+alter iload dc = 10u
+ac dec 20 10 100meg
+let tl = -v(vcore) / v(fb)
+let tdb = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac ugf1 when tdb=0 fall=last
+meas ac phu1 find tph at=ugf1
+let pm1 = 180 + phu1
+* gain margin: largest loop gain where the phase is past -180 degrees
+let lag1 = tph lt -180
+let gm1 = -vecmax(tdb * lag1 - 1000 * (1 - lag1))
+set gmv1 = $&gm1
+print pm1
+set pmv1 = $&pm1
+set ugv1 = $&ugf1
+alter iload dc = 200u
+ac dec 20 10 100meg
+let tl = -v(vcore) / v(fb)
+let tdb = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac ugf2 when tdb=0 fall=last
+meas ac phu2 find tph at=ugf2
+let pm2 = 180 + phu2
+* gain margin: largest loop gain where the phase is past -180 degrees
+let lag2 = tph lt -180
+let gm2 = -vecmax(tdb * lag2 - 1000 * (1 - lag2))
+set gmv2 = $&gm2
+print pm2
+set pmv2 = $&pm2
+set ugv2 = $&ugf2
+setplot const
+let pm_deg = $pmv0
+if $pmv1 < pm_deg
+  let pm_deg = $pmv1
+end
+if $pmv2 < pm_deg
+  let pm_deg = $pmv2
+end
+let gm_db = $gmv0
+if $gmv1 < gm_db
+  let gm_db = $gmv1
+end
+if $gmv2 < gm_db
+  let gm_db = $gmv2
+end
+print gm_db
+let ugf_hz = $ugv0
+if $ugv1 < ugf_hz
+  let ugf_hz = $ugv1
+end
+if $ugv2 < ugf_hz
+  let ugf_hz = $ugv2
+end
+print pm_deg
+print ugf_hz
+
+* ---- rail rejection at 200 uA
+alter vinj acmag=0
+alter vsup acmag=1
+alter iload dc = 200u
+ac dec 20 10k 10meg
+let rej = db(v(vrect) / v(vcore))
+meas ac psrr_250k_db find rej at=250k
+meas ac psrr_1meg_db find rej at=1meg
+alter vsup acmag=0
+alter iload dc = 0
+
+* ---- start-up and load step, with the loop closed at FB
+alter lbrk = 1n
+alter cinj = 1f
+tran 20n 160u
+meas tran vcore_off_v find v(vcore) at=19u
+meas tran ib_off_a find i(vpor) at=19u
+let ib_off_na = -ib_off_a * 1e9
+print ib_off_na
+meas tran t_en when v(en)=1 rise=1
+meas tran t_ok when v(vcore)=1.18 rise=1 td=20u
+let startup_us = (t_ok - t_en) * 1e6
+print startup_us
+meas tran ib_on_a find i(vpor) at=60u
+* bias wake-up: IB_POR past 0.35 uA after EN rises
+meas tran t_ib when i(vpor)=-0.35u fall=1 td=20u
+let bias_start_us = (t_ib - t_en) * 1e6
+print bias_start_us
+let ib_on_ua = -ib_on_a * 1e6
+print ib_on_ua
+meas tran vcore_pre_v find v(vcore) at=79u
+meas tran vcore_low_v min v(vcore) from=80u to=120u
+let dip_mv = (vcore_pre_v - vcore_low_v) * 1000
+print dip_mv
+meas tran vcore_end_v find v(vcore) at=119u
+meas tran vcore_rel_v max v(vcore) from=120u to=160u
+let overshoot_mv = (vcore_rel_v - vcore_pre_v) * 1000
+print overshoot_mv
+* largest voltage across the pass device's gate oxide (gate to source and gate to drain)
+let vox = max(abs(v(vrect) - v(xldo.gp)), abs(v(xldo.gp) - v(vcore)))
+meas tran pass_vox_max_v max vox
+meas tran vcore_peak_v max v(vcore) from=20u to=79u
+
+* ---- disabled (REF_OK low): DC current drawn from VREF and from the rail, no load
+alter vrok dc = 0
+op
+let vref_load_off_na = -i(vvref) * 1e9
+print vref_load_off_na
+let iq_off_na = -i(vsup) * 1e9
+print iq_off_na
+let vcore_dis_v = v(vcore)
+print vcore_dis_v
+.endc
+.end
