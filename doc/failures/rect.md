@@ -1,0 +1,19 @@
+# Rectifier design failures
+
+## Comparator held the pass device on in reverse
+
+The first cut put the comparator's input pMOS (source on LA) in the pass device's switched well. In the weak-field scratch run at tt (rect plus 12 kohm and 10 nF on VRECT, 600 us) the rail swung from 2.03 to 2.75 V, and side A returned 34 nC to the coil for every 37 nC it delivered over five cycles. While the pass device conducts, LA and VRECT differ by less than a threshold, so neither well switch is on and the well floats. The pass gate's fall coupled the well about 0.35 V below LA, which forward-biased the input device's body and gave the comparator an offset of about -120 mV, so the pass device turned off only after its current had reversed.
+
+The input pMOS now sits in its own well tied to LA, so its body never leaves its source. The same run then gave 82 mV of ripple, a minimum of 2.65 V and 4 pC of reverse charge against 5.3 nC forward.
+
+## Ground switch oxide at 3.61 V in full field
+
+With a 400 um ground nMOS and an 800 um pass pMOS, the full-field scratch run at tt (coil at 12 mA, a behavioural clamp holding the rail near 3.3 V) peaked at 21 mA, and the conducting ground nMOS saw LA - LB of 3.61 V between gate and drain. That is the whole differential input, that is the rail plus the drops of both switches. Widening the ground nMOS to 600 um and the pass pMOS to 1200 um brought it to 3.55 V at a 23 mA peak.
+
+## Pass device chattered during conduction
+
+With a fixed comparator offset of about +38 mV, the pass device's on-state drop (about 23 mV at 4.5 mA) fell below the threshold as soon as it turned on. The weak-field scratch run at tt showed the pass gate slamming between VSS and VRECT at about 25 MHz through every conduction interval, with 27k time points in 150 us. A switched 0.2 uA sink (xkeep, xsink3) now adds to the output sink while the pass device is on, so the comparator turns on at +38 mV and off at +11 mV. Each half-cycle then has one clean turn-on and one turn-off, the same run needs 7k points, and the weak-field minimum rose from 2.65 to 2.69 V.
+
+## Timestep too small in whole-macro and full-field runs
+
+After the hysteresis was added, `signoff sim signoff/cerap.toml rect` stopped with a timestep too small at ss_cold (133 us) and ff_hot (50 us), each time just as a comparator turned its pass device on. The gate buffer then swung the 3 pF pass gate in about 2 ns, and was reduced to 10 um / 4 um for an edge of about 10 ns, which cleared both corners. The full-field scratch run at tt then failed in the same way, and passed or failed with the maximum step alone, which pointed at an ill-conditioned node. The switched well has only MOS capacitance while both of its switches are off, so a 0.6 pF MIM capacitor from each well to VSS was added. Every scratch run and the rect bench at all three corners have run since.
