@@ -15,15 +15,13 @@ TRIM_TEMP_C = 27
 FORCED_A = 1e-6
 SHUNTED_A = 5e-3
 LEAK_RAIL_V = 2.2
-LEAK_SWEEP_A = 1.5e-6
-LEAK_STEP_A = 0.5e-9
+SWEEP_V = (1.8, 4.2, 0.01)
 PROMPT_TIMEOUT_S = 120
 
 DECK = """* clamp bench, test mode
 .include {header}
 .include {netlist}
 .include {top}
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
 * macro in test mode: TEST tied to the rail, coil inputs open, VREF and REF_OK low
 xdut la lb vrect vcore vref ref_ok porn trim0 trim1 trim2 trim3 trim4 test 0 cerap
@@ -35,18 +33,18 @@ rref_ok ref_ok 0 1k
 rcore vcore 0 120k
 ccore vcore 0 100p
 cext vrect 0 10n
-irail 0 vrect dc {forced}
+vforce vrect 0 dc 0
 
-* bare clamp core beside it, for the test-mode error
+* bare clamp core beside it at the same rail, for the test-mode error
+ebare bare 0 vrect 0 1
 xbare bare trim0 trim1 trim2 trim3 trim4 0 clamp_core
-ibare 0 bare dc {forced}
 
 * trim drive from the 1.2 V domain
-vbit0 drive0 0 dc {{bit0*{vlogic}}}
-vbit1 drive1 0 dc {{bit1*{vlogic}}}
-vbit2 drive2 0 dc {{bit2*{vlogic}}}
-vbit3 drive3 0 dc {{bit3*{vlogic}}}
-vbit4 drive4 0 dc {{bit4*{vlogic}}}
+vbit0 drive0 0 dc 0
+vbit1 drive1 0 dc 0
+vbit2 drive2 0 dc 0
+vbit3 drive3 0 dc 0
+vbit4 drive4 0 dc 0
 rbit0 drive0 trim0 1k
 rbit1 drive1 trim1 1k
 rbit2 drive2 trim2 1k
@@ -59,14 +57,17 @@ rbit4 drive4 trim4 1k
 class Tester:
     """ngspice in pipe mode, answering readings of the rail."""
 
-    def __init__(self, deck_path, workdir):
+    def __init__(self, deck_path, workdir, vlogic):
         env = dict(os.environ, PDK="ihp-sg13g2")
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck_path)], cwd=workdir, env=env, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.marker = 0
+        self.vlogic = vlogic
         self.log = open(Path(workdir) / "tester.log", "w")
-        self.command("set num_threads=1")
+        # Shunt every node with 1 Tohm, because the blocks turned off in test mode leave
+        # nodes that Newton cannot settle at ss; it moves a 1 uA reading by under 0.01 mV.
+        self.command("set num_threads=1\noption rshunt=1e12")
 
     def command(self, text):
         # Send commands, then wait for an echo marker so each answer is complete.
@@ -88,24 +89,32 @@ class Tester:
             raise RuntimeError(f"ngspice failed during: {text}\n{output[-2000:]}")
         return output
 
-    def value(self, text, name):
+    def value(self, text, name, temp=None):
         output = self.command(text)
+        if temp is not None:
+            seen = [float(found) for found in re.findall(r"TEMP = ([-+0-9.eE]+)", output)]
+            if not seen or any(abs(found - temp) > 1e-6 for found in seen):
+                raise RuntimeError(f"expected {temp} C, ngspice ran at {seen} during: {text}")
         found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)", output, re.M)
         if len(found) != 1:
             raise RuntimeError(f"no single value of {name} from: {text}\n{output[-2000:]}")
         return float(found[0])
 
     def set_code(self, code):
-        # Set one parameter a line, because alterparam takes only the first of a list.
-        bits = "\n".join(f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(5))
-        self.command(f"{bits}\nreset")
-
-    def set_temp(self, temp):
-        self.command(f"option temp={temp}\nreset")
+        # Alter the sources rather than reset, so each sweep starts from the last solution.
+        self.command("\n".join(f"alter vbit{bit} dc={self.vlogic * ((code >> bit) & 1)}" for bit in range(5)))
 
     def rail(self, code):
         self.set_code(code)
-        return self.value("op\nprint v(vrect)", "v(vrect)")
+        return self.forced("vforce", FORCED_A, TRIM_TEMP_C)
+
+    def forced(self, source, current, temp):
+        # Sweep the rail and read where the current crosses the forced value, which is
+        # the point a current-forcing tester settles at. A current-forced op fails at ss.
+        # A point of the sweep may still be found by ngspice's transient fallback. The
+        # bare core beside the macro is the cross-check (test_mode_error_mv).
+        return self.value(f"dc vforce {SWEEP_V[0]} {SWEEP_V[1]} {SWEEP_V[2]}\n"
+                          f"meas dc reading when i({source})={-current}\nprint reading", "reading", temp)
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -123,14 +132,16 @@ def main():
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'} temperature {corner_temp:g} C", flush=True)
 
     # Write the deck with the corner's models
+    # Hold the deck at 27 C and reach the corner's temperature by option temp, which
+    # lasts until the next reset, so the trimmed part keeps its mismatch draw.
+    header = re.sub(r"^\.temp .*$", f".temp {TRIM_TEMP_C}", header, flags=re.M)
     (workdir / "header.spice").write_text(header)
     deck = workdir / "clamp.sp"
     deck.write_text(DECK.format(header=workdir / "header.spice", netlist=os.environ["SIGNOFF_NETLIST"],
                                 top=ROOT / "cells" / "cerap.spice", forced=FORCED_A, vlogic=vlogic))
-    tester = Tester(deck, workdir)
+    tester = Tester(deck, workdir, vlogic)
 
     # Trim at 27 C through the production program
-    tester.set_temp(TRIM_TEMP_C)
     readings = []
 
     def read_line(code):
@@ -150,15 +161,14 @@ def main():
     sweep = [tester.rail(code) for code in range(32)]
     steps_mv = [(sweep[code + 1] - sweep[code]) * 1e3 for code in range(31)]
     tester.set_code(result.code)
-    bare = tester.value("op\nprint v(bare)", "v(bare)")
-    macro = tester.value("print v(vrect)", "v(vrect)")
+    macro = tester.forced("vforce", FORCED_A, TRIM_TEMP_C)
+    bare = tester.forced("ebare", FORCED_A, TRIM_TEMP_C)
 
     # Rail at 5 mA and leakage at 2.2 V, at the corner's temperature
-    tester.set_temp(corner_temp)
-    tester.command(f"alter irail dc={SHUNTED_A}")
-    rail_5ma = tester.value("op\nprint v(vrect)", "v(vrect)")
-    leak_a = tester.value(f"dc irail 0 {LEAK_SWEEP_A} {LEAK_STEP_A}\n"
-                          f"meas dc leak when v(vrect)={LEAK_RAIL_V}\nprint leak", "leak")
+    tester.command(f"option temp={corner_temp:g}")
+    rail_5ma = tester.forced("vforce", SHUNTED_A, corner_temp)
+    leak_a = -tester.value(f"dc vforce {SWEEP_V[0]} {LEAK_RAIL_V} {SWEEP_V[2]}\n"
+                           "let leak = i(ebare)[length(i(ebare)) - 1]\nprint leak", "leak", corner_temp)
     tester.close()
 
     print(f"trim_temp_c = {TRIM_TEMP_C}")
