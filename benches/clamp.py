@@ -123,39 +123,51 @@ class Tester:
         self.log.close()
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    vlogic = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
-    print(f"clamp: corner {os.environ.get('SIGNOFF_CORNER')} process {os.environ.get('SIGNOFF_PROCESS')} "
-          f"seed {os.environ.get('SIGNOFF_SEED') or 'none'} temperature {corner_temp:g} C", flush=True)
-
-    # Write the deck with the corner's models
+def start_tester(workdir, header, netlist, vlogic):
     # Hold the deck at 27 C and reach the corner's temperature by option temp, which
     # lasts until the next reset, so the trimmed part keeps its mismatch draw.
     header = re.sub(r"^\.temp .*$", f".temp {TRIM_TEMP_C}", header, flags=re.M)
-    (workdir / "header.spice").write_text(header)
+    (workdir / "trim_header.spice").write_text(header)
     deck = workdir / "clamp.sp"
-    deck.write_text(DECK.format(header=workdir / "header.spice", netlist=os.environ["SIGNOFF_NETLIST"],
-                                top=ROOT / "cells" / "cerap.spice", forced=FORCED_A, vlogic=vlogic))
-    tester = Tester(deck, workdir, vlogic)
+    deck.write_text(DECK.format(header=workdir / "trim_header.spice", netlist=netlist,
+                                top=ROOT / "cells" / "cerap.spice", vlogic=vlogic))
+    return Tester(deck, workdir, vlogic)
 
-    # Trim at 27 C through the production program
-    readings = []
 
+def trim_part(tester, label):
+    # Trim at 27 C through the production program, with ngspice as the tester.
     def read_line(code):
         volts = tester.rail(code)
-        readings.append((code, volts))
-        print(f"clamp: read code {code:2d} -> {volts:.4f} V", flush=True)
+        print(f"{label}: read code {code:2d} -> {volts:.4f} V", flush=True)
         return f"{code} {volts:.6f}\n"
 
+    result = trim(read_line)
+    print(f"{label}: trim {result.line()} after {result.readings} readings", flush=True)
+    return result
+
+
+def corner_environment(label):
+    environment = {
+        "workdir": Path(os.environ["SIGNOFF_DIR"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vlogic": float(os.environ["SIGNOFF_VLOGIC"]),
+    }
+    print(f"{label}: corner {os.environ.get('SIGNOFF_CORNER')} process {os.environ.get('SIGNOFF_PROCESS')} "
+          f"seed {os.environ.get('SIGNOFF_SEED') or 'none'} temperature {environment['temp']:g} C", flush=True)
+    return environment
+
+
+def main():
+    corner = corner_environment("clamp")
+    corner_temp = corner["temp"]
+    tester = start_tester(corner["workdir"], corner["header"], corner["netlist"], corner["vlogic"])
     try:
-        result = trim(read_line)
+        result = trim_part(tester, "clamp")
     except ReadingError as error:
         print(f"clamp: trim rejected the readings: {error}", flush=True)
         return 1
-    print(f"clamp: trim {result.line()} after {result.readings} readings", flush=True)
 
     # Sweep all codes at 27 C for the law's steps
     sweep = [tester.rail(code) for code in range(32)]
@@ -179,7 +191,7 @@ def main():
     print(f"von_code31_v = {sweep[31]:.5f}")
     print(f"step_min_mv = {min(steps_mv):.3f}")
     print(f"step_max_mv = {max(steps_mv):.3f}")
-    print(f"test_mode_error_mv = {(macro - bare) * 1e3:.3f}")
+    print(f"test_mode_error_mv = {abs(macro - bare) * 1e3:.3f}")
     print(f"temp_c = {corner_temp:g}")
     print(f"rail_5ma_v = {rail_5ma:.5f}")
     print(f"leak_na = {leak_a * 1e9:.3f}")

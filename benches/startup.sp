@@ -29,7 +29,7 @@ xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.3
 * load step about 100 us after release
 * The timer integrates while POR_N is high and holds otherwise, so the step
 * follows the release wherever it falls. SW rises in 1 us at the core level.
-btimer 0 step_timer i = (v(POR_N) > 0.6 && v(step_timer) < 1.5) ? 1e-6 : 0
+btimer 0 step_timer i = (v(POR_N) > 0.6) ? 1e-6 * min(1, max(0, (1.5 - v(step_timer)) / 0.05)) : 0
 ctimer step_timer 0 100p
 rtimer step_timer 0 1g
 bstep sw_drive 0 v = v(VCORE) * min(1, max(0, (v(step_timer) - 1.0) / 0.01))

@@ -8,6 +8,11 @@ xstring1 string1 string1 VRECT VRECT sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p 
 xstring2 string2 string2 string1 string1 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstring3 gate gate string2 string2 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* gate speed-up
+* 8 pF from the rail lets the 30 pF shunt gate follow the rectifier's pulses, which the
+* string's fraction of a microamp cannot; without it the rail overshot to 4 V in full field
+xspeedup VRECT gate cap_cmim w=73u l=73u
+
 * shunt
 * 12 mm wide so that 5 mA needs under 0.5 V more gate than 1 uA, 1200 fingers of 10 um
 * L of 0.6 um rated for the full rail

@@ -1,0 +1,99 @@
+* Cerap under full field
+.include $ROOT/cells/cerap.spice
+.include $ROOT/benches/common/coil.sp
+.include $ROOT/benches/common/reference.sp
+.include $ROOT/benches/common/load.sp
+* Integrate with first-order Gear in this run. At order 2 the full-field run stalled
+* with a timestep too small in the clamp string or at LA in every variant tried.
+.options maxord=1
+
+.param code=0
+.param bit0={floor(code / 1) - 2 * floor(code / 2)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)}
+
+* full field from zero: 12 V open circuit on the coil
+xcoil LA LB coil ipk=12m
+crail VRECT 0 10n
+
+* reference and test pin
+xreference VRECT VREF REF_OK reference
+vlow low 0 0
+rtest low TEST 1k
+
+* trim: 00000 until the core logic loads the code, 10 us after release
+btimer 0 trim_timer i = (v(POR_N) > 0.6) ? 1e-6 * min(1, max(0, (12 - v(trim_timer)) / 0.05)) : 0
+ctimer trim_timer 0 1p
+rtimer trim_timer 0 1g
+btrim0 drive0 0 v = bit0 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim1 drive1 0 v = bit1 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim2 drive2 0 v = bit2 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim3 drive3 0 v = bit3 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim4 drive4 0 v = bit4 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+rtrim0 drive0 TRIM0 1k
+rtrim1 drive1 TRIM1 1k
+rtrim2 drive2 TRIM2 1k
+rtrim3 drive3 TRIM3 1k
+rtrim4 drive4 TRIM4 1k
+
+xcerap LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap
+
+* core rail: 200 uA from the start, and the reset input of the core logic
+ccore VCORE 0 100p
+xload VCORE SW 0 core_load
+vsw sw_drive 0 pulse(0 {vlogic} 0 1u 1u 1 2)
+rsw sw_drive SW 1k
+xlogic_n logic_reset POR_N 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+save v(VRECT) v(VCORE) v(POR_N) v(LA) v(LB) v(TRIM4) v(TRIM0)
+tran 50n 320u 0 50n
+
+* check the run reached its end and the reset released
+let tend = time[length(time) - 1]
+if tend < 319u
+  echo "error: transient stopped early"
+  quit 1
+end
+let porn_peak = maximum(v(POR_N))
+if porn_peak < 0.6
+  echo "error: POR_N never rises through 0.6 V"
+  quit 1
+end
+meas tran release_time when v(POR_N)=0.6 rise=1
+let release_us = release_time * 1e6
+
+* core rail error from 100 us after release to the end, ripple included
+let settle = release_time + 100u
+meas tran vcore_low min v(VCORE) from=$&settle to=320u
+meas tran vcore_high max v(VCORE) from=$&settle to=320u
+let err_low = abs(vcore_low - 1.2)
+let err_high = abs(vcore_high - 1.2)
+let vcore_err_pct = 100 * max(err_low, err_high) / 1.2
+
+* rail peak and largest device voltages over the whole run
+let vrect_peak_v = maximum(v(VRECT))
+let vla_max_v = maximum(v(LA))
+let vlb_max_v = maximum(v(LB))
+let vdiff_max_v = maximum(abs(v(LA) - v(LB)))
+let vin_over_rail_v = maximum(max(v(LA), v(LB)) - v(VRECT))
+let vdev_max_v = max(max(vrect_peak_v, vdiff_max_v), max(vla_max_v, vlb_max_v))
+meas tran vrect_late_max max v(VRECT) from=$&settle to=320u
+meas tran vrect_late_min min v(VRECT) from=$&settle to=320u
+
+echo "release_us = $&release_us"
+echo "vcore_err_pct = $&vcore_err_pct"
+echo "vcore_min_v = $&vcore_low"
+echo "vcore_max_v = $&vcore_high"
+echo "vrect_peak_v = $&vrect_peak_v"
+echo "vrect_late_max_v = $&vrect_late_max"
+echo "vrect_late_min_v = $&vrect_late_min"
+echo "vdiff_max_v = $&vdiff_max_v"
+echo "vin_over_rail_v = $&vin_over_rail_v"
+echo "vdev_max_v = $&vdev_max_v"
+.endc
+.end

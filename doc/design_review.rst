@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the
+plan. Each finding was checked against the plan and the kit, and the plan was fixed as stated. No
+limit was eased. A second set of cases was found later by reading the plan (R2-1 and R2-2).
+
+The last column names the bench or run that shows each case and whether it has run. A bench named
+with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The regulator makes VCORE follow VREF, so a ratio comparator releases reset with a low
+       reference or a sagging rail.
+     - Breaks the reset rows
+     - REF_OK input. Release needs REF_OK, the comparator and the delay. REF_OK low asserts reset at
+       once and holds the pass gate at VRECT.
+     - ``por`` bench (rail ramp of 200 us at 2.0 and 3.4 V) and ``startup`` bench, in CI. Ramps of
+       10 us and 1 ms, a rail stopping at 1.7 V, a VCORE sag to 0.95 V and EN falling were run on
+       the por block alone at tt, ss and ff (doc/failures/por.md). The sag with 200 uA on the whole
+       macro and REF_OK 20 us behind the rail have not run.
+   * - DR2
+     - With the shunt gate on R3 the turn-on follows ln R3. Binary segments give unequal steps, and
+       the law turns over if the string carries most of the 1 uA.
+     - Breaks clamp_von_trim
+     - Logarithmic law stated. R3 fixed part of 3.5 units keeps the string under half of 1 uA at
+       code 31. Steps of 5 to 105 mV.
+     - ``clamp`` bench sweeps all 32 codes at 27 C and prints ``step_min_mv`` and ``step_max_mv``;
+       the project row ``clamp_monotonic`` holds the smallest step above zero. In CI.
+   * - DR3
+     - Cc from the pass gate to VCORE makes the pass device a diode at high frequency, so rail ripple
+       reaches VCORE.
+     - Breaks main and main_tt
+     - Cc into the cascode node of the first stage, and an RC from the pass gate to VRECT.
+     - ``ldo`` bench prints ``psrr_250k_db`` and ``psrr_1meg_db``; ``rect`` bench prints VCORE
+       minimum and maximum under weak field; ``top`` includes ripple in ``vcore_err_pct``. In CI.
+   * - DR4
+     - A 200 uA load step must be carried before the tail can slew Cc, and the falling threshold
+       leaves about 200 mV.
+     - Breaks reset_stays
+     - Budget of 120 mV for the dip; the falling decision is filtered by about 2 us.
+     - ``por`` and ``startup`` benches print ``dip_mv`` beside ``porn_min_v``; ``ldo`` prints
+       ``dip_mv``. In CI at every corner.
+   * - DR5
+     - The turn-on falls about 5 mV/K, so a part trimmed at 27 C clamps higher at 0 C and may pass
+       3.6 V at 5 mA.
+     - Breaks clamp_rail_5ma at a 0 C crossing
+     - Trim target 2.78 V.
+     - ``clamp`` bench at every corner in CI. The ff and 0 C crossing has not run as a bench; the
+       sizing sweep in design/size_clamp.py gives 3.53 V there at the trimmed code (run of design/size_clamp.py with its default sizes).
+   * - DR6
+     - Test-mode leakage of the other blocks flows in the trim measurement.
+     - Breaks the production trim
+     - Bias resistor and por divider opened while disabled. VREF may be 0 V in test mode.
+     - ``clamp`` bench trims the whole macro in test mode with VREF at 0 V and prints
+       ``test_mode_error_mv`` against a bare core at the same rail; project row
+       ``clamp_test_mode_error``. In CI.
+   * - DR7
+     - clamp_von_trim is a 27 C row, but the first plan measured it at the corner's temperature.
+     - Breaks clamp_von_trim at ss_cold and ff_hot
+     - The trim runs at 27 C with the corner's process; the 5 mA rail and leakage run at the
+       corner's temperature at the trimmed code.
+     - ``clamp`` bench prints ``trim_temp_c`` and ``temp_c`` and checks the temperature that ngspice
+       reports for every analysis. In CI.
+   * - DR8
+     - The grounded nMOS of the rectifier has the whole differential input on its gate in full field.
+     - Device stress, no locked row
+     - Rectifier sized for the full-field pulses; rated lengths where over 3 V is seen.
+     - ``top`` and ``stress`` benches print ``vrect_peak_v``, ``vdiff_max_v`` and ``vdev_max_v``;
+       project rows ``top_device_voltage`` and ``stress_device_voltage``. In CI.
+   * - DR9
+     - A model fitted to 1 mA and judged at 5 mA extrapolates 50 mV low.
+     - Breaks model_rail_5ma
+     - Fit from 1 uA to 10 mA with a series resistance.
+     - The model bench is not built yet (signoff/pending).
+   * - DR10
+     - Out-of-window parts pass production, and a reading taken before the rail settles looks
+       normal.
+     - Faulty parts ship
+     - Readings repeat until two agree within 1 mV; the final code is read again and judged against
+       2.74 to 2.86 V.
+     - tests/test_trim.py: a part needing a code below 0 and above 31, exact and unequal ties in
+       both orders, a still-rising reading, and garbled input. In CI.
+   * - DR11
+     - An rhigh bias spans 0.35 to 0.80 uA over corners, which cuts the regulator's margin at
+       ff_hot.
+     - Breaks ldo_phase_margin at ff_hot
+     - rppd bias resistor, bleed from the tail's mirror, delay from a current.
+     - ``ldo`` bench at zero load at ff_hot prints ``pm_deg`` (92 degrees). The rect comparator
+       turn-off at ss and 0 C was run on the block alone (doc/failures/rect.md).
+   * - R2-1
+     - In full field the rail may pass 3.6 V every half-cycle, because the clamp row forces only a
+       DC 5 mA and the top bench ran at code 0.
+     - Breaks the clamp limit in use
+     - The top bench trims the part first and loads the trimmed code 10 us after release, and the
+       project row ``top_rail_peak`` holds the rail peak below 3.6 V at every corner.
+     - ``top`` bench, in CI.
+   * - R2-2
+     - With REF_OK late in full field, unbiased rectifier comparators leave each pass gate at VRECT,
+       so LA rises far above the rail and overstresses the grounded nMOS.
+     - Device stress
+     - The rectifier comparators run whenever TEST is low, from a bias of their own taken from
+       VRECT, independent of REF_OK.
+     - ``stress`` bench (full field, REF_OK held low) with project row ``stress_device_voltage``.
+       In CI.

@@ -1,0 +1,92 @@
+# Cerap
+
+Cerap is a power-entry hard macro on IHP SG13G2 for a battery-free sensor tag. A 125 kHz coil feeds a
+full-wave active rectifier that charges the rail VRECT on an external 10 nF capacitor. A trimmed
+diode-string-triggered shunt clamp holds VRECT below 3.6 V, a low-dropout regulator makes the 1.2 V core
+rail VCORE, and a hysteretic comparator holds the tag in reset until VCORE is in regulation.
+
+```
+ coil LA ──┬──────────────┐                            ┌──── VCORE (1.2 V, 100 pF on chip)
+ (125 kHz) │  rect        │ VRECT (10 nF external)     │
+ coil LB ──┴─ active ─────┼───────┬──────────┬─────────┤ ldo
+              diodes      │       │          │         │ pMOS pass, Cc into a cascode node
+                          │  clamp_core    bias ◄── VREF
+                          │  3 pMOS diodes   │ (rppd)         por ──► POR_N (VCORE domain)
+                          │  R3 + 5 trims    │                 ▲
+              TRIM[4:0] ──┼──► nMOS shunt    │   TEST, REF_OK ──► ctl ──► enables
+                         VSS
+```
+
+The clamp is the part that sets Cerap apart. Three diode-connected sg13_hv pMOS, each in its own n-well
+with its body tied to its source, feed the tapped rppd resistor R3 to VSS. The gate of a 12 mm sg13_hv
+nMOS shunt sits on top of R3, so the shunt stays off until the rail passes the string's voltage. No
+junction is forward-biased into the substrate, so the string has none of the vertical pnp leakage of a
+junction-diode string ("On-Chip ESD Protection Design by Using Polysilicon Diodes in CMOS Process",
+Section III and the Appendix). Five switches short binary-weighted segments at the foot of R3. The
+turn-on voltage follows the logarithm of R3, so the steps grow from about 6 mV at code 0 to about
+100 mV at code 31, and code 0 is the lowest turn-on.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and was made by
+`signoff run signoff/cerap.toml` (the run recorded in doc/ci_time.rst), unless its row says otherwise.
+
+RESULTS_TABLE
+
+## Use
+
+You need the tools of the IHP SG13G2 `chip` machine: ngspice 45 with the kit under `$PDK_ROOT`
+(`/opt/pdk`), GNU make, Python 3 with venv, and `signoff`. `signoff` is the project's sign-off: only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | Sets up the Python environment and simulates the whole macro at tt from zero field to regulation (bench `top`), printing its figures |
+| `make check` | What CI runs: the project's tests (`pytest`), `signoff run` on every configuration in signoff/, and the pending list |
+| `make sim BENCH=clamp CORNER=ss_cold` | One bench at one corner |
+| `make tables` | gm/ID tables of the sg13_hv devices into build/gmid |
+| `make test` | The project's tests alone |
+
+The test command of the project is `make check`; `.ci/run` installs what it needs and calls it.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| LA, LB | analog in | coil | Rectifier inputs, differential, up to 12 V peak open circuit |
+| VRECT | supply out | rail | Rectified rail, 10 nF external capacitor to VSS |
+| VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA, 100 pF on chip placed by the tag |
+| VREF | analog in | 1.2 V | Reference from the tag's bandgap, 0 V or undriven in test mode |
+| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value |
+| POR_N | digital out | VCORE | Reset, low while asserted and whenever VCORE is absent |
+| TRIM[4:0] | digital in | 1.2 V | Clamp trim code, 0 while the tag's logic is in reset |
+| TEST | digital in | VRECT | Tied to VRECT by the tester: regulator, reset, bias and rectifier comparators off |
+| VSS | ground | | Substrate and ground |
+
+TRIM, TEST and REF_OK must be driven, because none has a pull resistor whose current would flow in
+the trim measurement.
+
+## Production trim
+
+At 27 C, in test mode with the coil inputs open and VREF at 0 V, the tester forces 1 uA into VRECT and
+reads the rail. `trim/cerap_trim.py` asks for readings as `read CODE` on its output and takes
+`CODE VOLTS` lines on its input. It repeats each reading until two agree within 1 mV, keeps each bit
+from the MSB down while the rail stays at or below 2.78 V, compares the result with the next code up
+and keeps the nearer (the lower on a tie), then reads that code again. A part whose final reading lies
+outside 2.74 to 2.86 V fails with its own result (`FAIL code N volts V`, exit 1). A missing, repeated,
+non-numeric or out-of-range reading, a reading that does not settle, or a rail that falls as the code
+rises is rejected (`REJECT reason`, exit 2), and no code is returned. The clamp and top benches run the
+same program with ngspice as the tester.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One hand-written SPICE subcircuit a block, and the top level cerap.spice with estimated wire loads |
+| benches/ | ngspice decks, the command benches clamp.py and top.py, and the bench fixtures in benches/common |
+| design/ | gm/ID table generator and sizing scripts |
+| trim/ | The production trim program |
+| tests/ | Known-answer tests of the trim program |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review, design failures and the CI time record |
