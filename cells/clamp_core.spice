@@ -16,7 +16,18 @@ xspeedup VRECT gate cap_cmim w=73u l=73u
 * shunt
 * 12 mm wide so that 5 mA needs under 0.5 V more gate than 1 uA, 1200 fingers of 10 um
 * L of 0.6 um rated for the full rail
-xshunt VRECT gate VSS VSS sg13_hv_nmos w=12000u l=0.6u ng=1200 as=2283p ad=2280p ps=12477u pd=12456u
+* Ten instances of 120 fingers, because one instance of 1200 fingers jumps from 21 mA to
+* 136 mA at 3.37 V drain in the kit's model at a fixed gate
+xshunt0 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt1 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt2 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt3 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt4 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt5 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt6 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt7 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt8 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt9 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
 
 * R3, 250 kohm units of 0.5 um rppd
 * fixed 3.5 units keep the string under half of 1 uA at code 31

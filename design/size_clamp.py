@@ -18,6 +18,8 @@ CORNERS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
 
 
 def deck(process, resistor, temp, size, body):
+    pieces = int(size.shunt_w // 1200)
+    shunt = "\n".join(f"xshunt{index} vrect gate 0 0 sg13_hv_nmos w=1200u l=0.6u ng=120" for index in range(pieces))
     return f"""* clamp sizing
 .lib {MODELS}/cornerMOShv.lib mos_{process}
 .lib {MODELS}/cornerRES.lib {resistor}
@@ -27,7 +29,7 @@ irail 0 vrect dc 1u
 xstring1 string1 string1 vrect vrect sg13_hv_pmos w={size.string_w}u l={size.string_l}u
 xstring2 string2 string2 string1 string1 sg13_hv_pmos w={size.string_w}u l={size.string_l}u
 xstring3 gate gate string2 string2 sg13_hv_pmos w={size.string_w}u l={size.string_l}u
-xshunt vrect gate 0 0 sg13_hv_nmos w={size.shunt_w}u l=0.6u ng={int(size.shunt_w / 10)}
+{shunt}
 xr3 gate 0 0 rppd w={WIDTH_UM}u l={{rlength}}
 .control
 set num_threads=1
@@ -81,7 +83,7 @@ def main():
     parser.add_argument("--string-l", dest="string_l", type=float, default=3.8, help="um")
     parser.add_argument("--unit-ohm", dest="unit_ohm", type=float, default=250e3)
     parser.add_argument("--fixed", type=float, default=3.5, help="fixed part of R3 in units")
-    parser.add_argument("--shunt-w", dest="shunt_w", type=float, default=12000, help="um")
+    parser.add_argument("--shunt-w", dest="shunt_w", type=float, default=12000, help="um, in instances of 1200 um")
     size = parser.parse_args()
     print(f"size_clamp: string {size.string_w}/{size.string_l} um, unit {size.unit_ohm / 1e3:.0f} kohm, "
           f"fixed {size.fixed} units, shunt {size.shunt_w:.0f} um", flush=True)

@@ -100,14 +100,17 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
      - In full field the rail may pass 3.6 V every half-cycle, because the clamp row forces only a
        DC 5 mA and the top bench ran at code 0.
      - Breaks the clamp limit in use
-     - The top bench trims the part first and loads the trimmed code 10 us after release, and the
-       project row ``top_rail_peak`` holds the rail peak below 3.6 V at every corner.
+     - The case held: the first clamp let the rail reach 4 V at tt while the field built up. An 8 pF
+       cmim from VRECT to the shunt gate now carries the pulses onto the gate. The top bench trims
+       the part first and loads the trimmed code 10 us after release, and the project row
+       ``top_rail_peak`` holds the rail peak below 3.6 V at every corner.
      - ``top`` bench, in CI.
    * - R2-2
      - With REF_OK late in full field, unbiased rectifier comparators leave each pass gate at VRECT,
        so LA rises far above the rail and overstresses the grounded nMOS.
      - Device stress
      - The rectifier comparators run whenever TEST is low, from a bias of their own taken from
-       VRECT, independent of REF_OK.
+       VRECT, independent of REF_OK. LA still rises about 1.3 V above VRECT in the first cycles,
+       before the rail can bias the comparators.
      - ``stress`` bench (full field, REF_OK held low) with project row ``stress_device_voltage``.
        In CI.

@@ -22,6 +22,14 @@ With 10 pF in a trial run at tt the rail peaked at 3.38 V and the core rail erro
 0.83 %, but release in full field moved from 84 us to 213 us, because the coupled gate also draws
 current while the rail first rises. 8 pF is the compromise that the benches in CI judge.
 
+## One shunt instance of 1200 fingers jumped to 136 mA
+
+The clamp's I-V at tt (doc/plots.py) jumped from 20 mA at 3.39 V to 136 mA at 3.40 V with the gate
+at 0.665 V. The shunt alone showed the same step at 3.37 V drain, while instances of 12 and 120 fingers
+scaled smoothly to 9.7 mA. The kit's model misbehaves at that finger count, and the full-field
+transient had stalled on it with a timestep too small. The shunt is now ten instances of 120 fingers,
+which raises the 5 mA rail by about 15 mV.
+
 ## Reading the rail by a forced current failed at ss
 
 An operating point with 1 uA forced into the rail did not converge at ss, and ngspice's transient
