@@ -15,7 +15,7 @@ CI runs ``.ci/run``, which sets up the Python environment, runs the project's te
      - 10 min 32 s (67 min of CPU)
    * - ``bash .ci/run`` in a fresh clone with an empty HOME, 2026-12-24
      - 8 cores
-     - CI_WALL
+     - 12 min 5 s (76 min of CPU), ending in SIGNOFF OPEN
 
 The longest single bench is ``top`` (trim, then 320 us of full field with first-order Gear). At tt
 it took about 5 minutes in ``signoff sim``, under the 6 minute limit of one run. On a machine with 2

@@ -165,7 +165,6 @@ def test_program_speaks_the_tester_protocol(monkeypatch, capsys):
     import io
     curve = logarithmic_part(2.50)
     answers = []
-    code = None
 
     class Tester(io.StringIO):
         def readline(self):
@@ -178,7 +177,6 @@ def test_program_speaks_the_tester_protocol(monkeypatch, capsys):
     monkeypatch.setattr(sys, "stdin", Tester())
     assert cerap_trim.main() == 0
     assert answers[:2] == [16, 16]
-    del code
 
 
 def test_program_exit_code_on_rejection(monkeypatch, capsys):

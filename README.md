@@ -28,43 +28,43 @@ turn-on voltage follows the logarithm of R3, so the steps grow from about 6 mV a
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/cerap.toml` on 2026-12-24 (timing in
-doc/ci_time.rst). No block is drawn yet, so the rows that the specification calls "Extracted" are
-judged on the schematic. "Transistors" marks a row of the whole macro as transistors.
+Every figure below was made by `bash .ci/run` in a fresh clone on 2026-12-24, which ran
+`signoff run signoff/cerap.toml` (timing in doc/ci_time.rst). No block is drawn yet, so the rows
+that the specification calls "Extracted" are judged on the schematic. "Transistors" marks a row of the whole macro as transistors.
 
-| Row | Limit | Worst (where) | Range over corners | Status |
-|---|---|---|---|---|
-| Clamp rail at 5 mA, trimmed code | at most 3.6 V | 3.396 V (ff_hot) | 3.340 to 3.396 V | met, schematic |
-| Clamp turn-on at 1 uA after trim, 27 C | 2.74 to 2.86 V | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
-| The same with mismatch, 20 samples at tt | 2.74 to 2.86 V | 2.767 V (sample 18) | 2.767 to 2.793 V | met, schematic |
-| Clamp leakage at 2.2 V, trimmed code | at most 250 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | met, schematic |
-| Core rail over 0 to 200 uA, rail 2.0 and 3.4 V | 1.164 to 1.236 V | 1.194 V (ff_hot, 3.4 V) | 1.194 to 1.196 V | met, schematic |
-| The same with mismatch, 10 samples | 1.164 to 1.236 V | 1.193 V | 1.193 to 1.198 V | met, schematic |
-| Regulator phase margin, 0 to 200 uA | at least 45 deg | 92.0 deg (ff_hot, 2.0 V) | 92.0 to 96.5 deg | met, schematic |
-| Rail minimum, weak field, 200 uA, code 0 | at least 2.2 V | 2.326 V (ff_hot) | 2.326 to 2.692 V | met, schematic |
-| Release from zero field, weak field | at most 500 us | 213 us (ss_cold) | 196 to 213 us | met, schematic |
-| Core rail at release, weak field | 1.164 to 1.236 V | 1.191 V (ff_hot) | 1.191 to 1.193 V | met, schematic |
-| Lowest POR_N after release and the 200 uA step | at least 0.6 V | 1.128 V (ff_hot) | 1.128 to 1.138 V | met, schematic |
-| Release with the rail forced at 2.0 and 3.4 V | at most 500 us | 251 us (ss_cold, 2.0 V) | 161 to 251 us | met, schematic |
-| Core rail at release, rail forced | 1.164 to 1.236 V | 1.192 V (ff_hot, 2.0 V) | 1.192 to 1.194 V | met, schematic |
-| Lowest POR_N after release, rail forced | at least 0.6 V | 1.128 V (ff_hot, 2.0 V) | 1.128 to 1.136 V | met, schematic |
-| Core rail at release, rail forced, 8 mismatch samples at 2.0 and 3.4 V | at least 1.164 V | 1.188 V in the 15 runs that finished | 1.188 to 1.195 V | not measured: one run stalls (signoff/pending) |
-| Quiescent current at 2.5 V, tt | at most 15 uA | 8.38 uA | | met, schematic |
-| Core rail error, full field from zero, tt | at most 3 % | 0.93 % | | met, transistors |
-| Core rail error, full field from zero, every corner | at most 3 % | 1.00 % (ff_hot) | 0.88 to 1.00 % | met, transistors |
-| Model rail at 5 mA against the extracted clamp | at most 25 mV | | | not built (signoff/pending) |
-| Stretch: turn-on within 2.80 V +- 30 mV | 2.77 to 2.83 V | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
-| Stretch: leakage below 100 nA | at most 100 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | missed, schematic (gates nothing) |
+| Row | Limit | At tt | Worst (where) | Range over corners | Status |
+|---|---|---|---|---|---|
+| Clamp rail at 5 mA, trimmed code | at most 3.6 V | 3.340 V | 3.396 V (ff_hot) | 3.340 to 3.396 V | met, schematic |
+| Clamp turn-on at 1 uA after trim, 27 C | 2.74 to 2.86 V | 2.788 V (code 25) | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
+| The same with mismatch, 20 samples at tt | 2.74 to 2.86 V |  | 2.767 V (sample 18) | 2.767 to 2.793 V | met, schematic |
+| Clamp leakage at 2.2 V, trimmed code | at most 250 nA | 35.5 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | met, schematic |
+| Core rail over 0 to 200 uA, rail 2.0 and 3.4 V | 1.164 to 1.236 V | 1.195 V | 1.194 V (ff_hot, 3.4 V) | 1.194 to 1.196 V | met, schematic |
+| The same with mismatch, 10 samples | 1.164 to 1.236 V |  | 1.193 V | 1.193 to 1.198 V | met, schematic |
+| Regulator phase margin, 0 to 200 uA | at least 45 deg | 94.5 deg | 92.0 deg (ff_hot, 2.0 V) | 92.0 to 96.5 deg | met, schematic |
+| Rail minimum, weak field, 200 uA, code 0 | at least 2.2 V | 2.652 V | 2.326 V (ff_hot) | 2.326 to 2.692 V | met, schematic |
+| Release from zero field, weak field | at most 500 us | 201 us | 213 us (ss_cold) | 196 to 213 us | met, schematic |
+| Core rail at release, weak field | 1.164 to 1.236 V | 1.192 V | 1.1905 V (ff_hot) | 1.1905 to 1.193 V | met, schematic |
+| Lowest POR_N after release and the 200 uA step | at least 0.6 V | 1.132 V | 1.128 V (ff_hot) | 1.128 to 1.138 V | met, schematic |
+| Release with the rail forced at 2.0 and 3.4 V | at most 500 us | 237 / 177 us | 251 us (ss_cold, 2.0 V) | 161 to 251 us | met, schematic |
+| Core rail at release, rail forced | 1.164 to 1.236 V | 1.193 V | 1.192 V (ff_hot, 2.0 V) | 1.192 to 1.194 V | met, schematic |
+| Lowest POR_N after release, rail forced | at least 0.6 V | 1.131 V | 1.128 V (ff_hot, 2.0 V) | 1.128 to 1.136 V | met, schematic |
+| Core rail at release, rail forced, 8 mismatch samples at 2.0 and 3.4 V | at least 1.164 V |  | 1.188 V in the 15 runs that finished | 1.188 to 1.195 V | not measured: one run stalls (signoff/pending) |
+| Quiescent current at 2.5 V, tt | at most 15 uA | 8.38 uA | 8.38 uA | | met, schematic |
+| Core rail error, full field from zero, tt | at most 3 % | 0.93 % | 0.93 % | | met, transistors |
+| Core rail error, full field from zero, every corner | at most 3 % | 0.93 % | 1.00 % (ff_hot) | 0.88 to 1.00 % | met, transistors |
+| Model rail at 5 mA against the extracted clamp | at most 25 mV |  | | | not built (signoff/pending) |
+| Stretch: turn-on within 2.80 V +- 30 mV | 2.77 to 2.83 V | 2.788 V | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
+| Stretch: leakage below 100 nA | at most 100 nA | 35.5 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | missed, schematic (gates nothing) |
 
 The project's own rows, in the same run:
 
-| Row | Limit | Worst (where) | Range over corners | Status |
-|---|---|---|---|---|
-| Smallest turn-on step over the 32 codes | at least 1 mV | 5.5 mV (ff_hot) | 5.5 to 6.1 mV | met, schematic |
-| Test-mode reading against the bare clamp core | at most 2 mV | 0.32 mV (ff_hot) | 0.04 to 0.32 mV | met, schematic |
-| Rail peak in full field, trimmed code after release | at most 3.6 V | 3.581 V (ff_hot) | 3.482 to 3.581 V | met, transistors |
-| Largest of rail, LA, LB, LA - LB in full field | at most 3.6 V | 3.690 V (ff_hot) | 3.621 to 3.690 V | missed (signoff/pending) |
-| The same with REF_OK held low | at most 3.6 V | 3.422 V (ss_cold) | 2.923 to 3.422 V | met, transistors |
+| Row | Limit | At tt | Worst (where) | Range over corners | Status |
+|---|---|---|---|---|---|
+| Smallest turn-on step over the 32 codes | at least 1 mV | 5.7 mV | 5.5 mV (ff_hot) | 5.5 to 6.1 mV | met, schematic |
+| Test-mode reading against the bare clamp core | at most 2 mV | 0.07 mV | 0.32 mV (ff_hot) | 0.04 to 0.32 mV | met, schematic |
+| Rail peak in full field, trimmed code after release | at most 3.6 V | 3.530 V | 3.581 V (ff_hot) | 3.482 to 3.581 V | met, transistors |
+| Largest of rail, LA, LB, LA - LB in full field | at most 3.6 V | 3.650 V | 3.690 V (ff_hot) | 3.621 to 3.690 V | missed (signoff/pending) |
+| The same with REF_OK held low | at most 3.6 V | 3.217 V | 3.422 V (ss_cold) | 2.923 to 3.422 V | met, transistors |
 
 Other figures of the clamp bench at 27 C: the trim chose code 25 at tt, 12 at ss_cold and 30 at
 ff_hot, and the untrimmed turn-on at code 0 spans 2.25 V (ff) to 2.69 V (ss), 2.47 V at tt. The plots
