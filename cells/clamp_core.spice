@@ -10,7 +10,7 @@ xstring3 gate gate string2 string2 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps
 
 * gate speed-up
 * 8 pF from the rail lets the 30 pF shunt gate follow the rectifier's pulses, which the
-* string's fraction of a microamp cannot; without it the rail overshot to 4 V in full field
+* string's fraction of a microamp cannot; without it the full-field rail rippled 0.5 V
 xspeedup VRECT gate cap_cmim w=73u l=73u
 
 * shunt

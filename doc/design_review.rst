@@ -55,7 +55,7 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
      - Breaks clamp_rail_5ma at a 0 C crossing
      - Trim target 2.78 V.
      - ``clamp`` bench at every corner in CI. The ff and 0 C crossing has not run as a bench; the
-       sizing sweep in design/size_clamp.py gives 3.53 V there at the trimmed code (run of design/size_clamp.py with its default sizes).
+       sizing sweep in design/size_clamp.py gives 3.56 V there at the trimmed code (run of design/size_clamp.py with its default sizes).
    * - DR6
      - Test-mode leakage of the other blocks flows in the trim measurement.
      - Breaks the production trim
@@ -100,7 +100,8 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
      - In full field the rail may pass 3.6 V every half-cycle, because the clamp row forces only a
        DC 5 mA and the top bench ran at code 0.
      - Breaks the clamp limit in use
-     - The case held: the first clamp let the rail reach 4 V at tt while the field built up. An 8 pF
+     - The first clamp kept the peak at 3.52 V at tt with the trimmed code, but its gate could not
+       follow the pulses, so the rail rippled 0.5 V and the core rail error reached 3.02 %. An 8 pF
        cmim from VRECT to the shunt gate now carries the pulses onto the gate. The top bench trims
        the part first and loads the trimmed code 10 us after release, and the project row
        ``top_rail_peak`` holds the rail peak below 3.6 V at every corner.

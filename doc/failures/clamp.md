@@ -12,23 +12,24 @@ cannot go lower, because the string would then carry over half of the 1 uA at co
 would turn over, and the top step (about 100 mV) would grow past the 80 mV that keeps the nearest code
 within 40 mV of 2.78 V.
 
-## Rail reached 4 V in full field
+## Rail rippled 0.5 V in full field
 
-The top bench at tt stopped at 29.8 us with the rail at 3.99 V and the shunt gate at 0.66 V. The rail
-climbs about 0.45 V a half-cycle while the field builds, and the string's fraction of a microamp
-charges the 30 pF shunt gate at under 0.1 V/us. An 8 pF cmim from VRECT to the gate now carries the
-pulses onto the gate, while the string and R3 still set the DC turn-on, the trim and the leakage.
-With 10 pF in a trial run at tt the rail peaked at 3.38 V and the core rail error fell from 3.02 % to
-0.83 %, but release in full field moved from 84 us to 213 us, because the coupled gate also draws
-current while the rail first rises. 8 pF is the compromise that the benches in CI judge.
+The first full-field run at tt with the trimmed code (code 25) rippled the rail from 3.03 to 3.52 V,
+and the core rail error reached 3.02 % against the 3 % limit (top bench, first-order Gear, before the
+speed-up capacitor). The string's fraction of a microamp charges the 30 pF shunt gate at under
+0.1 V/us, so the shunt current stays almost constant through each rectifier pulse and the 10 nF
+absorbs the pulse. An 8 pF cmim from VRECT to the gate now carries the pulses onto the gate, while the
+string and R3 still set the DC turn-on, the trim and the leakage. With 10 pF in a trial run at tt the
+error fell to 0.83 % and the rail peak to 3.38 V, but release in full field moved from 84 us to 213 us,
+because the coupled gate also draws current while the rail first rises. 8 pF is the compromise that
+the benches in CI judge (0.93 % at tt, release 180 us).
 
 ## One shunt instance of 1200 fingers jumped to 136 mA
 
 The clamp's I-V at tt (doc/plots.py) jumped from 20 mA at 3.39 V to 136 mA at 3.40 V with the gate
 at 0.665 V. The shunt alone showed the same step at 3.37 V drain, while instances of 12 and 120 fingers
-scaled smoothly to 9.7 mA. The kit's model misbehaves at that finger count, and the full-field
-transient had stalled on it with a timestep too small. The shunt is now ten instances of 120 fingers,
-which raises the 5 mA rail by about 15 mV.
+scaled smoothly to 9.7 mA. The kit's model misbehaves at that finger count. The shunt is now ten instances of 120 fingers,
+which raises the 5 mA rail by 15 to 30 mV (design/size_clamp.py).
 
 ## Reading the rail by a forced current failed at ss
 
