@@ -24,7 +24,10 @@ junction is forward-biased into the substrate, so the string has none of the ver
 junction-diode string ("On-Chip ESD Protection Design by Using Polysilicon Diodes in CMOS Process",
 Section III and the Appendix). Five switches short binary-weighted segments at the foot of R3. The
 turn-on voltage follows the logarithm of R3, so the steps grow from about 6 mV at code 0 to about
-100 mV at code 31, and code 0 is the lowest turn-on.
+100 mV at code 31, and code 0 is the lowest turn-on. An 8 pF MIM capacitor from the rail to the shunt
+gate lets the gate follow the rectifier's pulses in full field, which the string's fraction of a
+microamp cannot do. It passes no DC, so the string and R3 alone set the turn-on, the trim and the
+leakage.
 
 ## Results
 
