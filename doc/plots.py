@@ -77,37 +77,41 @@ def iv_curves(workdir, code=25):
     return curves
 
 
+def new_axis():
+    return plt.subplots(figsize=(5, 3.4), dpi=110)
+
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=8)
+    figure.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+    print(f"plots: wrote doc/{name}", flush=True)
+
+
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         workdir = Path(scratch)
         law = trim_law(workdir)
         iv = iv_curves(workdir)
 
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+    # Plot the trim law against the trimmed window
+    figure, axis = new_axis()
     for corner, values in law.items():
         axis.plot(range(32), values, marker=".", label=corner)
     axis.axhspan(2.74, 2.86, color="0.9", label="trimmed window")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("turn-on at 1 uA (V)")
-    axis.set_title("Clamp trim law, 27 C", fontsize=10)
-    axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "trim_law.png")
+    finish(figure, axis, "trim code", "turn-on at 1 uA (V)", "Clamp trim law, 27 C", "trim_law.png")
 
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
+    # Plot the I-V with the 5 mA and 3.6 V marks
+    figure, axis = new_axis()
     for temp, (volts, amps) in iv.items():
         axis.semilogy(volts, [max(current, 1e-12) for current in amps], label=f"{temp} C")
     axis.axhline(5e-3, color="0.6", linestyle=":")
     axis.axvline(3.6, color="0.6", linestyle=":")
-    axis.set_xlabel("VRECT (V)")
-    axis.set_ylabel("clamp current (A)")
-    axis.set_title("Clamp I-V at tt, code 25", fontsize=10)
-    axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "clamp_iv.png")
-    print("plots: wrote doc/trim_law.png and doc/clamp_iv.png", flush=True)
+    finish(figure, axis, "VRECT (V)", "clamp current (A)", "Clamp I-V at tt, code 25", "clamp_iv.png")
 
 
 if __name__ == "__main__":
