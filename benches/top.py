@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clamp import ROOT, ReadingError, corner_environment, start_tester, trim_part  # noqa: E402
+from tester import ROOT, ReadingError, corner_environment, start_tester, trim_part  # noqa: E402
 
 TIMEOUT_S = 1500
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")

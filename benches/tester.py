@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Cerap production tester in ngspice"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "trim"))
+from cerap_trim import ReadingError, trim  # noqa: E402,F401
+
+TRIM_TEMP_C = 27
+FORCED_A = 1e-6
+SWEEP_V = (1.8, 4.2, 0.01)
+PROMPT_TIMEOUT_S = 120
+
+DECK = """* clamp bench, test mode
+.include {header}
+.include {netlist}
+.include {top}
+
+* macro in test mode: TEST tied to the rail, coil inputs open, VREF and REF_OK low
+xdut la lb vrect vcore vref ref_ok porn trim0 trim1 trim2 trim3 trim4 test 0 cerap
+rtest vrect test 1k
+rla la 0 10g
+rlb lb 0 10g
+rvref vref 0 10k
+rref_ok ref_ok 0 1k
+rcore vcore 0 120k
+ccore vcore 0 100p
+cext vrect 0 10n
+vforce vrect 0 dc 0
+
+* bare clamp core beside it at the same rail, for the test-mode error
+ebare bare 0 vrect 0 1
+xbare bare trim0 trim1 trim2 trim3 trim4 0 clamp_core
+
+* trim drive from the 1.2 V domain
+vbit0 drive0 0 dc 0
+vbit1 drive1 0 dc 0
+vbit2 drive2 0 dc 0
+vbit3 drive3 0 dc 0
+vbit4 drive4 0 dc 0
+rbit0 drive0 trim0 1k
+rbit1 drive1 trim1 1k
+rbit2 drive2 trim2 1k
+rbit3 drive3 trim3 1k
+rbit4 drive4 trim4 1k
+.end
+"""
+
+
+
+class Tester:
+    """ngspice in pipe mode, answering readings of the rail."""
+
+    def __init__(self, deck_path, workdir, vlogic):
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck_path)], cwd=workdir, env=env, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marker = 0
+        self.vlogic = vlogic
+        self.log = open(Path(workdir) / "tester.log", "w")
+        # Shunt every node with 1 Tohm, because the blocks turned off in test mode leave
+        # nodes that Newton cannot settle at ss; it moves a 1 uA reading by under 0.01 mV.
+        self.command("set num_threads=1\noption rshunt=1e12")
+
+    def command(self, text):
+        # Send commands, then wait for an echo marker so each answer is complete.
+        self.marker += 1
+        tag = f"cerap_done_{self.marker}"
+        self.process.stdin.write(f"{text}\necho {tag}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError(f"ngspice ended during: {text}\n" + "".join(lines[-20:]))
+            self.log.write(line)
+            if line.strip() == tag:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        if re.search(r"^(Error|ERROR)|Timestep too small|iteration limit|simulation\(s\) aborted", output, re.M):
+            raise RuntimeError(f"ngspice failed during: {text}\n{output[-2000:]}")
+        return output
+
+    def value(self, text, name, temp=None):
+        output = self.command(text)
+        if temp is not None:
+            seen = [float(found) for found in re.findall(r"TEMP = ([-+0-9.eE]+)", output)]
+            if not seen or any(abs(found - temp) > 1e-6 for found in seen):
+                raise RuntimeError(f"expected {temp} C, ngspice ran at {seen} during: {text}")
+        found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)", output, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"no single value of {name} from: {text}\n{output[-2000:]}")
+        return float(found[0])
+
+    def set_code(self, code):
+        # Alter the sources rather than reset, so each sweep starts from the last solution.
+        self.command("\n".join(f"alter vbit{bit} dc={self.vlogic * ((code >> bit) & 1)}" for bit in range(5)))
+
+    def rail(self, code):
+        self.set_code(code)
+        return self.forced("vforce", FORCED_A, TRIM_TEMP_C)
+
+    def forced(self, source, current, temp):
+        # Sweep the rail and read where the current crosses the forced value, which is
+        # the point a current-forcing tester settles at. A current-forced op fails at ss.
+        # A point of the sweep may still be found by ngspice's transient fallback. The
+        # bare core beside the macro is the cross-check (test_mode_error_mv).
+        return self.value(f"dc vforce {SWEEP_V[0]} {SWEEP_V[1]} {SWEEP_V[2]}\n"
+                          f"meas dc reading when i({source})={-current}\nprint reading", "reading", temp)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=PROMPT_TIMEOUT_S)
+        self.log.close()
+
+
+def start_tester(workdir, header, netlist, vlogic):
+    # Hold the deck at 27 C and reach the corner's temperature by option temp, which
+    # lasts until the next reset, so the trimmed part keeps its mismatch draw.
+    header = re.sub(r"^\.temp .*$", f".temp {TRIM_TEMP_C}", header, flags=re.M)
+    (workdir / "trim_header.spice").write_text(header)
+    deck = workdir / "clamp.sp"
+    deck.write_text(DECK.format(header=workdir / "trim_header.spice", netlist=netlist,
+                                top=ROOT / "cells" / "cerap.spice", vlogic=vlogic))
+    return Tester(deck, workdir, vlogic)
+
+
+def trim_part(tester, label):
+    # Trim at 27 C through the production program, with ngspice as the tester.
+    def read_line(code):
+        volts = tester.rail(code)
+        print(f"{label}: read code {code:2d} -> {volts:.4f} V", flush=True)
+        return f"{code} {volts:.6f}\n"
+
+    result = trim(read_line)
+    print(f"{label}: trim {result.line()} after {result.readings} readings", flush=True)
+    return result
+
+
+def corner_environment(label):
+    environment = {
+        "workdir": Path(os.environ["SIGNOFF_DIR"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vlogic": float(os.environ["SIGNOFF_VLOGIC"]),
+    }
+    print(f"{label}: corner {os.environ.get('SIGNOFF_CORNER')} process {os.environ.get('SIGNOFF_PROCESS')} "
+          f"seed {os.environ.get('SIGNOFF_SEED') or 'none'} temperature {environment['temp']:g} C", flush=True)
+    return environment
