@@ -13,7 +13,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables test check signoff pending sim plots clean
+.PHONY: all venv tables test check signoff pending sim plots crossings gds rules extracted clean
 
 all: venv
 	@echo "make: whole macro at tt, full field from zero to regulation"
@@ -32,7 +32,7 @@ tables: venv
 test: venv
 	$(VENV_PY) -m pytest -v tests
 
-signoff: venv
+signoff: rules extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -49,8 +49,24 @@ sim: venv
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: unknown corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim signoff/cerap.toml $(BENCH) --corner $(CORNER)
 
-plots: venv
+plots: gds
 	$(VENV_PY) doc/plots.py
+	$(VENV_PY) doc/layout_plot.py
+
+crossings: venv
+	$(VENV_PY) design/crossings.py -j 4
+
+gds: venv
+	$(VENV_PY) layout/clamp_core.py --out build/gds/clamp_core.gds
+
+rules: gds
+	$(VENV_PY) layout/rules.py build/gds/clamp_core.gds
+
+# Reduce the extracted core for the whole-macro benches
+# Magic's netlist has one device a shunt finger, which makes every full-field run too slow.
+extracted: gds
+	signoff extract signoff/clamp_core.toml
+	$(VENV_PY) layout/macro_netlist.py build/extracted/clamp_core.spice build/gds/clamp_core.macro.spice
 
 clean:
 	rm -rf build

@@ -122,14 +122,14 @@ class Tester:
         self.log.close()
 
 
-def start_tester(workdir, header, netlist, vlogic):
+def start_tester(workdir, header, netlist, vlogic, deck_text=DECK, deck_name="clamp.sp"):
     # Hold the deck at 27 C and reach the corner's temperature by option temp, which
     # lasts until the next reset, so the trimmed part keeps its mismatch draw.
     header = re.sub(r"^\.temp .*$", f".temp {TRIM_TEMP_C}", header, flags=re.M)
     (workdir / "trim_header.spice").write_text(header)
-    deck = workdir / "clamp.sp"
-    deck.write_text(DECK.format(header=workdir / "trim_header.spice", netlist=netlist,
-                                top=ROOT / "cells" / "cerap.spice", vlogic=vlogic))
+    deck = workdir / deck_name
+    deck.write_text(deck_text.format(header=workdir / "trim_header.spice", netlist=netlist,
+                                     top=ROOT / "cells" / "cerap.spice", vlogic=vlogic))
     return Tester(deck, workdir, vlogic)
 
 

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Cerap clamp core bench"""
+
+import sys
+
+from tester import TRIM_TEMP_C, ReadingError, corner_environment, start_tester, trim_part
+
+SHUNTED_A = 5e-3
+
+DECK = """* clamp core bench, the core alone
+.include {header}
+.include {netlist}
+
+xdut vrect trim0 trim1 trim2 trim3 trim4 0 clamp_core
+vforce vrect 0 dc 0
+
+* trim drive from the 1.2 V domain
+vbit0 drive0 0 dc 0
+vbit1 drive1 0 dc 0
+vbit2 drive2 0 dc 0
+vbit3 drive3 0 dc 0
+vbit4 drive4 0 dc 0
+rbit0 drive0 trim0 1k
+rbit1 drive1 trim1 1k
+rbit2 drive2 trim2 1k
+rbit3 drive3 trim3 1k
+rbit4 drive4 trim4 1k
+.end
+"""
+
+
+def main():
+    corner = corner_environment("core")
+    corner_temp = corner["temp"]
+    tester = start_tester(corner["workdir"], corner["header"], corner["netlist"], corner["vlogic"],
+                          deck_text=DECK, deck_name="core.sp")
+    try:
+        result = trim_part(tester, "core")
+    except ReadingError as error:
+        print(f"core: trim rejected the readings: {error}", flush=True)
+        return 1
+
+    # Rail at 5 mA at the corner's temperature, trimmed code kept
+    tester.set_code(result.code)
+    tester.command(f"option temp={corner_temp:g}")
+    rail_5ma = tester.forced("vforce", SHUNTED_A, corner_temp)
+    tester.close()
+
+    print(f"trim_temp_c = {TRIM_TEMP_C}")
+    print(f"code = {result.code}")
+    print(f"von_trim_v = {result.volts:.5f}")
+    print(f"trim_pass = {1 if result.passed else 0}")
+    print(f"temp_c = {corner_temp:g}")
+    print(f"rail_5ma_v = {rail_5ma:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
