@@ -1,9 +1,7 @@
-* ldo bench: regulation over DC load, loop gain, rail rejection, load-step dip, start-up
-* ctl, bias and ldo from the rail at {vdd}; FB reaches VCORE through 1 GH (a short at DC)
-* and takes the loop-gain test signal through 1 F.
+* Cerap regulator testbench
+.include $ROOT/benches/common/load.sp
 
-
-* rail: {vdd} through 10 ohm onto 10 nF
+* rail at vdd through 10 ohm onto 10 nF
 vsup vsrc 0 dc {vdd} ac 0
 rsup vsrc vrect 10
 crail vrect 0 10n
@@ -12,8 +10,8 @@ crail vrect 0 10n
 vvref vref_src 0 dc {vref}
 rvref vref_src vref 10k
 
-* TEST low through 1 kohm; REF_OK at the rail level through 1 kohm. In the transient
-* REF_OK drops at 2 us and rises again at 20 us, to show the start when EN rises.
+* TEST low, REF_OK at the rail level, each through 1 kohm
+* REF_OK drops at 2 us and rises again at 20 us in the transient, so the start from EN shows.
 rtest test 0 1k
 vrok rok_src 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.1u 0 20u 0 20.1u {vdd})
 rrok rok_src ref_ok 1k
@@ -26,13 +24,19 @@ xldo vrect vref fb vcore ib_ldo en enb 0 ldo
 
 * 100 pF on VCORE
 cload vcore 0 100p
-* DC load, swept 0 to 200 uA
+
+* DC and AC load, swept 0 to 200 uA
 iload vcore 0 dc 0
-* transient load (zero in DC and AC): 10 uA, stepped to 200 uA at 80 us with a 1 us edge
-* and back to 10 uA at 120 us;
-* lctl carries the current in uA; the load fades below 0.2 V so VCORE cannot go negative
-vlctl lctl 0 dc 0 pwl(0 10 80u 10 81u 200 120u 200 121u 10)
-bload vcore 0 i = v(lctl) * 1u * min(1, max(0, v(vcore) / 0.2))
+
+* switched loads for the transient, off in DC and AC
+* The 6 kohm branch steps 0 to 200 uA and back at 60 and 100 us, the 120 kohm branch
+* holds 10 uA from 140 us, and the 6 kohm branch steps again at 180 and 220 us.
+xload_full vcore sw_full 0 switched_load r=6k
+xload_hold vcore sw_hold 0 switched_load r=120k
+vsw_full sw_full_drive 0 dc 0 pwl(0 0 60u 0 61u {vref} 100u {vref} 101u 0 180u 0 181u {vref} 220u {vref} 221u 0)
+rsw_full sw_full_drive sw_full 1k
+vsw_hold sw_hold_drive 0 dc 0 pwl(0 0 140u 0 141u {vref})
+rsw_hold sw_hold_drive sw_hold 1k
 
 * loop break at FB
 lbrk vcore fb 1g
@@ -45,8 +49,10 @@ option klu=0
 
 * ---- regulation over DC loads, 0 to 200 uA
 dc iload 0 200u 10u
-meas dc vcore_min_v min v(vcore)
-meas dc vcore_max_v max v(vcore)
+meas dc vcore_dc_min_v min v(vcore)
+meas dc vcore_dc_max_v max v(vcore)
+set dc_min = $&vcore_dc_min_v
+set dc_max = $&vcore_dc_max_v
 
 * ---- quiescent at zero load
 op
@@ -139,10 +145,12 @@ meas ac psrr_1meg_db find rej at=1meg
 alter vsup acmag=0
 alter iload dc = 0
 
-* ---- start-up and load step, with the loop closed at FB
+* ---- start-up and load steps, with the loop closed at FB
+* Shrink the AC loop break (1 GH to VCORE, 1 F to the test source) so the transient sees
+* the loop closed.
 alter lbrk = 1n
 alter cinj = 1f
-tran 20n 160u
+tran 20n 260u
 meas tran vcore_off_v find v(vcore) at=19u
 meas tran ib_off_a find i(vpor) at=19u
 let ib_off_na = -ib_off_a * 1e9
@@ -151,27 +159,52 @@ meas tran t_en when v(en)=1 rise=1
 meas tran t_ok when v(vcore)=1.18 rise=1 td=20u
 let startup_us = (t_ok - t_en) * 1e6
 print startup_us
-meas tran ib_on_a find i(vpor) at=60u
+meas tran ib_on_a find i(vpor) at=55u
 * bias wake-up: IB_POR past 0.35 uA after EN rises
 meas tran t_ib when i(vpor)=-0.35u fall=1 td=20u
 let bias_start_us = (t_ib - t_en) * 1e6
 print bias_start_us
 let ib_on_ua = -ib_on_a * 1e6
 print ib_on_ua
-meas tran vcore_pre_v find v(vcore) at=79u
-meas tran vcore_low_v min v(vcore) from=80u to=120u
+meas tran vcore_peak_v max v(vcore) from=20u to=59u
+
+* steps from zero load
+meas tran vcore_zero_v find v(vcore) at=59u
+meas tran vcore_zero_low_v min v(vcore) from=60u to=100u
+meas tran vcore_zero_high_v max v(vcore) from=100u to=140u
+let dip_zero_mv = (vcore_zero_v - vcore_zero_low_v) * 1000
+let overshoot_zero_mv = (vcore_zero_high_v - vcore_zero_v) * 1000
+print dip_zero_mv
+print overshoot_zero_mv
+
+* steps from 10 uA
+meas tran vcore_pre_v find v(vcore) at=179u
+meas tran vcore_low_v min v(vcore) from=180u to=220u
+meas tran vcore_rel_v max v(vcore) from=220u to=260u
 let dip_mv = (vcore_pre_v - vcore_low_v) * 1000
-print dip_mv
-meas tran vcore_end_v find v(vcore) at=119u
-meas tran vcore_rel_v max v(vcore) from=120u to=160u
 let overshoot_mv = (vcore_rel_v - vcore_pre_v) * 1000
+print dip_mv
 print overshoot_mv
+
+* regulation: worst of the DC sweep and the steps
+meas tran vcore_step_min_v min v(vcore) from=55u to=260u
+meas tran vcore_step_max_v max v(vcore) from=55u to=260u
+let vcore_min_v = vcore_step_min_v
+if $dc_min < vcore_min_v
+  let vcore_min_v = $dc_min
+end
+let vcore_max_v = vcore_step_max_v
+if $dc_max > vcore_max_v
+  let vcore_max_v = $dc_max
+end
+print vcore_min_v
+print vcore_max_v
+
 * largest voltage across the pass device's gate oxide (gate to source and gate to drain)
 let vox = max(abs(v(vrect) - v(xldo.gp)), abs(v(xldo.gp) - v(vcore)))
 meas tran pass_vox_max_v max vox
-meas tran vcore_peak_v max v(vcore) from=20u to=79u
 
-* ---- disabled (REF_OK low): DC current drawn from VREF and from the rail, no load
+* ---- disabled by REF_OK low, current from VREF and from the rail at no load
 alter vrok dc = 0
 op
 let vref_load_off_na = -i(vvref) * 1e9

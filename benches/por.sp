@@ -1,7 +1,8 @@
-* por bench: rail ramped to vdd in 200 us, 10 uA, then 200 uA
+* Cerap reset with the rail forced
 .include $ROOT/cells/cerap.spice
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
+.include $ROOT/benches/common/coil.sp
 
 * forced rail
 vrail rail_source 0 pwl(0 0 200u {vdd})
@@ -18,7 +19,10 @@ rtrim2 low TRIM2 1k
 rtrim3 low TRIM3 1k
 rtrim4 low TRIM4 1k
 
-* coil inputs left open
+* coil with no field
+* Tie LA to LB through the coil, as on the tag. With each input held by 1 Mohm alone, the
+* rectifier's cross-coupled pair latched LA to the rail while the rail ramped.
+xcoil LA LB coil ipk=0
 rla LA 0 1meg
 rlb LB 0 1meg
 
@@ -81,5 +85,14 @@ let dip_mv = (vcore_before - vcore_low) * 1e3
 
 echo "porn_min_v = $&porn_min_v"
 echo "dip_mv = $&dip_mv"
+
+* lowest POR_N over the run, highest POR_N before release
+let before_release = release_time - 1u
+meas tran porn_low min v(POR_N) from=0 to=$&end_time
+meas tran porn_pre_max max v(POR_N) from=0 to=$&before_release
+let porn_low_v = porn_low
+let porn_pre_max_v = porn_pre_max
+echo "porn_low_v = $&porn_low_v"
+echo "porn_pre_max_v = $&porn_pre_max_v"
 .endc
 .end

@@ -78,6 +78,15 @@ let dip_mv = (vcore_before - vcore_low) * 1e3
 echo "porn_min_v = $&porn_min_v"
 echo "dip_mv = $&dip_mv"
 
+* lowest POR_N over the run, highest POR_N before release
+let before_release = release_time - 1u
+meas tran porn_low min v(POR_N) from=0 to=$&end_time
+meas tran porn_pre_max max v(POR_N) from=0 to=$&before_release
+let porn_low_v = porn_low
+let porn_pre_max_v = porn_pre_max
+echo "porn_low_v = $&porn_low_v"
+echo "porn_pre_max_v = $&porn_pre_max_v"
+
 * rail at release, for the datasheet
 meas tran vrect_release find v(VRECT) when v(POR_N)=0.6 rise=1
 echo "vrect_release_v = $&vrect_release"

@@ -1,6 +1,6 @@
 * Cerap power-on reset
-* Single-finger devices: as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
 .subckt por VRECT VCORE VREF IB EN ENB POR_N VSS
+* junctions of single-finger devices: as = ad = W*0.34u, ps = pd = 2*(W+0.34u)
 
 * bias diode and mirrors
 * one unit is 1u by 4u, 0.1 uA
@@ -66,12 +66,18 @@ xpschmitt_fb VSS schmitt schmitt_p VRECT sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34
 xnschmitt_b schmitt ramp schmitt_n VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; L = 1u limits crossover current
 xnschmitt_a schmitt_n ramp VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xnschmitt_b
 xnschmitt_fb VRECT schmitt schmitt_n VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; feedback sets the hysteresis
+* Slow the trigger's snap to a few ns. With only gate capacitance on schmitt the edge took
+* picoseconds, and a mismatch run stopped there with a timestep too small.
+xcschmitt schmitt VSS cap_cmim w=5u l=5u ; about 37 fF
 
 * release gate, reset = not (EN and delay done)
 xndone done schmitt VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xpdone done schmitt VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 xnreset_a reset EN reset_mid VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum NAND
-xnreset_b reset_mid done VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum NAND
+xnreset_b reset_mid done reset_foot VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum NAND
+* Let reset fall at 0.1 uA. Its edge of 0.3 ns from the rail coupled through the output
+* devices' gate-drain capacitance and pulled POR_N 0.24 V below VSS at release.
+xnreset_limit reset_foot nbias VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one nMOS unit, 0.1 uA
 xpreset_a reset EN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum NAND
 xpreset_b reset done VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum NAND
 
@@ -80,4 +86,7 @@ xpreset_b reset done VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2
 * and the pull-up is off whenever reset is asserted.
 xnout POR_N reset VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size, gate driven to the rail
 xpout POR_N reset VCORE VCORE sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the core logic's reset input
+* Hold POR_N with 0.1 pF. While the rail is below a threshold nothing can turn xnout on,
+* and reset rising with the rail lifted POR_N through the gate-drain capacitance.
+xcout POR_N VSS cap_cmim w=8u l=8u ; about 0.1 pF, ten times the output's own capacitance
 .ends por

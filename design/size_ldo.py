@@ -29,6 +29,7 @@ LOADS = ["0", "10u", "200u"]
 
 def deck(process, res, temp, vdd, ldo_text, tag):
     cells = "".join((ROOT / "cells" / f"{c}.spice").read_text() for c in ("ctl", "bias"))
+    cells += (ROOT / "benches" / "common" / "load.sp").read_text()
     bench = (ROOT / "benches" / "ldo.sp").read_text()
     body = bench[bench.index("* rail"):bench.index(".control")]
     ctl = ".control\nset num_threads=1\nalter vinj acmag=1\n"
@@ -87,7 +88,7 @@ def main():
         work = Path(scratch)
         (work / ".spiceinit").write_text(SPICEINIT.read_text())
         jobs = [(c, v, ldo_text, work) for c in CORNERS for v in (2.0, 3.4)]
-        with ThreadPoolExecutor(min(6, os.cpu_count() or 1)) as pool:
+        with ThreadPoolExecutor(2) as pool:
             for corner, vdd, rows in pool.map(run, jobs):
                 for load, ugf, pm, gm, n in rows:
                     worst = min(worst, pm)

@@ -31,3 +31,10 @@ the rail (its 0.5 uA comes from VREF; the IB_LDO current is counted in the ldo's
   lower-threshold diode, or a trim.
 - vmax warnings from the r3_cmc rppd model (OSDI debug) appear in the log during the operating-point
   search. They do not stop or void the run.
+
+## Start-up
+
+The bias block has no self-biased loop, because its current comes from VREF through the resistor, so it
+cannot rest in a zero-current state while enabled. Its start-up is shown by the ldo bench's
+`bias_start_us`, the time from EN rising to 0.35 uA out of IB_POR, which the project row `bias_startup`
+holds under 5 us. It is 0.01 to 0.05 us at every corner and both rails (schematic, 2026-12-24).

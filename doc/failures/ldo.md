@@ -1,69 +1,99 @@
-# ldo: failures met while designing, and what is still open
+# ldo design failures
 
-First cut, schematic only (cells/ldo.spice, bench benches/ldo.sp, loop check design/size_ldo.py).
+The regulator is an nMOS pair (VREF against FB) with nMOS cascodes and a cascoded pMOS mirror, driving
+the gate of a 100 um pMOS pass device. The compensation capacitor is split between the two cascode
+sources. VCORE falling pulls the pass gate down through the nMOS cascode, and VCORE rising pushes it up
+through the pMOS cascode, so a load step in either direction moves the gate without waiting for the tail
+current. A 420 kohm and 0.7 pF network from the gate to VRECT damps the inner loop. The tail is 3.5 uA
+and the bleed on VCORE 2.5 uA, both from one nMOS mirror. The loop is checked by benches/ldo.sp and,
+while sizing, by design/size_ldo.py.
 
-## What failed on the way, and the fix that stands
+## Figures
 
-1. **Inner-loop peaking with Cc into the cascode node (unstable at 200 uA).** With Cc from VCORE into
-   x1 (source of the output-side nMOS cascode) and nothing else on the pass gate, the loop
-   VCORE -> Cc -> cascode -> pass gate -> pass device -> VCORE is two integrators (C_G and C_L). Its only
-   damping is the pole gm_c/Cc, so it forms a complex pair with
-   zeta ~ (C_L+Cc)/(2 Cc) * sqrt(gm_c C_G / (gm_p C_L)), about 0.1 at zero load and about 0.02 at 200 uA.
-   The main loop's first crossover looked fine (PM 110 deg at about 130 kHz), but the loop gain came back
-   above 0 dB at 1 to 7 MHz. At 200 uA it had +5 dB at -180 deg (gain margin -5 dB, unstable), at every
-   corner. A check that takes only the first 0 dB crossing (`when tdb=0 fall=1`) cannot see this.
-   Fixes tried in design/size_ldo.py (the harness that came before it):
-   - 10 pF from the gate to VRECT only: PM 7 deg at 200 uA, so no good.
-   - 1 pF gate-to-VCORE Miller cap: stable, but this is the DR3 ripple path, so rejected.
-   - **Rd in series with Cd from the gate to VRECT** (kept): the gate node is resistive near the inner
-     loop's crossover, so the inner loop stays a single integrator. Sweep: 20k/20p PM 47 to 52 deg;
-     40k/10p PM 73 to 83 deg; **52k (rppd 1u x 200u) / 5 pF (cmim 58u x 58u)** PM 92 to 97 deg and
-     GM 24 dB or more at every corner and load. 2.5 pF gives more PM but only 18.5 dB of GM.
-   The bench now takes the **last** 0 dB crossing (`fall=last`) and also prints `gm_db`, the largest loop
-   gain where the phase is past -180 deg, so peaking like this shows up.
-2. **Zero-load PM was only 48 deg** with tail 2 uA and bleed 2 uA (20k/20p damping), because the output
-   pole gm_p/C_L sat near the crossover. Tail 1.5 uA and bleed 2.5 uA (same mirror, same 5 uA total)
-   fixed it.
-3. **An unloaded VCORE went to the rail while disabled.** With the pass gate at VRECT and the bleed off,
-   the off pass device's leakage charged a VCORE with no load up to VRECT in a DC solution
-   (vcore_dis_v = 3.4 V). Fix: a weak pull-down on VCORE (hv nMOS 0.5u/2u, gate ENB), on only while the
-   block is disabled. Now vcore_dis_v is 20 uV at most, and the rail draws 1.5 nA at ff_hot 3.4 V
-   (0.01 nA at tt 2.5 V).
-4. Bench pitfalls (fixed): (a) the loop-break L/C froze FB in the transient, so it is changed to 1 nH/1 fF
-   before the tran; (b) a current-source load drove VCORE negative while disabled, so the transient load
-   is now a B-source that fades below 0.2 V; (c) `let` vectors belong to one plot, so the three AC results
-   go through `set ... = $&vec`; (d) a `{param}` inside .control turns into a vector, so none is used
-   there.
+Schematic, `signoff sim signoff/cerap.toml ldo --corner C`, 2026-12-24. The dips and overshoots are
+the switched-resistor load stepping with 1 us gate edges, from 0 and from 10 uA to 200 uA and back.
 
-## Figures (signoff sim, schematic, --samples 0)
+| Corner, rail | VCORE min / max (V) | PM (deg) | GM (dB) | PSRR 250 kHz (dB) | dip / overshoot from 0 (mV) | dip / overshoot from 10 uA (mV) | ldo and bias current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt 2.0 V | 1.175 / 1.209 | 85.9 | 20.6 | 31.6 | 20.1 / 14.4 | 14.8 / 13.3 | 7.40 |
+| tt 3.4 V | 1.177 / 1.208 | 86.1 | 20.7 | 31.3 | 17.9 / 13.0 | 13.2 / 11.9 | 8.15 |
+| ss_cold 2.0 V | 1.173 / 1.212 | 86.3 | 21.2 | 33.2 | 22.5 / 16.1 | 16.2 / 14.7 | 5.99 |
+| ss_cold 3.4 V | 1.176 / 1.210 | 86.6 | 21.2 | 33.6 | 19.8 / 14.2 | 14.2 / 12.9 | 6.66 |
+| ff_hot 2.0 V | 1.176 / 1.208 | 85.2 | 20.5 | 29.4 | 18.3 / 13.6 | 13.6 / 12.1 | 9.23 |
+| ff_hot 3.4 V | 1.178 / 1.207 | 85.3 | 19.3 | 28.9 | 16.4 / 12.5 | 12.3 / 10.9 | 10.06 |
 
-| run | vcore min/max V | pm_deg | gm_db | ugf kHz | psrr 250k / 1M dB | dip mV | overshoot mV | iq uA |
-|---|---|---|---|---|---|---|---|---|
-| tt 2.0 | 1.1951 / 1.1952 | 94.5 | 25.6 | 104 | 32.9 / 25.6 | 36 | 68 | 5.12 |
-| tt 2.5 | 1.1951 / 1.1952 | 94.6 | 25.2 | 107 | 34.0 / 26.3 | 35 | 65 | 5.31 |
-| tt 3.4 | 1.1951 / 1.1952 | 94.8 | 24.7 | 111 | 34.3 / 26.9 | 33 | 60 | 5.62 |
-| ss_cold 2.0 | 1.1960 / 1.1961 | 96.4 | 24.2 | 84 | 32.3 / 25.0 | 37 | 87 | 4.15 |
-| ss_cold 3.4 | 1.1960 / 1.1960 | 96.5 | 25.2 | 91 | 34.1 / 26.4 | 34 | 74 | 4.60 |
-| ff_hot 2.0 | 1.1940 / 1.1942 | 92.0 | 25.4 | 128 | 33.3 / 26.1 | 36 | 57 | 6.37 |
-| ff_hot 3.4 | 1.1940 / 1.1942 | 92.4 | 26.5 | 138 | 34.4 / 27.3 | 33 | 52 | 6.93 |
+With 10 mismatch samples at each corner and both rails, VCORE stays within 1.171 and 1.215 V. At the
+crossings (ss at 60 C, ff at 0 C) VCORE stays within 1.1713 and 1.2124 V. VCORE sits about 5 mV under
+1.2 V in this bench, because the bias block's 0.5 uA flows through the bench's 10 kohm reference
+resistance. The whole macro draws 11.44 uA at a 2.5 V rail at tt (iq bench).
 
-Mismatch (10 samples, tt, ss_cold and ff_hot at 2.0 and 3.4 V): VCORE from 1.1917 to 1.1990 V. VCORE
-sits about 5 mV under 1.2 V because the bias resistor's 0.5 uA flows through the bench's 10 kohm
-reference resistance (VREF = 1.195 V). The pass oxide peaks at 3.41 V at a 3.4 V rail, with the gate held
-at VRECT while VCORE is at 0. Start-up takes 5.8 to 7.2 us from EN rising to VCORE at 1.18 V, with no
-overshoot. One deck run takes about 5 s.
+## Load steps left the regulation window
+
+The first cut held VCORE within 0.2 mV over a DC sweep, and the rows read that sweep alone. Stepping
+the switched-resistor load of benches/common/load.sp showed the real response
+(`signoff sim ... ldo`, every corner). The kit nMOS switch turns the 6 kohm branch on in about 0.3 us
+of its 1 us gate ramp. VCORE then dipped 85 mV and overshot 205 to 272 mV from zero load, and 67 mV and
+140 to 221 mV from 10 uA.
+
+There were two causes. On a falling load, only the mirror output (at most the 1.5 uA tail) could pull
+the pass gate up, because the nMOS cascode simply turned off. On both edges the 5 pF damping capacitor
+behind 52 kohm had to be recharged by the pass gate's full swing.
+
+The following attempts were run at tt and 2.0 V with the new bench:
+
+| Change | Dip / overshoot from 0 (mV) | Result |
+|---|---|---|
+| Cc 29 to 45 pF | 83 / 206 | no effect |
+| Pass device 400 um | 85 / 167 | overshoot a little lower |
+| Damping 104 kohm, 2.5 pF | 60 / 87 | better, PM 104 deg |
+| No damping | 25 / 22 | unstable, PM -10 deg |
+| pMOS cascode with its own Cc, damping 208 kohm, 1.25 pF | 71 / 60 | overshoot solved, dip not |
+| The same with a 3 uA tail and a 100 um pass device | 46 / 31, ff_hot 103 / 132 | pMOS cascode in triode at ff_hot |
+
+The design now uses a cascoded mirror with the second half of Cc on the pMOS cascode's source (y1),
+a 3.5 uA tail, a 100 um pass device and 420 kohm with 0.7 pF of damping. The larger tail raises the
+cascode transconductance, which sets how fast the inner loop answers a step.
+
+## The pMOS cascode needs its own gate bias and filter
+
+Two problems appeared on the way to the final circuit.
+
+- With the cascode gate from a 0.5 um by 20 um diode, the mirror output was squeezed at ff_hot and
+  2.0 V. The pass gate sits only 0.45 V under the rail there at zero load, and the cascode was left
+  with 16 mV across it. A 0.5 um by 2 um diode at 0.25 uA leaves 0.16 to 0.21 V across the mirror and
+  at least 0.24 V across the cascode at every corner.
+- Rail rejection at 250 kHz fell from 33 dB to 7 dB, because y1 followed the rail and Cc coupled it
+  onto VCORE. A 1 Mohm and 5 pF filter on the cascode gate raised it to 16 dB. Putting each pMOS
+  cascode's body on its own source removed the rest, which came through the body effect, and the
+  rejection is back at 29 to 34 dB.
+
+## Earlier failures
+
+- **Inner-loop peaking.** Cc into a cascode source forms a second loop (VCORE, Cc, cascode, pass gate)
+  that peaked above the crossover and was unstable at 200 uA. A resistive gate node at those
+  frequencies (the damping network) fixed it. The bench takes the last 0 dB crossing and prints the gain
+  margin `gm_db`, so peaking of this kind shows.
+- **Unloaded VCORE rose to the rail while disabled.** The off pass device's leakage charged it. A weak
+  pull-down on VCORE, on only while disabled, holds it at 20 uV at most.
+- **Bench pitfalls.** The loop-break inductor and capacitor are shrunk before the transient so that FB
+  follows VCORE. Each AC result is passed on through `set`, because `let` vectors belong to one plot.
 
 ## Open
 
-- **Overshoot when the load drops (200 to 10 uA, 1 us edge): 52 to 87 mV**, worst at ss_cold and 2.0 V
-  (VCORE 1.28 V). The pass gate can only be pulled up by the mirror output (at most the 1.5 uA tail) into
-  Cd + C_gs. No locked row sees it today. If a row or the core needs less, the options are a larger Cc/Cd
-  ratio, a larger tail, or a class-AB pull-up on the gate.
-- iq_ldo_ua (the ldo's rail current plus bias, at zero load) is 5.3 uA at tt 2.5 V against the 5.0 uA
-  budget. The extra comes from channel-length modulation in the pMOS mirrors, and ff_hot 3.4 V reaches
-  6.9 uA because it tracks the bias current (0.63 uA).
-- The DC error is set by the pair's offset alone (sigma 1.5 mV in 10 samples, so 3 sigma about 4.5 mV); the systematic
-  error is under 0.2 mV.
-- Area: Cc 29 pF (cmim 140u x 140u) plus Cd 5 pF (58u x 58u), a 200u/0.5u pass device, and 200 squares
-  of rppd.
-- The bench's 100 pF is an ideal capacitor. The pass device has as/ad from a 10-finger layout guess.
+- The inner loop is lightly damped above a few MHz, because the 420 kohm damping resistor no longer
+  dominates the pass gate's impedance above about 2 MHz. In the ldo bench's AC run with the rail as the
+  source (200 uA, main loop broken at FB as in the bench), the rejection falls to 0.8 dB at 8.4 MHz at
+  tt and to 0 dB at ss_cold, against 18 dB at 4 MHz in the first cut. A load step rings at 8 to 9 MHz
+  for about three cycles. Under full field the core rail error is 1.85 % at tt, 1.93 % at ss_cold and
+  1.47 % at ff_hot (top bench, 2026-12-24), against 0.96 % at tt with the first-cut regulator and the
+  same other blocks. These attempts were made:
+
+  | Change | Lowest rejection, 200 uA, tt (dB) | Dip from zero load, tt (mV) | Result |
+  |---|---|---|---|
+  | 0.25 pF directly from the gate to VRECT | about 17 | 34 | dip too large at ss_cold (39 mV) |
+  | Damping 104 kohm with 0.7 pF | 7.3 | 27 | dip too close to the limit |
+  | Damping 210 kohm with 1.3 pF, tail 4 uA | 7.5 (7.2 to 7.5 over the corners) | 22 | rows met in the ldo bench, but the startup bench (tt, ss_cold), one reset_cases run (tt, 1 ms ramp) and 3 of 16 por mismatch runs stopped with a timestep too small, so it was reverted |
+
+- The pass oxide reaches 3.41 V at a 3.4 V rail while the gate is held at VRECT and VCORE is at 0.
+- The bench's 100 pF is an ideal capacitor, and the pass device has as and ad from a 10-finger guess.
+- Area: two 22 pF and one 5 pF MIM capacitors, and about 3500 squares of rppd.

@@ -23,3 +23,41 @@ The capacitor grew to 37 um by 37 um and the drain current from 1.2 uA to 1.5 uA
 The first `signoff sim ... por` runs warned of a singular matrix at the bench's step timer, and gmin and source stepping failed. The timer capacitor was fed only by a behavioural current source, so it had no DC path.
 
 A 1 Gohm resistor now ties the timer to ground. It costs 0.1 % of the 1 uA charge current, and the operating point converges with no warning.
+
+## POR_N fell 0.24 V below VSS at release
+
+The por bench with the new figure `porn_low_v` showed POR_N at -0.238 V at release (tt, 2.0 V rail),
+the same undershoot that the full-field run showed at -0.27 V. The NAND that drives `reset` fell from
+the rail in about 0.3 ns. That edge coupled through the gate-drain capacitance of both output devices
+while the weak 1 um pull-down was turning off, and POR_N carries only a few fF.
+
+An nMOS unit from `nbias` now sits at the foot of the NAND's pull-down, so `reset` falls at 0.1 uA in
+about 0.4 us. Assertion still rises at once through the pMOS side. The lowest POR_N over the run is now
+-0.2 to -0.7 mV in the por and reset_cases benches at every corner.
+
+## POR_N rose before release while the rail was low
+
+With the rail below about 0.45 V nothing can turn the output's pull-down on, and `reset` rising with the
+rail lifted POR_N through the same capacitance, by 58 mV in the por bench (tt, 2.0 V) and by 0.09 V in
+the full-field run. A 0.1 pF MIM capacitor on POR_N, about ten times the output's own capacitance,
+holds it under 3 mV before release at every corner.
+
+## The Schmitt trigger's snap stopped a mismatch run
+
+One of the 16 runs of `signoff sim signoff/cerap.toml por --samples 8 --corner tt --at vdd=2.0,3.4`
+stopped with a timestep too small at VRECT, at the moment of release. Two things were found.
+
+- In the first failing sample, LA had latched at the rail and LB at VSS while the rail ramped. The bench
+  held each coil input by 1 Mohm alone, with no coil between them, so the rectifier's cross-coupled pair
+  could latch. The bench now ties LA to LB through the coil model with no field, as on the tag.
+- Another sample then stopped at the same moment with both coil inputs at VSS. The run stopped while the
+  Schmitt trigger switched, and its output node carried only gate capacitance, so the regenerative
+  edge took picoseconds. A 37 fF MIM capacitor on `schmitt` slows the edge to a few ns. All 16 runs
+  now finish, and the core rail at release lies between 1.191 and 1.202 V.
+
+## The 1 ms ramp of the reset cases stalled at tt
+
+The reset_cases bench stopped with a timestep too small at VRECT at 726 us of the 1 ms ramp at tt, as
+EN rose at a 1.81 V rail and the regulator's pass gate slewed down. First-order Gear moved the stall
+into other cases at every corner, so it was not kept. A largest step of 100 ns in place of 500 ns lets
+the case finish, and all 15 rows of the bench are met at tt, ss_cold and ff_hot.
