@@ -4,6 +4,10 @@
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
 
+* Integrate with first-order Gear. At second order the nominal run at tt and mismatch
+* samples at tt and ss_cold stopped with a timestep too small at the field source.
+.options maxord=1
+
 * field and reference
 xfield la lb weak_field vpk=2.8
 xref vrect vref ref_ok reference

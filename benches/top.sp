@@ -85,6 +85,11 @@ let vdev_max_v = max(max(vrect_peak_v, vdiff_max_v), max(vla_max_v, vlb_max_v))
 meas tran vrect_late_max max v(VRECT) from=$&settle to=320u
 meas tran vrect_late_min min v(VRECT) from=$&settle to=320u
 
+* reset output: lowest over the run, highest while still asserted
+let porn_low_v = minimum(v(POR_N))
+let held_end = release_time - 0.5u
+meas tran porn_held_max max v(POR_N) from=0 to=$&held_end
+
 echo "release_us = $&release_us"
 echo "vcore_err_pct = $&vcore_err_pct"
 echo "vcore_min_v = $&vcore_low"
@@ -95,5 +100,7 @@ echo "vrect_late_min_v = $&vrect_late_min"
 echo "vdiff_max_v = $&vdiff_max_v"
 echo "vin_over_rail_v = $&vin_over_rail_v"
 echo "vdev_max_v = $&vdev_max_v"
+echo "porn_low_v = $&porn_low_v"
+echo "porn_held_max_v = $&porn_held_max"
 .endc
 .end
