@@ -86,7 +86,7 @@ echo "known loop: phase at crossover $&known_phase deg against $&exact_phase deg
 
 CASE = """
 * code {code}, {current_ua:g} uA
-dc vrail 1.8 4.2 0.005
+dc vrail 1.8 5.0 0.005
 meas dc rail_{tag} when i(vrail)={twice}
 set rail_{tag} = "$&rail_{tag}"
 alter vrail dc=$rail_{tag}

@@ -109,7 +109,9 @@ alterparam rail_override=2.4
 alterparam sag_start=250u
 alterparam load_on=1
 reset
-tran 100n 400u 0 200n
+* Hold the step to 50 ns. At 200 ns the run at ff, 60 C stopped with a timestep too small
+* at VRECT as reset asserted during the sag.
+tran 50n 400u 0 50n
 meas tran porn_before_sag find v(POR_N) at=249u
 if porn_before_sag < 0.6
   echo "error: sag case, reset not released before the sag"

@@ -17,8 +17,8 @@ REPORT = ROOT / "doc" / "crossings.rst"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?|nan|inf)(?:\s|$)", re.I)
 
 # Shortest bench of each block, and the whole macro under full field
-BLOCK_BENCHES = ["clamp", "rect", "ldo", "por", "iq"]
-RAIL_BENCHES = ["ldo", "por", "iq"]
+BLOCK_BENCHES = ["clamp", "clamp_loop", "rect", "ldo", "por", "iq", "nofield"]
+RAIL_BENCHES = ["ldo", "por", "iq", "nofield", "reset_cases"]
 
 CASES = [
     ("slow and cold at a 3.4 V rail", "ss_cold", ["vdd=3.4"], RAIL_BENCHES),
@@ -47,6 +47,7 @@ def run_case(corner, at, bench):
     print(f"crossings: start {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").write_text(done.stdout + done.stderr)
+    (OUT / f"{name}.run").write_text(f"{done.returncode} {commit()} {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M}\n")
     print(f"crossings: {name} ended with exit {done.returncode}", flush=True)
     return name, done.returncode
 
@@ -85,7 +86,7 @@ def write_report(results, started):
         "",
         "Each block's shortest bench was run once at the crossings that the specification's ranges",
         "allow, outside CI, by ``make crossings`` (design/crossings.py with design/crossings.toml), on",
-        f"{started:%Y-%m-%d} at commit ``{commit()}``. Mismatch is off. Every row and figure below",
+        f"{started:%Y-%m-%d}. Each run names the commit it ran at. Mismatch is off. Every row and figure below",
         "is as that run printed it, misses and failed runs included. The rows are judged by",
         "``signoff sim``; a row marked missed here is a crossing that binds.",
         "",
@@ -95,8 +96,9 @@ def write_report(results, started):
         lines += [heading, "-" * len(heading), ""]
         for bench in benches:
             name = run_name(corner, at, bench)
-            code = results.get(name)
-            lines.append(f"``{bench}``, run ``{name}``, exit {code}.")
+            record = OUT / f"{name}.run"
+            code, made_at, date, time = record.read_text().split() if record.exists() else ("none", "none", "", "")
+            lines.append(f"``{bench}``, run ``{name}`` at commit ``{made_at}``, {date} {time}, exit {code}.")
             lines.append("")
             verdicts = read_verdicts(name)
             for verdict in verdicts:
@@ -127,6 +129,7 @@ def commit():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--report", action="store_true", help="write the report from the runs in build/crossings")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     started = datetime.datetime.now(datetime.timezone.utc)
@@ -134,6 +137,10 @@ def main():
     # Run every case, a few at a time
     runs = [(corner, at, bench) for _, corner, at, benches in CASES for bench in benches]
     results = {}
+    if args.report:
+        results = {run_name(*run): None for run in runs}
+        write_report(results, started)
+        return 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for name, code in pool.map(lambda run: run_case(*run), runs):
             results[name] = code

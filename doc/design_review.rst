@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. Each finding was checked against the plan and the kit, and the plan was fixed as stated. No
-limit was eased. A second set of cases was found later by reading the plan (R2-1 and R2-2).
+limit was eased. A second set of cases was found later by reading the plan (R2-1 and R2-2), and a
+third by reading the netlists and waveforms of the first cut of the whole macro (RV1 to RV8).
 
 The last column names the bench or run that shows each case and whether it has run. A bench named
 with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot.
@@ -115,3 +116,68 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
        before the rail can bias the comparators.
      - ``stress`` bench (full field, REF_OK held low) with project row ``stress_device_voltage``.
        In CI.
+   * - RV1
+     - A 10 to 200 uA load step with 1 us edges dipped VCORE 33 to 37 mV and overshot it 52 to
+       87 mV, while the rows read a DC sweep only. With the switched-resistor load the first cut
+       dipped 85 mV and overshot 272 mV.
+     - Breaks vcore_low and vcore_high
+     - The ldo bench steps the shared switched-resistor load from 0 and 10 uA to 200 uA and back,
+       and ``vcore_min_v`` and ``vcore_max_v`` take the worst of the DC sweep and the steps. The
+       regulator has a cascoded pMOS mirror and the compensation split into both cascode sources,
+       so either edge moves the pass gate without waiting for the tail. Its ripple rejection above
+       about 2 MHz is lower than the first cut's (doc/failures/ldo.md).
+     - ``ldo`` bench at every corner, 2.0 and 3.4 V, and its mismatch rows. In CI.
+   * - RV2
+     - The full-field rail peak and the largest device voltage pass 3.6 V in the cold, because the
+       rectifier's 20 mA pulses put the rail on the clamp's DC curve near 20 mA.
+     - Device stress, project rows
+     - The rectifier's pass devices and ground switches were widened, which holds tt and ss_cold.
+       The clamp attempts (larger speed-up capacitor, more shunt) failed the weak field or the
+       leakage (doc/failures/clamp.md). The rows at ff_hot and at the cold end stay open.
+     - ``top`` at every corner and at tt and ff_hot at 0 C (rows ``top_device_voltage``,
+       ``top_rail_peak_cold``, ``top_device_voltage_cold``, ``clamp_rail_5ma_cold``). In CI, with
+       the open rows in signoff/pending.
+   * - RV3
+     - The rectifier's comparator inputs drew their bias out of LA and LB, so with the rail charged
+       and no field the coil inputs sat a junction drop below VSS.
+     - Substrate injection, stalled runs
+     - An nMOS floor device from each coil input to VSS, gated by the comparator bias. The iq bench
+       trims the part and counts the rail, VREF and coil currents.
+     - ``nofield`` bench at every corner, 2.0 and 3.4 V (row ``coil_inputs_no_field``) and the
+       ``iq`` bench. In CI.
+   * - RV4
+     - The 8 pF speed-up capacitor with R3 of 8.6 Mohm holds the shunt gate up while the rail
+       rises, so the clamp shunts milliamps through every power-up.
+     - Costs release time and field range
+     - No gate arrangement inside the clamp's topology separates the pulses from the power-up, and
+       a larger capacitor failed the weak field. The cost is kept and measured.
+     - ``clamp_ramp`` bench at every corner in CI (peak 0.42 to 1.58 mA, 5.7 to 36.7 nC on a
+       10 mV/us ramp to 1.8 V); full-field release in ``top``.
+   * - RV5
+     - The loop of the shunt, string and R3 on the 10 nF rail had no stability figure.
+     - Stability not shown
+     - Loop gain by Middlebrook's injection at the shunt gate at 10 uA, 1 mA and 5 mA, codes 0 and
+       31. The bench first checks the method on a known loop.
+     - ``clamp_loop`` bench at every corner (row ``clamp_loop_margin``). In CI.
+   * - RV6
+     - The reset cases at the limits ran on the por block alone with stand-in sources.
+     - Breaks the reset rows in use
+     - A bench of the whole macro: rail ramps of 10 us and 1 ms, a rail that stops at 1.7 V, a sag
+       from 2.4 to 1.2 V at 200 uA and REF_OK 20 us behind the rail. The por bench holds the coil
+       inputs through the coil model, which removed the stalled mismatch run.
+     - ``reset_cases`` bench at every corner with its rows; ``por`` mismatch row in all 16 runs. In
+       CI.
+   * - RV7
+     - POR_N fell to -0.27 V at release and rose to 0.09 V before it.
+     - Core logic sees a false edge
+     - The reset edge into the output stage is current limited, and a small MIM holds POR_N before
+       release.
+     - ``startup`` and ``top`` print the lowest POR_N and the highest POR_N before release (rows
+       ``porn_undershoot`` and ``porn_before_release`` on startup). In CI.
+   * - RV8
+     - Summaries at the top of cells and devices without a sizing reason. The ngspice tester sat
+       inside the clamp bench.
+     - Style
+     - Every device of rect, ldo, bias and por carries its reason beside it. benches/tester.py holds
+       the tester that the clamp, top, iq and core benches import.
+     - Read, not tested.
