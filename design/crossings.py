@@ -91,6 +91,9 @@ def write_report(results, started):
         "``signoff sim``; a row marked missed here is a crossing that binds.",
         "",
     ]
+    note = OUT / "note.txt"
+    if note.exists():
+        lines += [note.read_text().strip(), ""]
     for title, corner, at, benches in CASES:
         heading = f"{title} (corner {corner}{', ' + ', '.join(at) if at else ''})"
         lines += [heading, "-" * len(heading), ""]
