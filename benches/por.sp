@@ -46,7 +46,9 @@ rstep sw_drive SW 1k
 .control
 set num_threads=1
 save v(POR_N) v(VCORE) v(SW)
-tran 100n 650u 0 200n
+* Hold the step to 50 ns. At 200 ns two mismatch runs on the extracted clamp core stopped at
+* release with a timestep too small at VRECT.
+tran 50n 650u 0 50n
 
 * check the release happened
 let porn_peak = maximum(v(POR_N))

@@ -146,7 +146,9 @@ alterparam sag_start=1
 alterparam load_on=0
 alterparam ref_delay=20u
 reset
-tran 100n 400u 0 200n
+* Hold the step to 50 ns. At 200 ns the run on the extracted clamp core stopped at tt with a
+* timestep too small at VRECT at release.
+tran 50n 400u 0 50n
 let porn_peak = maximum(v(POR_N))
 if porn_peak < 0.6
   echo "error: late REF_OK, POR_N never rises through 0.6 V"

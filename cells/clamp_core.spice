@@ -11,7 +11,7 @@ xstring3 gate gate string2 string2 sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps
 * gate speed-up
 * 8 pF from the rail lets the 30 pF shunt gate follow the rectifier's pulses, which the
 * string's fraction of a microamp cannot; without it the full-field rail rippled 0.5 V
-xspeedup VRECT gate cap_cmim w=73u l=73u
+xspeedup VRECT gate cap_cmim w=73u l=73u ; 8 pF, a larger one stalls the weak-field rail at code 0
 
 * shunt
 * 12 mm wide so that 5 mA needs under 0.5 V more gate than 1 uA, 1200 fingers of 10 um

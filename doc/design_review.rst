@@ -151,8 +151,9 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
      - Costs release time and field range
      - No gate arrangement inside the clamp's topology separates the pulses from the power-up, and
        a larger capacitor failed the weak field. The cost is kept and measured.
-     - ``clamp_ramp`` bench at every corner in CI (peak 0.42 to 1.58 mA, 5.7 to 36.7 nC on a
-       10 mV/us ramp to 1.8 V); full-field release in ``top``.
+     - ``clamp_ramp`` bench, run at tt, ss_cold and ff_hot by ``signoff sim`` on 2026-12-24 (peak
+       0.42 to 1.58 mA, 5.7 to 36.7 nC on a 10 mV/us ramp to 1.8 V). No row uses it, so CI does not
+       run it. Full-field release is printed by ``top`` in CI.
    * - RV5
      - The loop of the shunt, string and R3 on the 10 nF rail had no stability figure.
      - Stability not shown

@@ -61,3 +61,12 @@ The reset_cases bench stopped with a timestep too small at VRECT at 726 us of th
 EN rose at a 1.81 V rail and the regulator's pass gate slewed down. First-order Gear moved the stall
 into other cases at every corner, so it was not kept. A largest step of 100 ns in place of 500 ns lets
 the case finish, and all 15 rows of the bench are met at tt, ss_cold and ff_hot.
+
+## Runs on the extracted clamp core stopped at release
+
+Once the whole-macro benches simulated the extracted clamp core, two of the 16 por mismatch runs
+(tt, 2.0 V, samples 3 and one more) and the late-REF_OK case of reset_cases at tt stopped at release
+with a timestep too small at VRECT (CI run of commit 03e27c0 on 2026-12-24). The same decks passed on
+the schematic core. The largest time step of those transients is now 50 ns instead of 200 ns, and
+`signoff sim` of reset_cases at tt, ss_cold and ff_hot and of por at tt with 8 samples at 2.0 and
+3.4 V then measured every run.
