@@ -3,8 +3,6 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python
-CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := clamp clamp_loop clamp_ramp ldo rect startup por reset_cases iq nofield top stress
 CORNERS := tt ss_cold ff_hot
 BENCH ?= top
@@ -32,11 +30,17 @@ tables: venv
 test: venv
 	$(VENV_PY) -m pytest -v tests
 
+# The drawn core's sign-off (about 3 minutes) runs beside the macro's, in the cores that the
+# macro's last long runs leave idle; its output follows the macro's. Either failing fails.
 signoff: rules extracted
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@echo "make: signoff run signoff/clamp_core.toml, beside the macro's"
+	@signoff run signoff/clamp_core.toml > build/clamp_core.signoff.log 2>&1 & core=$$!; \
+	echo "make: signoff run signoff/cerap.toml"; \
+	signoff run signoff/cerap.toml; macro=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "make: signoff run signoff/clamp_core.toml (exit $$drawn)"; \
+	cat build/clamp_core.signoff.log; \
+	test $$macro -eq 0 -a $$drawn -eq 0
 
 pending:
 	@echo "make: signoff/pending, every item not met yet"
