@@ -1,8 +1,10 @@
 CI time
 =======
 
-CI runs ``.ci/run``, which sets up the Python environment, runs the project's tests and then
-``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot with the mismatch samples.
+CI runs ``.ci/run``, which sets up the Python environment, runs the project's tests, draws and checks
+the clamp core, extracts it, and then runs ``signoff run signoff/cerap.toml`` (tt, ss_cold and ff_hot,
+tt and ff_hot at 0 C for the cold rows, the mismatch samples) with ``signoff run
+signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -10,14 +12,70 @@ CI runs ``.ci/run``, which sets up the Python environment, runs the project's te
    * - Run
      - Machine
      - Wall time
-   * - ``signoff run signoff/cerap.toml`` in the working tree, 2026-12-24
+   * - ``bash .ci/run`` in a fresh clone of commit c8890f6 with an empty HOME, 2026-12-24, with four
+       single-thread ngspice runs of the rect bench beside it for part of the time
      - 8 cores
-     - 10 min 32 s (67 min of CPU)
-   * - ``bash .ci/run`` in a fresh clone with an empty HOME, 2026-12-24
+     - 42 min 55 s (267 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
+   * - ``bash .ci/run`` in a fresh clone of commit 4839f30 with an empty HOME, 2026-12-24
      - 8 cores
-     - 12 min 5 s (76 min of CPU), ending in SIGNOFF OPEN
+     - 32 min 37 s (244 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
 
-The longest single bench is ``top`` (trim, then 320 us of full field with first-order Gear). At tt
-it took about 5 minutes in ``signoff sim``, under the 6 minute limit of one run. On a machine with 2
-cores the same run is expected to take about four times as long, because the corners and samples
-then run two at a time.
+The runs of commit 4839f30, by bench, in seconds of one core each (from the times of each run's
+command and log files in build/signoff/cerap/spec of that run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Total
+   * - rect (440 us of weak field from zero, first-order Gear)
+     - 11 (3 corners, 8 mismatch samples)
+     - 552 to 744
+     - 6931
+   * - top (trim, then 320 us of full field)
+     - 5 (3 corners, tt and ff_hot at 0 C)
+     - 453 to 562
+     - 2524
+   * - clamp (trim, 32-code sweep, 5 mA and leakage)
+     - 25 (5 corner runs, 20 samples)
+     - 54 to 109
+     - 2102
+   * - stress (300 us of full field, REF_OK low)
+     - 3
+     - 403 to 456
+     - 1289
+   * - por, startup, reset_cases, nofield, ldo, iq, clamp_loop
+     - 64
+     - 5 to 185
+     - 1787
+
+The weak-field bench is nearly half of the CPU time. Its rail settles slowly because, at code 0, the clamp
+conducts at the weak-field rail and its gate follows R3 and the speed-up capacitor (69 us), and the
+simulator takes steps of tens of picoseconds at every switching edge of the 3.6 mm pass devices and
+2.4 mm ground switches (about 160 000 accepted and 140 000 rejected steps in 500 us at tt). Three
+ways to make it faster were tried at tt and ff_hot, each in a single-thread run of the bench:
+
+- reltol of 1e-3 and 5e-4 in the bench: the run at tt (1e-3) and at ff_hot (5e-4) stopped with a
+  timestep too small at the field source; kept at the project's 1e-4.
+- A largest step of 100 ns in place of 50 ns: the same figure (2.31964 against 2.31965 V at ff_hot)
+  and 10 min 49 s against 10 min 58 s for 50 ns in a run started beside it, so no gain.
+- Starting the rail at 2.6 V by ``.ic``: the operating point failed (the reference stand-in's timer
+  has no DC solution while VREF is in its window), and the run started from zero.
+
+What was kept: the window of the rail minimum starts at 400 us and the run ends at 440 us (an eighth
+shorter, 6 to 12 mV on the safe side, as benches/rect.sp says), the costly project rows are listed
+first so that signoff starts their runs first, and the drawn core's sign-off runs beside the macro's.
+
+Two more runs of the rect bench at tt, 440 us, single-thread and side by side on 2026-12-24, took
+9 min 13 s with the schematic clamp core and 10 min 38 s with the merged extraction, with the same
+number of steps (135 877 and 136 373 accepted). Joining R3's 73 rppd units into the schematic's six
+resistors in the merged netlist gave 10 min 45 s (beside a clamp-bench run), so that was not kept.
+The extraction adds about a seventh; the rest of the cost lies in the macro's transistors.
+
+The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s. With 244 minutes of CPU, 8
+cores need 30.4 minutes for the sign-off alone, and the setup, the tests, the layout and the
+extraction add about a minute and a half before it. Under 30 minutes needs about a tenth less CPU,
+which the benches as they stand do not give without shorter runs or fewer samples than their rows
+need.

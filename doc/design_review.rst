@@ -8,6 +8,9 @@ third by reading the netlists and waveforms of the first cut of the whole macro 
 
 The last column names the bench or run that shows each case and whether it has run. A bench named
 with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot.
+"In CI" names the run of ``bash .ci/run`` on a clean clone of commit 4839f30 on 2026-12-24, whose
+figures the README's Results give; there every row named here was met except those in
+signoff/pending (top_device_voltage, top_rail_peak_cold and top_device_voltage_cold under RV2).
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,9 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
        once and holds the pass gate at VRECT.
      - ``por`` bench (rail ramp of 200 us at 2.0 and 3.4 V) and ``startup`` bench, in CI. Ramps of
        10 us and 1 ms, a rail stopping at 1.7 V, a VCORE sag to 0.95 V and EN falling were run on
-       the por block alone at tt, ss and ff (doc/failures/por.md). The sag with 200 uA on the whole
-       macro and REF_OK 20 us behind the rail have not run.
+       the por block alone at tt, ss and ff (doc/failures/por.md). The whole macro now runs those
+       cases, the sag with 200 uA and REF_OK 20 us behind the rail in the ``reset_cases`` bench (RV6),
+       in CI.
    * - DR2
      - With the shunt gate on R3 the turn-on follows ln R3. Binary segments give unequal steps, and
        the law turns over if the string carries most of the 1 uA.
@@ -55,8 +59,9 @@ with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_
        3.6 V at 5 mA.
      - Breaks clamp_rail_5ma at a 0 C crossing
      - Trim target 2.78 V.
-     - ``clamp`` bench at every corner in CI. The ff and 0 C crossing has not run as a bench; the
-       sizing sweep in design/size_clamp.py gives 3.56 V there at the trimmed code (run of design/size_clamp.py with its default sizes).
+     - ``clamp`` bench at every corner in CI, and at tt and ff_hot at 0 C (row
+       ``clamp_rail_5ma_cold``, 3.416 and 3.551 V in CI). The sizing sweep in design/size_clamp.py
+       gave 3.56 V at ff and 0 C (run of design/size_clamp.py with its default sizes).
    * - DR6
      - Test-mode leakage of the other blocks flows in the trim measurement.
      - Breaks the production trim

@@ -29,49 +29,146 @@ gate lets the gate follow the rectifier's pulses in full field, which the string
 microamp cannot do. It passes no DC, so the string and R3 alone set the turn-on, the trim and the
 leakage.
 
+The rest of the macro is plain. The rectifier's pass devices (3.6 mm a side) conduct only while
+their common-gate comparators see the coil input above VRECT, and an nMOS floor device holds each coil
+input at VSS when there is no field. The regulator's nMOS pair drives a cascoded pMOS mirror, and its
+compensation is split between the two cascode sources, so a load step in either direction moves the
+pass gate without waiting for the tail current. The reset needs REF_OK and the comparator before its
+50 us delay, and its output edge is current limited so that POR_N stays within a millivolt of VSS.
+
+## Layout
+
+Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk (212 by 324 um, doc/clamp_core_layout.png).
+Each string pMOS sits in its own n-well with an n+ ring to its source, and the three are placed in one p+
+guard ring. R3 is 69 equal rppd units of 125 kohm (0.5 by 240.4 um), all in one orientation, with two
+dummies at each end, so the fixed part and the five segments keep their 7, 2, 4, 8, 16 and 32 unit
+ratios. The shunt is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail
+and ground run on split Metal4 spines. The 8 pF cap_cmim lies above the shunt.
+
+signoff/clamp_core.toml signs the core off alone: the kit's DRC, an LVS match, and the `core` bench, which
+trims Magic's extracted netlist at 27 C and reads the rail at 5 mA. layout/rules.py measures LU.b and
+the wide-metal spacing rules on the same GDS (`make rules`). Magic extracts the shunt as 1200 single
+fingers, which would make a full-field run take over 25 minutes, so the whole-macro benches simulate
+build/gds/clamp_core.macro.spice instead. layout/macro_netlist.py writes it from Magic's netlist with
+the fingers merged into the schematic's ten instances and the rppd body nets dropped, keeping 4115 of the
+6081 fF. On the core bench the merged netlist reads the 5 mA rail 3 to 4 mV below Magic's own.
+
 ## Results
 
-Every figure below was made by `bash .ci/run` in a fresh clone on 2026-12-24, which ran
-`signoff run signoff/cerap.toml` (timing in doc/ci_time.rst). No block is drawn yet, so the rows
-that the specification calls "Extracted" are judged on the schematic. "Transistors" marks a row of the whole macro as transistors.
+The table and the figures below come from one run unless another run is named: `bash .ci/run` in a
+fresh clone of commit 4839f30 on 2026-12-24 with an empty HOME, which ran the project's tests,
+`signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 32 min 37 s (244 min of
+CPU) on 8 cores, over the aim of 30 minutes (doc/ci_time.rst). doc/results_table.py wrote the table
+from that run's build/signoff/cerap/spec/table.md. signoff labels each row of the macro "on the
+schematic", because the blocks other than the clamp core have no layout. The Netlist column says what
+each row simulated: every bench that holds the clamp core simulates its extraction (the merged netlist
+described above), and only the ldo bench has no clamp core. The rows that the specification calls
+"Extracted" are therefore judged on the drawn core, and the rows it calls "Schematic" ran with the
+drawn core in place of the schematic one. The full-field rows run the whole macro as transistors.
 
-| Row | Limit | At tt | Worst (where) | Range over corners | Status |
-|---|---|---|---|---|---|
-| Clamp rail at 5 mA, trimmed code | at most 3.6 V | 3.340 V | 3.396 V (ff_hot) | 3.340 to 3.396 V | met, schematic |
-| Clamp turn-on at 1 uA after trim, 27 C | 2.74 to 2.86 V | 2.788 V (code 25) | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
-| The same with mismatch, 20 samples at tt | 2.74 to 2.86 V |  | 2.767 V (sample 18) | 2.767 to 2.793 V | met, schematic |
-| Clamp leakage at 2.2 V, trimmed code | at most 250 nA | 35.5 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | met, schematic |
-| Core rail over 0 to 200 uA, rail 2.0 and 3.4 V | 1.164 to 1.236 V | 1.195 V | 1.194 V (ff_hot, 3.4 V) | 1.194 to 1.196 V | met, schematic |
-| The same with mismatch, 10 samples | 1.164 to 1.236 V |  | 1.193 V | 1.193 to 1.198 V | met, schematic |
-| Regulator phase margin, 0 to 200 uA | at least 45 deg | 94.5 deg | 92.0 deg (ff_hot, 2.0 V) | 92.0 to 96.5 deg | met, schematic |
-| Rail minimum, weak field, 200 uA, code 0 | at least 2.2 V | 2.652 V | 2.326 V (ff_hot) | 2.326 to 2.692 V | met, schematic |
-| Release from zero field, weak field | at most 500 us | 201 us | 213 us (ss_cold) | 196 to 213 us | met, schematic |
-| Core rail at release, weak field | 1.164 to 1.236 V | 1.192 V | 1.1905 V (ff_hot) | 1.1905 to 1.193 V | met, schematic |
-| Lowest POR_N after release and the 200 uA step | at least 0.6 V | 1.132 V | 1.128 V (ff_hot) | 1.128 to 1.138 V | met, schematic |
-| Release with the rail forced at 2.0 and 3.4 V | at most 500 us | 237 / 177 us | 251 us (ss_cold, 2.0 V) | 161 to 251 us | met, schematic |
-| Core rail at release, rail forced | 1.164 to 1.236 V | 1.193 V | 1.192 V (ff_hot, 2.0 V) | 1.192 to 1.194 V | met, schematic |
-| Lowest POR_N after release, rail forced | at least 0.6 V | 1.131 V | 1.128 V (ff_hot, 2.0 V) | 1.128 to 1.136 V | met, schematic |
-| Core rail at release, rail forced, 8 mismatch samples at 2.0 and 3.4 V | at least 1.164 V |  | 1.188 V in the 15 runs that finished | 1.188 to 1.195 V | not measured: one run stalls (signoff/pending) |
-| Quiescent current at 2.5 V, tt | at most 15 uA | 8.38 uA | 8.38 uA | | met, schematic |
-| Core rail error, full field from zero, tt | at most 3 % | 0.93 % | 0.93 % | | met, transistors |
-| Core rail error, full field from zero, every corner | at most 3 % | 0.93 % | 1.00 % (ff_hot) | 0.88 to 1.00 % | met, transistors |
-| Model rail at 5 mA against the extracted clamp | at most 25 mV |  | | | not built (signoff/pending) |
-| Stretch: turn-on within 2.80 V +- 30 mV | 2.77 to 2.83 V | 2.788 V | 2.782 V (ss_cold) | 2.782 to 2.797 V | met, schematic |
-| Stretch: leakage below 100 nA | at most 100 nA | 35.5 nA | 143.5 nA (ff_hot) | 8.9 to 143.5 nA | missed, schematic (gates nothing) |
+| Row | Limit | Worst | Where | Range | Netlist | Status |
+|---|---|---|---|---|---|---|
+| every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 | 3.3955 V | ff_hot | 3.3392 to 3.3955 | extracted clamp core, other blocks schematic | met |
+| 27 C, each process corner: turn-on voltage at 1 uA after the production trim | at least 2.74, at most 2.86 | 2.7813 V | ss_cold | 2.7813 to 2.7961 | extracted clamp core, other blocks schematic | met |
+| 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | at least 2.74, at most 2.86 | 2.7658 V | tt sample 12 | 2.7658 to 2.7938 | extracted clamp core, other blocks schematic | met |
+| turn-on at 1 uA within 2.80 V +- 30 mV after trim | at least 2.77, at most 2.83 | 2.7813 V | ss_cold | 2.7813 to 2.7961 | extracted clamp core, other blocks schematic | met (stretch, gates nothing) |
+| every corner: clamp leakage at a 2.2 V rail, at the trimmed code | at most 250 | 143.59 nA | ff_hot | 8.908 to 143.59 | extracted clamp core, other blocks schematic | met |
+| clamp leakage below 100 nA at a 2.2 V rail | at most 100 | 143.59 nA | ff_hot | 8.908 to 143.59 | extracted clamp core, other blocks schematic | missed (stretch, gates nothing) |
+| every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | at least 1.164 | 1.1733 V | ss_cold vdd=2.0 | 1.1733 to 1.1777 | schematic | met |
+| every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | at most 1.236 | 1.2118 V | ss_cold vdd=2.0 | 1.2066 to 1.2118 | schematic | met |
+| typical process with mismatch: lowest core rail over 0 to 200 uA loads | at least 1.164 | 1.1725 V | tt vdd=2.0 sample 3 | 1.1725 to 1.1801 | schematic | met |
+| typical process with mismatch: highest core rail over 0 to 200 uA loads | at most 1.236 | 1.2121 V | tt vdd=2.0 sample 7 | 1.2056 to 1.2121 | schematic | met |
+| every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | at least 45 | 85.201 deg | ff_hot vdd=2.0 | 85.201 to 86.568 | schematic | met |
+| every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | at least 2.2 | 2.3156 V | ff_hot | 2.3156 to 2.6926 | extracted clamp core, other blocks schematic | met |
+| every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | at most 500 | 216.38 us | ss_cold | 192.44 to 216.38 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, lower bound of regulation | at least 1.164 | 1.1876 V | ff_hot | 1.1876 to 1.195 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, upper bound of regulation | at most 1.236 | 1.195 V | ss_cold | 1.1876 to 1.195 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | at least 0.6 | 1.1751 V | ff_hot | 1.1751 to 1.1806 | extracted clamp core, other blocks schematic | met |
+| every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | at most 500 | 259.6 us | ss_cold vdd=2.0 | 166.03 to 259.6 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at least 1.164 | 1.1915 V | ff_hot vdd=2.0 | 1.1915 to 1.1998 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at most 1.236 | 1.1998 V | tt vdd=3.4 | 1.1915 to 1.1998 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release through the 200 uA load step, rail forced at 2.0 and 3.4 V | at least 0.6 | 1.1786 V | ff_hot vdd=2.0 | 1.1786 to 1.1812 | extracted clamp core, other blocks schematic | met |
+| typical process with mismatch: core rail at reset release | at least 1.164 | 1.1905 V | tt vdd=2.0 sample 5 | 1.1905 to 1.2025 | extracted clamp core, other blocks schematic | met |
+| typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | at most 15 | 11.438 uA | tt vdd=2.5 | 11.438 to 11.438 | extracted clamp core, other blocks schematic | met |
+| typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9024 % | tt | 1.9024 to 1.9024 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9928 % | ss_cold | 1.5099 to 1.9928 | extracted clamp core, other blocks schematic | met |
+| Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 |  |  |  | model | not measured |
+| typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 | 2.5951 V | tt sample 5 | 2.5951 to 2.64 | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.7459 V | ff_hot temp=0 | 3.6218 to 3.7459 | extracted clamp core, other blocks schematic | missed |
+| tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.7795 V | ff_hot temp=0 | 3.6612 to 3.7795 | extracted clamp core, other blocks schematic | missed |
+| 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | at least 1 | 5.475 mV | ff_hot | 5.475 to 6.087 | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | at most 2 | 0.759 mV | ff_hot | 0.049 to 0.759 | extracted clamp core, other blocks schematic | met |
+| every corner: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.5976 V | ff_hot | 3.505 to 3.5976 | extracted clamp core, other blocks schematic | met |
+| every corner: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.6354 V | ff_hot | 3.5535 to 3.6354 | extracted clamp core, other blocks schematic | missed |
+| every corner: largest of the rail, LA, LB and LA - LB under full field with REF_OK held low | at most 3.6 | 3.3624 V | ss_cold | 2.8571 to 3.3624 | extracted clamp core, other blocks schematic | met |
+| every corner: time from EN rising to 0.35 uA out of the bias block, rail at 2.0 and 3.4 V | at most 5 | 0.04687 us | ss_cold vdd=3.4 | 0.01269 to 0.04687 | schematic | met |
+| every corner: lowest POR_N over the start-up from zero field, release included | at least -0.1 | -0.00064978 V | ss_cold | -0.00064978 to -0.00045923 | extracted clamp core, other blocks schematic | met |
+| every corner: highest POR_N from zero field until 1 us before release | at most 0.3 | 0.0034061 V | ss_cold | 0.0023213 to 0.0034061 | extracted clamp core, other blocks schematic | met |
+| every corner: time from a 10 us rail ramp to vdd to reset release | at most 500 | 94.861 us | ss_cold | 64.737 to 94.861 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release after a 10 us rail ramp, lower bound of regulation | at least 1.164 | 1.1937 V | ff_hot | 1.1937 to 1.1949 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release after a 10 us rail ramp, upper bound of regulation | at most 1.236 | 1.1949 V | tt | 1.1937 to 1.1949 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release, 10 us rail ramp | at least 0.6 | 1.1919 V | ff_hot | 1.1919 to 1.1942 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N over the run, 10 us rail ramp | at least -0.1 | -0.00061019 V | ss_cold | -0.00061019 to -0.00016753 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release during a 1 ms rail ramp, lower bound of regulation | at least 1.164 | 1.1929 V | ff_hot | 1.1929 to 1.1951 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release during a 1 ms rail ramp, upper bound of regulation | at most 1.236 | 1.1951 V | ss_cold | 1.1929 to 1.1951 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release, 1 ms rail ramp | at least 0.6 | 1.1917 V | ff_hot | 1.1917 to 1.1942 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N over the run, 1 ms rail ramp | at least -0.1 | -0.00058531 V | ff_hot | -0.00058531 to -0.0004189 | extracted clamp core, other blocks schematic | met |
+| every corner: highest POR_N while the rail stops at 1.7 V | at most 0.3 | 0.0030026 V | ss_cold | 0.0018806 to 0.0030026 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | at least 1.164 | 1.185 V | ff_hot | 1.185 to 1.1897 | extracted clamp core, other blocks schematic | met |
+| every corner: time from a 200 us rail ramp to reset release, REF_OK 20 us behind the reference | at most 500 | 270.49 us | ss_cold | 177.86 to 270.49 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release with REF_OK 20 us behind the reference, lower bound | at least 1.164 | 1.1936 V | ss_cold | 1.1936 to 1.1968 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release with REF_OK 20 us behind the reference, upper bound | at most 1.236 | 1.1968 V | ff_hot | 1.1936 to 1.1968 | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release with REF_OK 20 us behind the reference | at least 0.6 | 1.1918 V | ff_hot | 1.1918 to 1.1942 | extracted clamp core, other blocks schematic | met |
+| every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | at most 300 | 1.4541 mV | ff_hot vdd=3.4 | 0.0061588 to 1.4541 | extracted clamp core, other blocks schematic | met |
+| every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 | 81.86 deg | ss_cold | 81.86 to 83.19 | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 | 3.5505 V | ff_hot temp=0 | 3.4159 to 3.5505 | extracted clamp core, other blocks schematic | met |
 
-The project's own rows, in the same run:
+The drawn core alone (signoff/clamp_core.toml, Magic's full netlist) ends in SIGNOFF PASS in the same
+run: DRC clean, LVS matched, the layout fault (a trim segment's via left out) caught, and the `core`
+bench reads the rail at 5 mA, at the code trimmed at 27 C, as 3.3407 V at tt, 3.3485 V at ss_cold
+and 3.3973 V at ff_hot (at most 3.6 V).
 
-| Row | Limit | At tt | Worst (where) | Range over corners | Status |
-|---|---|---|---|---|---|
-| Smallest turn-on step over the 32 codes | at least 1 mV | 5.7 mV | 5.5 mV (ff_hot) | 5.5 to 6.1 mV | met, schematic |
-| Test-mode reading against the bare clamp core | at most 2 mV | 0.07 mV | 0.32 mV (ff_hot) | 0.04 to 0.32 mV | met, schematic |
-| Rail peak in full field, trimmed code after release | at most 3.6 V | 3.530 V | 3.581 V (ff_hot) | 3.482 to 3.581 V | met, transistors |
-| Largest of rail, LA, LB, LA - LB in full field | at most 3.6 V | 3.650 V | 3.690 V (ff_hot) | 3.621 to 3.690 V | missed (signoff/pending) |
-| The same with REF_OK held low | at most 3.6 V | 3.217 V | 3.422 V (ss_cold) | 2.923 to 3.422 V | met, transistors |
+The untrimmed turn-on at code 0 (`von_untrim_v` of the clamp bench, same run) spans 2.4627 to
+2.4777 V over the 20 mismatch samples at tt (mean 2.4699 V, standard deviation 4.1 mV). Over the
+process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at ss_cold. The trim chose
+code 25 at tt (24 in one sample), 12 at ss_cold and 30 at ff_hot.
 
-Other figures of the clamp bench at 27 C: the trim chose code 25 at tt, 12 at ss_cold and 30 at
-ff_hot, and the untrimmed turn-on at code 0 spans 2.25 V (ff) to 2.69 V (ss), 2.47 V at tt. The plots
-doc/trim_law.png and doc/clamp_iv.png show the law and the I-V of the schematic clamp core.
+doc/trim_law.png and doc/clamp_iv.png show the trim law and the clamp's I-V; doc/plots.py draws them
+from its own ngspice runs of the schematic clamp core (`make plots`). doc/clamp_core_layout.png, drawn
+by doc/layout_plot.py from the built GDS, shows the drawn core.
+
+These rows are still open and listed in signoff/pending, with their attempts:
+
+- Under full field at ff_hot the largest device voltage is 3.635 V, and at 0 C the rail peak
+  (3.622 and 3.746 V at tt and ff) and the device voltage (3.661 and 3.780 V) pass 3.6 V. The rectifier
+  delivers each half-cycle as a pulse of about 20 mA, so the peak follows the clamp's DC curve near
+  20 mA. The attempts and their costs are in doc/failures/clamp.md; the next step needs a change of
+  architecture, such as a shunt on the coil side.
+- The model row (model_rail_5ma) has no bench yet. The relations, the model, the circuit faults and the
+  datasheet are not built yet.
+
+Other costs that a user should know:
+
+- The weak-field rows run the part at code 0, the lowest turn-on, where the untrimmed clamp already
+  conducts at the weak-field rail. The rail minimum at ff_hot (2.3156 V) is set by the clamp
+  there, and it bounds every trimmed code from below.
+- The 8 pF speed-up capacitor lifts the shunt gate while the rail rises. On a 10 mV/us ramp to 1.8 V
+  at code 0 the clamp shunts 0.42 mA (ss_cold) to 1.58 mA (ff_hot) at its peak (`clamp_ramp` bench,
+  `signoff sim` runs of 2026-12-24; not in CI, because no row uses it). Full-field release took
+  172.6 us at tt, 184.7 us at ss_cold and 172.6 us at ff_hot in the CI run above (`top`), against
+  84 us before the capacitor was added (doc/failures/clamp.md).
+- The regulator's inner loop is lightly damped above a few MHz: in the ldo bench's AC run with the
+  rail as the source at 200 uA, the rejection falls to 0.8 dB at 8.4 MHz at tt and to 0 dB at ss_cold,
+  and a load step rings at 8 to 9 MHz for about three cycles (`signoff sim` runs of 2026-12-24,
+  doc/failures/ldo.md). At the rectifier's 250 kHz ripple the CI run above gives a rejection of
+  28.9 to 33.6 dB.
+- At the crossings (doc/crossings.rst, `make crossings`, not in CI) the untrimmed turn-on at code 0
+  spans 2.47 V at tt to 2.73 V with ss MOS and bcs passives, and every code that the trim chose read
+  2.78 to 2.80 V. With the rail forced at 3.4 V at ss and 0 C the quiescent bench reads 5.2 mA, because
+  the rail then lies above the clamp's cold turn-on and the clamp does its job; the quiescent row is
+  specified at 2.5 V.
+- The stretch row on leakage, which gates nothing, misses at ff_hot (143.6 nA against 100 nA); the
+  leakage row itself (at most 250 nA) is met.
 
 ## Use
 
@@ -83,9 +180,14 @@ signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | Sets up the Python environment and simulates the whole macro at tt from zero field to regulation (bench `top`), printing its figures |
-| `make check` | What CI runs: the project's tests (`pytest`), `signoff run` on every configuration in signoff/, and the pending list |
+| `make check` | What CI runs: the project's tests (`pytest`), the GDS and its rule check, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list |
 | `make sim BENCH=clamp CORNER=ss_cold` | One bench at one corner |
 | `make tables` | gm/ID tables of the sg13_hv devices into build/gmid |
+| `make gds` | Draws the clamp core into build/gds/clamp_core.gds |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS |
+| `make extracted` | Extracts the core with `signoff extract` and writes the whole-macro netlist |
+| `make crossings` | Runs each block's shortest bench at the crossings and writes doc/crossings.rst (not in CI, about 20 minutes on 8 cores) |
+| `make plots` | Redraws the PNGs in doc/ |
 | `make test` | The project's tests alone |
 
 The test command of the project is `make check`; `.ci/run` installs what it needs and calls it.
@@ -125,8 +227,9 @@ same program with ngspice as the tester.
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block, and the top level cerap.spice with estimated wire loads |
 | benches/ | ngspice decks, the command benches clamp.py and top.py, and the bench fixtures in benches/common |
-| design/ | gm/ID table generator and sizing scripts |
+| design/ | gm/ID table generator, sizing scripts, and the crossing runs with their configuration |
+| layout/ | The clamp core's layout script, the own rule check and the whole-macro netlist writer |
 | trim/ | The production trim program |
-| tests/ | Known-answer tests of the trim program |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures and the CI time record |
+| tests/ | Known-answer tests of the trim program, the rule check and the netlist writer; the layout fault in tests/faults |
+| signoff/ | The two sign-off configurations, their locked limits and the pending list |
+| doc/ | Design review, design failures, crossings, the CI time record and the plots |
