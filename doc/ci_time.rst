@@ -74,8 +74,13 @@ number of steps (135 877 and 136 373 accepted). Joining R3's 73 rppd units into 
 resistors in the merged netlist gave 10 min 45 s (beside a clamp-bench run), so that was not kept.
 The extraction adds about a seventh; the rest of the cost lies in the macro's transistors.
 
-The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s. With 244 minutes of CPU, 8
-cores need 30.4 minutes for the sign-off alone, and the setup, the tests, the layout and the
-extraction add about a minute and a half before it. Under 30 minutes needs about a tenth less CPU,
-which the benches as they stand do not give without shorter runs or fewer samples than their rows
-need.
+The clamp bench was tried with each reading found on a 50 mV grid first and then read on the
+10 mV grid points around it alone, a quarter of the points: the same figures at tt, ss_cold and
+ff_hot, and the same time (51 to 57 s a run, ``signoff sim`` of 2026-12-24), because the start of
+each DC sweep costs more than its points. Not kept.
+
+The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s. The setup, the tests, the
+layout and the extraction took 31 s, and ``signoff run signoff/cerap.toml`` 32 min 7 s, with the
+drawn core's sign-off beside it for its first 3 minutes. 244 minutes of CPU need 30.5 minutes on 8
+cores even without a gap, so under 30 minutes needs about a tenth less CPU, which the benches as they
+stand do not give without shorter runs or fewer samples than their rows need.
