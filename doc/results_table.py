@@ -14,10 +14,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Benches that instantiate the whole macro or the clamp core, so they simulate the extracted core
-WITH_CORE = {"clamp", "clamp_loop", "iq", "nofield", "por", "rect", "reset_cases", "startup",
-             "stress", "top"}
+# Benches that instantiate the whole macro, so they simulate the extracted core, and the one that
+# simulates the core alone
+WITH_CORE = {"clamp", "iq", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
+CORE_ALONE = {"clamp_loop"}
 ROOT = Path(__file__).resolve().parent.parent
+# The netlist words that open a row's text, which the Netlist column replaces
+PREFIX = re.compile(r"^(Extracted clamp core alone|Extracted clamp core, other blocks schematic|Schematic|Extracted"
+                    r"|Transistors|Stretch)[,:]\s*")
 
 
 def rows_by_about(config):
@@ -29,7 +33,7 @@ def rows_by_about(config):
         rows += tomllib.loads((ROOT / include).read_text()).get("spec", [])
     found = {}
     for row in rows:
-        about = row.get("about", row["name"]).strip()
+        about = PREFIX.sub("", row.get("about", row["name"]).strip())
         found[about] = row["figure"].split(".", 1)[0]
     return found
 
@@ -54,12 +58,15 @@ def main(argv):
             print(f"results_table: unparsed line: {line}", file=sys.stderr)
             return 1
         row, limit, worst, unit, where, least, greatest, status = cells
-        bench = benches.get(row)
+        words = PREFIX.sub("", row)
+        bench = benches.get(words)
         if bench is None:
             print(f"results_table: no row in {config} reads '{row}'", file=sys.stderr)
             return 1
         if bench == "model":
             netlist = "model"
+        elif bench in CORE_ALONE:
+            netlist = "extracted clamp core alone"
         elif bench in WITH_CORE:
             netlist = "extracted clamp core, other blocks schematic"
         else:
@@ -67,7 +74,6 @@ def main(argv):
         verdict = "met" if status.startswith("met") else "missed" if status.startswith("missed") else status
         if "(stretch)" in status:
             verdict += " (stretch, gates nothing)"
-        words = re.sub(r"^(Extracted clamp core, other blocks schematic|Schematic|Extracted|Transistors|Stretch)[,:]\s*", "", row)
         span = f"{least} to {greatest}" if least and greatest else ""
         figure = f"{worst} {unit}".strip() if worst else ""
         print(f"| {words} | {limit} | {figure} | {where} | {span} | {netlist} | {verdict} |")

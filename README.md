@@ -120,7 +120,7 @@ drawn core in place of the schematic one. The full-field rows run the whole macr
 | every corner: core rail at release with REF_OK 20 us behind the reference, upper bound | at most 1.236 | 1.1968 V | ff_hot | 1.1936 to 1.1968 | extracted clamp core, other blocks schematic | met |
 | every corner: lowest POR_N after release with REF_OK 20 us behind the reference | at least 0.6 | 1.1918 V | ff_hot | 1.1918 to 1.1942 | extracted clamp core, other blocks schematic | met |
 | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | at most 300 | 1.4541 mV | ff_hot vdd=3.4 | 0.0061588 to 1.4541 | extracted clamp core, other blocks schematic | met |
-| every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 | 81.86 deg | ss_cold | 81.86 to 83.19 | extracted clamp core, other blocks schematic | met |
+| every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 | 81.86 deg | ss_cold | 81.86 to 83.19 | extracted clamp core alone | met |
 | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 | 3.5505 V | ff_hot temp=0 | 3.4159 to 3.5505 | extracted clamp core, other blocks schematic | met |
 
 The drawn core alone (signoff/clamp_core.toml, Magic's full netlist) ends in SIGNOFF PASS in the same
