@@ -12,7 +12,7 @@ signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
    * - Run
      - Machine
      - Wall time
-   * - ``bash .ci/run`` in a fresh clone of commit c8890f6 with an empty HOME, 2026-12-24, with four
+   * - ``bash .ci/run`` in a fresh clone of commit c8890f6 with an empty HOME, 2026-12-24, with several
        single-thread ngspice runs of the rect bench beside it for part of the time
      - 8 cores
      - 42 min 55 s (267 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
