@@ -19,6 +19,10 @@ signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
    * - ``bash .ci/run`` in a fresh clone of commit 4839f30 with an empty HOME, 2026-12-24
      - 8 cores
      - 32 min 37 s (244 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
+   * - ``bash .ci/run`` in a fresh clone of commit 1c94ea4 (the same benches, README and docs
+       changed) with an empty HOME, 2026-12-24, with no other run of the project beside it
+     - 8 cores
+     - 39 min 22 s (291 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS, with the same figures
 
 The runs of commit 4839f30, by bench, in seconds of one core each (from the times of each run's
 command and log files in build/signoff/cerap/spec of that run):
@@ -79,8 +83,10 @@ The clamp bench was tried with each reading found on a 50 mV grid first and then
 ff_hot, and the same time (51 to 57 s a run, ``signoff sim`` of 2026-12-24), because the start of
 each DC sweep costs more than its points. Not kept.
 
-The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s. The setup, the tests, the
-layout and the extraction took 31 s, and ``signoff run signoff/cerap.toml`` 32 min 7 s, with the
-drawn core's sign-off beside it for its first 3 minutes. 244 minutes of CPU need 30.5 minutes on 8
-cores even without a gap, so under 30 minutes needs about a tenth less CPU, which the benches as they
-stand do not give without shorter runs or fewer samples than their rows need.
+The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s, and the run of 1c94ea4 by
+9 min 22 s. The setup, the tests, the layout and the extraction took 31 s in the first, and
+``signoff run signoff/cerap.toml`` 32 min 7 s, with the drawn core's sign-off beside it for its first
+3 minutes. The second ran the same simulations with a fifth more CPU time, so the same work varies by
+that much on this machine from run to run. 244 minutes of CPU need 30.5 minutes on 8 cores even
+without a gap, so under 30 minutes needs at least a tenth less CPU, which the benches as they stand
+do not give without shorter runs or fewer samples than their rows need.

@@ -58,7 +58,8 @@ the fingers merged into the schematic's ten instances and the rppd body nets dro
 The table and the figures below come from one run unless another run is named: `bash .ci/run` in a
 fresh clone of commit 4839f30 on 2026-12-24 with an empty HOME, which ran the project's tests,
 `signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 32 min 37 s (244 min of
-CPU) on 8 cores, over the aim of 30 minutes (doc/ci_time.rst). doc/results_table.py wrote the table
+CPU) on 8 cores, over the aim of 30 minutes. The same run of commit 1c94ea4, with the same benches,
+gave the same figures in 39 min 22 s (doc/ci_time.rst). doc/results_table.py wrote the table
 from that run's build/signoff/cerap/spec/table.md. signoff labels each row of the macro "on the
 schematic", because the blocks other than the clamp core have no layout. The Netlist column says what
 each row simulated: every bench that holds the clamp core simulates its extraction (the merged netlist
