@@ -18,6 +18,8 @@ from pathlib import Path
 # simulates the core alone
 WITH_CORE = {"clamp", "iq", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
 CORE_ALONE = {"clamp_loop"}
+# Benches of blocks without the clamp core, which run on schematics alone
+SCHEMATIC_ONLY = {"ldo"}
 ROOT = Path(__file__).resolve().parent.parent
 # The netlist words that open a row's text, which the Netlist column replaces
 PREFIX = re.compile(r"^(Extracted clamp core alone|Extracted clamp core, other blocks schematic|Schematic|Extracted"
@@ -69,8 +71,11 @@ def main(argv):
             netlist = "extracted clamp core alone"
         elif bench in WITH_CORE:
             netlist = "extracted clamp core, other blocks schematic"
-        else:
+        elif bench in SCHEMATIC_ONLY:
             netlist = "schematic"
+        else:
+            print(f"results_table: bench '{bench}' of row '{row}' is in no netlist list", file=sys.stderr)
+            return 1
         verdict = "met" if status.startswith("met") else "missed" if status.startswith("missed") else status
         if "(stretch)" in status:
             verdict += " (stretch, gates nothing)"
