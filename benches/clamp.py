@@ -7,6 +7,13 @@ from tester import FORCED_A, SWEEP_V, TRIM_TEMP_C, ReadingError, corner_environm
 
 SHUNTED_A = 5e-3
 LEAK_RAIL_V = 2.2
+TRIM_SWEEP_FILE = "trim_sweep.csv"
+
+
+def write_sweep(path, sweep):
+    # Write the 32 readings for the datasheet
+    lines = ["code,rail_v"] + [f"{code},{volts:.5f}" for code, volts in enumerate(sweep)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -22,6 +29,7 @@ def main():
     # Sweep all codes at 27 C for the law's steps
     sweep = [tester.rail(code) for code in range(32)]
     steps_mv = [(sweep[code + 1] - sweep[code]) * 1e3 for code in range(31)]
+    write_sweep(corner["workdir"] / TRIM_SWEEP_FILE, sweep)
     tester.set_code(result.code)
     macro = tester.forced("vforce", FORCED_A, TRIM_TEMP_C)
     bare = tester.forced("ebare", FORCED_A, TRIM_TEMP_C)

@@ -46,6 +46,8 @@ vinj inj 0 dc 0 ac 0
 .control
 set num_threads=1
 option klu=0
+set wr_singlescale
+set wr_vecnames
 
 * ---- regulation over DC loads, 0 to 200 uA
 dc iload 0 200u 10u
@@ -53,6 +55,9 @@ meas dc vcore_dc_min_v min v(vcore)
 meas dc vcore_dc_max_v max v(vcore)
 set dc_min = $&vcore_dc_min_v
 set dc_max = $&vcore_dc_max_v
+
+* write the DC sweep for the datasheet
+wrdata ldo_dc.txt v(vcore)
 
 * ---- quiescent at zero load
 op
@@ -134,7 +139,11 @@ end
 print pm_deg
 print ugf_hz
 
-* ---- rail rejection at 200 uA
+* ---- rail rejection at 200 uA, with the loop closed at FB
+* Shrink the AC loop break (1 GH to VCORE, 1 F to the test source) so the rejection and the
+* transient below see the loop closed. With the loop open the rejection read 7 dB at 10 kHz.
+alter lbrk = 1n
+alter cinj = 1f
 alter vinj acmag=0
 alter vsup acmag=1
 alter iload dc = 200u
@@ -142,14 +151,14 @@ ac dec 20 10k 10meg
 let rej = db(v(vrect) / v(vcore))
 meas ac psrr_250k_db find rej at=250k
 meas ac psrr_1meg_db find rej at=1meg
+
+* write the rejection for the datasheet
+wrdata ldo_rejection.txt rej
+
 alter vsup acmag=0
 alter iload dc = 0
 
 * ---- start-up and load steps, with the loop closed at FB
-* Shrink the AC loop break (1 GH to VCORE, 1 F to the test source) so the transient sees
-* the loop closed.
-alter lbrk = 1n
-alter cinj = 1f
 tran 20n 260u
 meas tran vcore_off_v find v(vcore) at=19u
 meas tran ib_off_a find i(vpor) at=19u
@@ -203,6 +212,18 @@ print vcore_max_v
 * largest voltage across the pass device's gate oxide (gate to source and gate to drain)
 let vox = max(abs(v(vrect) - v(xldo.gp)), abs(v(xldo.gp) - v(vcore)))
 meas tran pass_vox_max_v max vox
+
+* write the 10 to 200 uA steps for the datasheet
+* Resample onto a 50 ns grid in a new plot to keep the file small. The measures above read
+* the transient's own points.
+set step_plot = $curplot
+setplot new
+let step_time = 170u + vector(1801) * 50n
+setscale step_time
+let vcore = interpolate({$step_plot}.v(vcore))
+let sw_full = interpolate({$step_plot}.v(sw_full))
+wrdata ldo_step.txt vcore sw_full
+setplot $step_plot
 
 * ---- disabled by REF_OK low, current from VREF and from the rail at no load
 alter vrok dc = 0

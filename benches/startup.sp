@@ -40,6 +40,19 @@ set num_threads=1
 save v(POR_N) v(VCORE) v(SW) v(VRECT)
 tran 100n 650u 0 50n
 
+* write the start-up for the datasheet on a 0.5 us grid
+set wr_singlescale
+set wr_vecnames
+set startup_plot = $curplot
+setplot new
+let startup_time = vector(1301) * 0.5u
+setscale startup_time
+let vrect = interpolate({$startup_plot}.v(vrect))
+let vcore = interpolate({$startup_plot}.v(vcore))
+let por_n = interpolate({$startup_plot}.v(por_n))
+wrdata startup.txt vrect vcore por_n
+setplot $startup_plot
+
 * check the release happened
 let porn_peak = maximum(v(POR_N))
 if porn_peak < 0.6

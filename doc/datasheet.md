@@ -1,0 +1,241 @@
+# Cerap datasheet
+
+Cerap is the power entry of a battery-free sensor tag on IHP SG13G2. A 125 kHz coil on LA and LB feeds
+a full-wave active rectifier, which charges the rail VRECT on your external 10 nF capacitor. A trimmed
+shunt clamp holds VRECT below 3.6 V, a low-dropout regulator makes the 1.2 V core rail VCORE from it,
+and a hysteretic comparator holds your tag in reset (POR_N low) until VCORE is in regulation and your
+reference reports good on REF_OK.
+
+The clamp is a diode-string-triggered shunt. Three diode-connected sg13_hv pMOS, each in its own n-well
+with its body on its source, feed the tapped rppd resistor R3 to VSS, and the gate of a 12 mm sg13_hv
+nMOS shunt sits on top of R3. No junction is forward-biased into the substrate, so the string leaks far
+less than a string of junction diodes. The five TRIM pins short binary-weighted segments of R3. The
+turn-on follows the logarithm of R3, so code 0 gives the lowest turn-on (about 2.47 V at tt) and each
+code raises it, in steps from about 6 mV at code 0 to about 100 mV at code 31. An 8 pF capacitor from
+the rail to the shunt gate lets the shunt follow the rectifier's pulses in full field. Cerap has no
+clocked logic, so TRIM[4:0] and TEST are static inputs.
+
+## Pins
+
+The pins are those of the subcircuit `cerap` in cells/cerap.spice, in this order.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| LA, LB | analog in | coil | Rectifier inputs from the parallel-tuned coil, differential. Each is held at VSS when there is no field |
+| VRECT | supply out | rail | Rectified rail. Connect 10 nF from VRECT to VSS outside the macro |
+| VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA. You must place 100 pF from VCORE to VSS on chip |
+| VREF | analog in | 1.2 V | Reference from your tag's bandgap. It may be 0 V or undriven in test mode |
+| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value. Low asserts the reset at once |
+| POR_N | digital out | VCORE | Reset, low while asserted and whenever VCORE is absent |
+| TRIM0 to TRIM4 | digital in | 1.2 V | Clamp trim code, TRIM0 is the LSB. MOS gates only |
+| TEST | digital in | VRECT | High (tied to VRECT) turns off the regulator, reset, bias and rectifier comparators for the trim. Tie to VSS in use |
+| VSS | ground | | Ground and substrate |
+
+TRIM, TEST and REF_OK have no pull resistor, because its current would flow in the trim measurement,
+so you must drive all three.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Temperature | 0 to 60 C |
+| VRECT, for the regulator and reset rows | 2.0 to 3.4 V |
+| Coil | 125 kHz, parallel-tuned, up to 12 V open-circuit swing |
+| Weak field, for the rectifier and start-up rows | 2.8 V peak differential at LA and LB |
+| VREF | 1.2 V from your reference, with REF_OK |
+| TRIM high level | 1.2 V within 3 % (1.164 to 1.236 V), from the 1.2 V domain |
+| VCORE load | 0 to 200 uA, with 100 pF on chip |
+| VRECT capacitor | 10 nF, external |
+
+The testbenches model the coil as 64 uH, 25.3 nF and 1.0 kohm in parallel (Q of 20 at 125 kHz), so
+full field delivers about 6 mA into the clamped rail.
+
+## Electrical characteristics
+
+Each line of the table is one row of the sign-off, with the words of that row (signoff/cerap.toml and
+its locked include signoff/cerap.limits.toml). Min and max are taken over every corner, rail and
+mismatch sample that the row runs at (tt at 27 C, ss_cold at 0 C, ff_hot at 60 C, and 0 C for the
+cold rows). Typical is the tt value, at each rail where the row runs at two. A row that runs only
+mismatch samples or only at 0 C has no typical. The Netlist column says what the bench simulated:
+"extracted" is the whole macro with the merged extraction of the drawn clamp core
+(build/gds/clamp_core.macro.spice) and the other blocks as schematics, "extracted (core alone)" is
+the drawn clamp core by itself, "schematic" is the regulator's own bench, and "model" is the Verilog-A
+model against the extracted core.
+
+The table was written by doc/datasheet_table.py from the spec/values.csv of the run named below it.
+That run was made before the model bench and the relations bench existed, so their rows read "not
+measured in this run".
+
+<!-- datasheet_table.py begin -->
+| Parameter | Condition | Min | Typical | Max | Limit | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| **Clamp** | | | | | | | |
+| Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7813 | 2.7881 | 2.7961 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
+| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7658 |  | 2.7938 | 2.74 to 2.86 | V | extracted |
+| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.475 | 5.712 | 6.087 | at least 1 | mV | extracted |
+| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.049 | 0.102 | 0.759 | at most 2 | mV | extracted |
+| VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.3392 | 3.3392 | 3.3955 | at most 3.6 | V | extracted |
+| VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4159 |  | 3.5505 | at most 3.6 | V | extracted |
+| Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 8.908 | 35.52 | 143.59 | at most 250 (stretch at most 100) | nA | extracted |
+| Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 81.86 | 82.05 | 83.19 | at least 45 | deg | extracted (core alone) |
+| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.505 | 3.548 | 3.5976 | at most 3.6 | V | extracted |
+| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6218 |  | 3.7459 | at most 3.6 | V | extracted |
+| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5535 | 3.5895 | 3.6354 | at most 3.6 | V | extracted |
+| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6612 |  | 3.7795 | at most 3.6 | V | extracted |
+| **Rectifier** | | | | | | | |
+| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.3156 | 2.6404 | 2.6926 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5951 |  | 2.64 | at least 2.2 | V | extracted |
+| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0061588 | 0.015899 (VRECT 2.0 V), 0.066016 (VRECT 3.4 V) | 1.4541 | at most 300 | mV | extracted |
+| **Regulator** | | | | | | | |
+| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1733 | 1.1749 (VRECT 2.0 V), 1.1771 (VRECT 3.4 V) | 1.1777 | at least 1.164 | V | schematic |
+| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2066 | 1.2094 (VRECT 2.0 V), 1.208 (VRECT 3.4 V) | 1.2118 | at most 1.236 | V | schematic |
+| VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1725 |  | 1.1801 | at least 1.164 | V | schematic |
+| VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2056 |  | 1.2121 | at most 1.236 | V | schematic |
+| Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 85.201 | 85.857 (VRECT 2.0 V), 86.132 (VRECT 3.4 V) | 86.568 | at least 45 | deg | schematic |
+| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.5099 | 1.9024 | 1.9928 | at most 3 | % | extracted |
+| **Reset** | | | | | | | |
+| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 192.44 | 200.5 | 216.38 | at most 500 | us | extracted |
+| VCORE at release | every corner: core rail at reset release | 1.1876 | 1.192 | 1.195 | 1.164 to 1.236 | V | extracted |
+| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.1751 | 1.1792 | 1.1806 | at least 0.6 | V | extracted |
+| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0023213 | 0.0030999 | 0.0034061 | at most 0.3 | V | extracted |
+| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 166.03 | 243.27 (VRECT 2.0 V), 184.02 (VRECT 3.4 V) | 259.6 | at most 500 | us | extracted |
+| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1915 | 1.1926 (VRECT 2.0 V), 1.1998 (VRECT 3.4 V) | 1.1998 | 1.164 to 1.236 | V | extracted |
+| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018806 | 0.0026167 | 0.0030026 | at most 0.3 | V | extracted |
+| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.185 | 1.1883 | 1.1897 | at least 1.164 | V | extracted |
+| **Quiescent current** | | | | | | | |
+| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 11.438 | 11.438 | 11.438 | at most 15 | uA | extracted |
+| **Model and relations** | | | | | | | |
+| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations |  | not measured in this run |  | at most 25 | mV | model against extracted core |
+| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps |  | not measured in this run |  | at most 8 | mV | extracted (core alone) |
+| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps |  | not measured in this run |  | at most 15 | % | extracted (core alone) |
+
+Figures from one run: bash .ci/run in a fresh clone of commit 1c94ea4 with an empty HOME on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+<!-- datasheet_table.py end -->
+
+The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 1c94ea4 run)
+spans 2.4627 to 2.4777 V over the 20 mismatch samples at tt, with a mean of 2.4699 V and a standard
+deviation of 4.1 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
+ss_cold. The trim chose code 25 at tt (24 in one mismatch sample), 12 at ss_cold and 30 at ff_hot.
+
+## What is not met
+
+These rows of the sign-off miss the specification's 3.6 V in the 1c94ea4 run and stand open in
+signoff/pending:
+
+- Under full field at ff_hot, the largest of VRECT, LA, LB and LA - LB peaks at 3.6354 V.
+- Under full field at 0 C, VRECT peaks at 3.6218 V (tt) and 3.7459 V (ff), and the largest device
+  voltage reaches 3.6612 V (tt) and 3.7795 V (ff).
+
+The rectifier delivers each half-cycle of full field as a pulse of about 20 mA, which the 10 nF cannot
+absorb, so the peak follows the clamp's DC curve near 20 mA rather than at 5 mA. The clamp's turn-on
+also rises as the temperature falls, so the cold end binds. A larger speed-up capacitor, more shunt
+instances and a wider rectifier were tried, and doc/failures/clamp.md gives each attempt and its cost.
+Closing these rows needs a change of architecture, such as a shunt on the coil side.
+
+The stretch goal on leakage (below 100 nA at 2.2 V) is missed at ff_hot with 143.59 nA. It gates
+nothing, and the specification's 250 nA is met. The model row and the two relation rows have no
+figure in the 1c94ea4 run.
+
+Note two costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
+conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there (2.3156 V) is set by
+the clamp. The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
+draws current during every power-up (see the start-up curve below).
+
+## Production trim
+
+The clamp is trimmed once per part at 27 C by trim/cerap_trim.py, with the tester forcing current and
+reading the rail. Set up the part as follows:
+
+- TEST high (tied to VRECT), so that only the clamp conducts.
+- LA and LB open, VREF at 0 V, REF_OK low.
+- TRIM[4:0] driven by the tester from the 1.2 V domain.
+- 1 uA forced into VRECT, and the rail voltage read.
+
+The program asks for each reading as a line `read CODE` on its output, and takes the answer as a line
+`CODE VOLTS` on its input. It repeats each reading until two agree within 1 mV, keeps each bit from
+TRIM4 down while the rail stays at or below 2.78 V, compares the result with the next code up and keeps
+the nearer (the lower on a tie), and then reads the chosen code again. The part passes when that final
+reading lies within the specification's window of 2.74 to 2.86 V.
+
+| Output line | Exit status | Meaning |
+|---|---|---|
+| `PASS code N volts V` | 0 | Store code N |
+| `FAIL code N volts V` | 1 | The chosen code reads outside 2.74 to 2.86 V, so the part is rejected |
+| `REJECT reason` | 2 | A reading was missing, repeated, non-numeric, out of range or did not settle, or the rail fell as the code rose. No code is returned |
+
+Cerap holds no copy of the code. Store it in your tag's nonvolatile memory, and drive it on
+TRIM[4:0] from the 1.2 V domain (TRIM0 is the LSB). Hold TRIM at 00000 while POR_N is low, because
+your logic is in reset then, and load the stored code once POR_N is released. Code 0 is the lowest
+turn-on, so the rail is safe before the code is loaded. The clamp and top benches run the same program
+with ngspice as the tester, and the top bench loads the code after release as described here. In the
+1c94ea4 run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
+`clamp_test_mode_error` in the table).
+
+## Verilog-A model
+
+model/cerap.va is a behavioural model of the whole macro for system simulation, with the pins of
+`cerap` in the same order. It runs a power-up of several milliseconds in seconds. The clamp is
+modelled as its circuit (three EKV string drops, R3 following the TRIM pins and the EKV shunt behind
+a series resistance), and the rectifier, regulator and reset are reduced to paths, a set point with
+one time constant, and a comparator with its release delay. Every state is continuous in time, because
+OpenVAF supports no event or delay.
+
+To use it, run `make model` (OpenVAF compiles build/model/cerap.osdi), load it with `pre_osdi
+build/model/cerap.osdi` in the deck's `.control` section, and instantiate an N device with a model
+card of type `cerap`. Take the clamp's parameters from the clamp_fit.txt that the model bench
+(benches/model.py) writes at your corner, because the defaults are starting values only. The
+specification holds the model's rail at 5 mA within 25 mV of the extracted clamp's at every corner
+(row `model_rail_5ma`). The model leaves out the rectifier's comparators and reverse conduction, the
+regulator's ripple rejection and load-step response, and every temperature dependence other than the
+thermal voltage. doc/model.rst gives the parameters, the model bench, its results and the power-up
+envelope.
+
+## Layout of the clamp core
+
+![Clamp core layout](clamp_core_layout.png)
+
+Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk in 212 by 324 um. Each string
+pMOS sits in its own n-well with an n+ ring to its source, and the three are placed in one p+ guard
+ring. R3 is 69 equal rppd units of 125 kohm (0.5 by 240.4 um), all in one orientation, with two dummies
+at each end, so the fixed part and the five segments keep their 7, 2, 4, 8, 16 and 32 unit ratios. The
+shunt is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail and ground
+run on split Metal4 spines. The 8 pF MIM capacitor lies above the shunt. doc/layout_plot.py draws the
+picture from the built GDS. signoff/clamp_core.toml signs the core off by itself (the kit's DRC, LVS
+and the rail at 5 mA on Magic's full extracted netlist).
+
+## Curves
+
+doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
+reads build/signoff/cerap/spec). The benches of the 1c94ea4 run did not yet write the files that the
+curves read, so the curves are not drawn yet. They will be drawn from the next sign-off run, and the footer of each PNG
+names the folder and the date of the files it came from.
+
+![Clamp I-V](datasheet_clamp_iv.png)
+
+The clamp current against VRECT at codes 0 and 31 at each corner, from the model bench's sweeps of
+the extracted clamp core, with the fitted law's points on top.
+
+![Trim law](datasheet_trim_law.png)
+
+The turn-on at 1 uA and 27 C for each of the 32 codes at each corner, from the clamp bench, and below
+it the spread of the mismatch samples about the tt curve.
+
+![Core rail against load](datasheet_core_rail_load.png)
+
+VCORE against a DC load of 0 to 200 uA at each corner with VRECT at 2.0 and 3.4 V, from the regulator
+(ldo) bench on the schematic.
+
+![Core rail load step](datasheet_core_rail_step.png)
+
+VCORE through a 200 uA load step on top of 10 uA, from the same ldo bench.
+
+![Start-up](datasheet_startup.png)
+
+VRECT, VCORE and POR_N from zero field under the 2.8 V peak weak field with a 10 uA load, from the
+startup bench on the extracted clamp core. You see the rail charge and VCORE come into regulation, and
+POR_N is released about 50 us after VCORE is good and REF_OK is high.
+
+![Rail rejection](datasheet_rail_rejection.png)
+
+The rejection from VRECT to VCORE against frequency at 200 uA, from the ldo bench's AC run. The
+rectifier's ripple lies at 250 kHz.
