@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables test check signoff pending sim plots crossings gds rules extracted clean
+.PHONY: all venv tables test check signoff pending sim plots crossings gds rules extracted clean model envelope datasheet relations
 
 all: venv
 	@echo "make: whole macro at tt, full field from zero to regulation"
@@ -32,7 +32,7 @@ test: venv
 
 # The drawn core's sign-off (about 3 minutes) runs beside the macro's, in the cores that the
 # macro's last long runs leave idle; its output follows the macro's. Either failing fails.
-signoff: rules extracted
+signoff: rules extracted model
 	@echo "make: signoff run signoff/clamp_core.toml, beside the macro's"
 	@signoff run signoff/clamp_core.toml > build/clamp_core.signoff.log 2>&1 & core=$$!; \
 	echo "make: signoff run signoff/cerap.toml"; \
@@ -57,6 +57,10 @@ plots: gds
 	$(VENV_PY) doc/plots.py
 	$(VENV_PY) doc/layout_plot.py
 
+# Curves of doc/datasheet.md from the run folders of signoff run signoff/cerap.toml
+datasheet: venv
+	$(VENV_PY) doc/datasheet_plots.py build/signoff/cerap/spec
+
 crossings: venv
 	$(VENV_PY) design/crossings.py -j 4
 
@@ -71,6 +75,30 @@ rules: gds
 extracted: gds
 	signoff extract signoff/clamp_core.toml
 	$(VENV_PY) layout/macro_netlist.py build/extracted/clamp_core.spice build/gds/clamp_core.macro.spice
+
+# Compile the Verilog-A macro for ngspice
+model: build/model/cerap.osdi
+
+build/model/cerap.osdi: model/cerap.va
+	@mkdir -p build/model
+	openvaf model/cerap.va -o $@
+
+# Run the model through a 10 ms power-up, its clamp fitted by the model bench at tt
+envelope: model venv
+	signoff sim signoff/cerap.toml model --corner tt --samples 0
+	$(VENV_PY) model/envelope.py --fit build/signoff/cerap.sim.model/spec/model/tt/clamp_fit.txt
+
+# Fit the clamp relations to kit devices and check them on the extracted core, one corner at a time
+relations: venv
+	@mkdir -p build/relations
+	@for corner in $(CORNERS); do \
+	  echo "make: relations at $$corner"; \
+	  signoff sim signoff/cerap.toml relations --corner $$corner --samples 0 > build/relations/$$corner.log 2>&1 \
+	    || { cat build/relations/$$corner.log; exit 1; }; \
+	  cp build/signoff/cerap.sim.relations/spec/relations/$$corner/command.log build/relations/$$corner.command.log; \
+	  grep "fitted at" build/relations/$$corner.command.log; \
+	  grep -o -E "(von|leak)_err_[a-z_]+=[-0-9.e+]+" build/relations/$$corner.log | tr '\n' ' '; echo; \
+	done
 
 clean:
 	rm -rf build

@@ -35,23 +35,23 @@ rsw sw_drive sw 1k
 .control
 set num_threads=1
 
-* Run 440 us. At code 0 the clamp conducts at the weak-field rail, and its gate follows R3 and the
-* speed-up capacitor (69 us), so the rail minimum still climbs slowly. Over 40 us windows from 400,
-* 440 and 480 us it read 2.6404, 2.6471 and 2.6502 V at tt and 2.3156, 2.3188 and 2.3202 V at
-* ff_hot (runs of this bench to 500 us, 2026-12-24), about 2.652 and 2.322 V when extrapolated.
-* The window from 400 us reads 6 to 12 mV below the settled rail, on the safe side of a minimum,
-* and saves an eighth of the run.
-tran 10n 440u 0 50n
+* Run 340 us. At code 0 the clamp conducts at the weak-field rail, and its gate follows R3 and
+* the speed-up capacitor (69 us), so the rail minimum still climbs slowly. At ff_hot, over 40 us
+* windows from 300, 340, 400 and 440 us it read 2.2795, 2.3025, 2.3156 and 2.3188 V (runs of this
+* deck to 440 and 500 us, 2026-12-24), about 2.322 V when extrapolated. The window from 300 us
+* reads about 40 mV below the settled rail there, on the safe side of a minimum, and saves a
+* quarter of the run against 440 us.
+tran 10n 340u 0 50n
 
 * check the run reached its end
 let tend = time[length(time) - 1]
-if tend < 439u
+if tend < 339u
   echo "transient stopped early"
   quit 1
 end
 
-* minimum and maximum over the last five cycles (400 to 440 us)
-let window = time ge 400u
+* minimum and maximum over the last five cycles (300 to 340 us)
+let window = time ge 300u
 let count = mean(window) * length(window)
 if count < 100
   echo "too few points in the window"

@@ -83,6 +83,34 @@ The clamp bench was tried with each reading found on a 50 mV grid first and then
 ff_hot, and the same time (51 to 57 s a run, ``signoff sim`` of 2026-12-24), because the start of
 each DC sweep costs more than its points. Not kept.
 
+Simulator tolerances were tried next on the weak-field bench, in single-thread runs of its deck on
+2026-12-24 (200 us at ff_hot first, then the whole run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options beside maxord=1
+     - Result
+   * - none (the project's reltol of 1e-4)
+     - 4 min 1 s for 200 us at ff_hot, 51 411 accepted and 45 884 rejected steps
+   * - itl4=40
+     - the same steps and time, so the rejected steps come from the truncation error, not from Newton
+   * - abstol=1e-10 vntol=1e-5
+     - 3 min 25 s, the rail minimum 4.7 mV lower over that window
+   * - trtol=25
+     - 2 min 51 s, 0.9 mV higher
+   * - all three
+     - 2 min 14 s. The whole run took 4 min 31 s at ff_hot (+1.0 mV), 5 min 8 s at tt (-0.05 mV)
+       and 5 min 21 s at ss_cold (-1.0 mV), but 4 of the 8 mismatch samples at tt stopped with a
+       timestep too small at the field source, and samples that ran moved by up to 5.3 mV
+   * - trtol=25 alone, on the samples that stopped
+     - sample 2 ran (-0.6 mV), sample 8 stopped at 200 us
+
+The same three options on the full-field bench at ff_hot moved the 0 C rail peak by 26 mV (3.7199
+against 3.7459 V) and stopped the 60 C run with a timestep too small, so none of them was kept.
+What was kept is a shorter weak-field run: 340 us with the window from 300 us, which reads about
+40 mV below the settled rail at ff_hot, on the safe side (benches/rect.sp gives the windows).
+
 The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s, and the run of 1c94ea4 by
 9 min 22 s. The setup, the tests, the layout and the extraction took 31 s in the first, and
 ``signoff run signoff/cerap.toml`` 32 min 7 s, with the drawn core's sign-off beside it for its first

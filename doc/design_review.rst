@@ -39,7 +39,9 @@ signoff/pending (top_device_voltage, top_rail_peak_cold and top_device_voltage_c
      - Logarithmic law stated. R3 fixed part of 3.5 units keeps the string under half of 1 uA at
        code 31. Steps of 5 to 105 mV.
      - ``clamp`` bench sweeps all 32 codes at 27 C and prints ``step_min_mv`` and ``step_max_mv``;
-       the project row ``clamp_monotonic`` holds the smallest step above zero. In CI.
+       the project row ``clamp_monotonic`` holds the smallest step above zero. The turn-on
+       relation (model/relations.py, fitted to single kit devices) is checked on all 32 codes by
+       the ``relations`` bench (row ``relations_turn_on_error``). In CI.
    * - DR3
      - Cc from the pass gate to VCORE makes the pass device a diode at high frequency, so rail ripple
        reaches VCORE.
@@ -85,8 +87,11 @@ signoff/pending (top_device_voltage, top_rail_peak_cold and top_device_voltage_c
    * - DR9
      - A model fitted to 1 mA and judged at 5 mA extrapolates 50 mV low.
      - Breaks model_rail_5ma
-     - Fit from 1 uA to 10 mA with a series resistance.
-     - The model bench is not built yet (signoff/pending).
+     - Fit from 1 uA to 10 mA at codes 0 and 31 with an EKV law that spans weak and strong
+       inversion and a series resistance.
+     - ``model`` bench fits on the extracted core and compares the rail at the trimmed code at
+       1 uA, 1 mA, 5 mA and 10 mA (row ``model_rail_5ma``, 1.1 to 5.6 mV in ``signoff sim`` runs at
+       each corner, 2026-12-24). In CI.
    * - DR10
      - Out-of-window parts pass production, and a reading taken before the rail settles looks
        normal.

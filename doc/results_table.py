@@ -17,7 +17,7 @@ from pathlib import Path
 # Benches that instantiate the whole macro, so they simulate the extracted core, and the one that
 # simulates the core alone
 WITH_CORE = {"clamp", "iq", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
-CORE_ALONE = {"clamp_loop"}
+CORE_ALONE = {"clamp_loop", "relations"}
 # Benches of blocks without the clamp core, which run on schematics alone
 SCHEMATIC_ONLY = {"ldo"}
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,7 +66,7 @@ def main(argv):
             print(f"results_table: no row in {config} reads '{row}'", file=sys.stderr)
             return 1
         if bench == "model":
-            netlist = "model"
+            netlist = "model against the extracted clamp core alone"
         elif bench in CORE_ALONE:
             netlist = "extracted clamp core alone"
         elif bench in WITH_CORE:

@@ -36,6 +36,9 @@ compensation is split between the two cascode sources, so a load step in either 
 pass gate without waiting for the tail current. The reset needs REF_OK and the comparator before its
 50 us delay, and its output edge is current limited so that POR_N stays within a millivolt of VSS.
 
+Cerap has no clocked logic. TRIM[4:0] and TEST are static pins driven by the tag or the tester, so the
+project has no logic testbench, no OpenROAD flow and no logic fault.
+
 ## Layout
 
 Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk (212 by 324 um, doc/clamp_core_layout.png).
@@ -159,8 +162,8 @@ Other costs that a user should know:
   172.6 us at tt, 184.7 us at ss_cold and 172.6 us at ff_hot in the CI run above (`top`), against
   84 us before the capacitor was added (doc/failures/clamp.md).
 - The regulator's inner loop is lightly damped above a few MHz: in the ldo bench's AC run with the
-  rail as the source at 200 uA, the rejection falls to 0.8 dB at 8.4 MHz at tt and to 0 dB at ss_cold,
-  and a load step rings at 8 to 9 MHz for about three cycles (`signoff sim` runs of 2026-12-24,
+  rail as the source at 200 uA and the loop closed, the rejection falls to 1.4 to 1.8 dB at 8.9 MHz at
+  tt and to 0.7 dB at ss_cold, and a load step rings at 8 to 9 MHz for about three cycles (`signoff sim` runs of 2026-12-24,
   doc/failures/ldo.md). At the rectifier's 250 kHz ripple the CI run above gives a rejection of
   28.9 to 33.6 dB.
 - At the crossings (doc/crossings.rst, `make crossings`, not in CI) the untrimmed turn-on at code 0
@@ -174,7 +177,7 @@ Other costs that a user should know:
 ## Use
 
 You need the tools of the IHP SG13G2 `chip` machine: ngspice 45 with the kit under `$PDK_ROOT`
-(`/opt/pdk`), GNU make, Python 3 with venv, and `signoff`. `signoff` is the project's sign-off: only a
+(`/opt/pdk`), OpenVAF for the Verilog-A model, GNU make, Python 3 with venv, and `signoff`. `signoff` is the project's sign-off: only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -189,6 +192,10 @@ signoff/pending.
 | `make extracted` | Extracts the core with `signoff extract` and writes the whole-macro netlist |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes doc/crossings.rst (not in CI, about 20 minutes on 8 cores) |
 | `make plots` | Redraws the PNGs in doc/ |
+| `make model` | Compiles model/cerap.va with OpenVAF into build/model/cerap.osdi |
+| `make relations` | Fits the clamp relations to kit devices and checks them on the extracted core at each corner |
+| `make envelope` | Fits the model at tt, runs it through a 10 ms power-up and draws doc/envelope.png |
+| `make datasheet` | Redraws the datasheet's curves from the last `signoff run` (build/signoff/cerap/spec) |
 | `make test` | The project's tests alone |
 
 The test command of the project is `make check`; `.ci/run` installs what it needs and calls it.
@@ -227,10 +234,11 @@ same program with ngspice as the tester.
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block, and the top level cerap.spice with estimated wire loads |
-| benches/ | ngspice decks, the command benches clamp.py and top.py, and the bench fixtures in benches/common |
+| benches/ | ngspice decks, the command benches (clamp, core, iq, top, clamp_loop, relations, model, and the tester they share) and the bench fixtures in benches/common |
 | design/ | gm/ID table generator, sizing scripts, and the crossing runs with their configuration |
+| model/ | The clamp relations (relations.py), the Verilog-A model (cerap.va) and its power-up record |
 | layout/ | The clamp core's layout script, the own rule check and the whole-macro netlist writer |
 | trim/ | The production trim program |
-| tests/ | Known-answer tests of the trim program, the rule check and the netlist writer; the layout fault in tests/faults |
+| tests/ | Known-answer tests of the trim program, the rule check, the netlist writer, the relations, the model and the plot readers; the planted faults in tests/faults |
 | signoff/ | The two sign-off configurations, their locked limits and the pending list |
-| doc/ | Design review, design failures, crossings, the CI time record and the plots |
+| doc/ | The datasheet, the model and relations guides, design review, design failures, crossings, the CI time record and the plots |

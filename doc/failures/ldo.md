@@ -78,12 +78,22 @@ Two problems appeared on the way to the final circuit.
 - **Bench pitfalls.** The loop-break inductor and capacitor are shrunk before the transient so that FB
   follows VCORE. Each AC result is passed on through `set`, because `let` vectors belong to one plot.
 
+## Rejection read with the loop open
+
+The ldo bench read the rail rejection while the loop was still broken at FB for the loop-gain runs
+(1 GH to VCORE, 1 F to the test source), so below the crossover it gave the open-loop figure: 7.2 dB
+at 10 kHz at tt. The bench now closes the loop before the rejection run, and reads 29.5 dB at
+10 kHz and 32.6 dB at 250 kHz at tt with a 2.0 V rail (`signoff sim` run, 2026-12-24). The 250 kHz
+figure had been about 1 dB low, so the regulator's rows and budgets were not affected.
+
 ## Open
 
 - The inner loop is lightly damped above a few MHz, because the 420 kohm damping resistor no longer
   dominates the pass gate's impedance above about 2 MHz. In the ldo bench's AC run with the rail as the
-  source (200 uA, main loop broken at FB as in the bench), the rejection falls to 0.8 dB at 8.4 MHz at
-  tt and to 0 dB at ss_cold, against 18 dB at 4 MHz in the first cut. A load step rings at 8 to 9 MHz
+  source (200 uA, main loop broken at FB, as the bench then ran it), the rejection fell to 0.8 dB at
+  8.4 MHz at tt and to 0 dB at ss_cold, against 18 dB at 4 MHz in the first cut. With the loop closed
+  it falls to 1.4 to 1.8 dB at 8.9 MHz at tt and 0.7 to 1.5 dB at 7.9 to 8.9 MHz at ss_cold (rails of
+  2.0 and 3.4 V, `signoff sim` runs of the ldo bench, 2026-12-24). A load step rings at 8 to 9 MHz
   for about three cycles. Under full field the core rail error is 1.85 % at tt, 1.93 % at ss_cold and
   1.47 % at ff_hot (top bench, 2026-12-24), against 0.96 % at tt with the first-cut regulator and the
   same other blocks. These attempts were made:
