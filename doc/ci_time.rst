@@ -23,6 +23,10 @@ signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
        changed) with an empty HOME, 2026-12-24, with no other run of the project beside it
      - 8 cores
      - 39 min 22 s (291 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS, with the same figures
+   * - ``bash .ci/run`` in a fresh clone of commit e13b94a with an empty HOME, 2026-12-24, with the
+       relations and model benches, the two circuit faults and the weak-field run of 340 us
+     - 8 cores
+     - 34 min 30 s (247 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
 
 The runs of commit 4839f30, by bench, in seconds of one core each (from the times of each run's
 command and log files in build/signoff/cerap/spec of that run):
@@ -111,6 +115,44 @@ against 3.7459 V) and stopped the 60 C run with a timestep too small, so none of
 What was kept is a shorter weak-field run: 340 us with the window from 300 us, which reads about
 40 mV below the settled rail at ff_hot, on the safe side (benches/rect.sp gives the windows).
 
+The run of commit e13b94a, by bench, in seconds of one core each (same method):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Total
+   * - rect (340 us of weak field from zero)
+     - 11
+     - 460 to 607
+     - 5762
+   * - top
+     - 5
+     - 478 to 591
+     - 2733
+   * - clamp
+     - 25
+     - 66 to 137
+     - 2398
+   * - stress
+     - 3
+     - 447 to 490
+     - 1400
+   * - por, startup, reset_cases, nofield, ldo, iq, clamp_loop
+     - 64
+     - 4 to 224
+     - 2053
+   * - model and relations
+     - 6
+     - 8 to 116
+     - 223
+
+The faults took 113 s more. The shorter weak-field run saved about 20 minutes of CPU, and the new
+benches and faults cost about 6, so the run is still about 31 minutes of CPU-bound work on 8 cores
+before the setup, the tests and the tail of the last long runs.
+
 The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s, and the run of 1c94ea4 by
 9 min 22 s. The setup, the tests, the layout and the extraction took 31 s in the first, and
 ``signoff run signoff/cerap.toml`` 32 min 7 s, with the drawn core's sign-off beside it for its first
@@ -118,3 +160,9 @@ The run of commit 4839f30 misses the aim of 30 minutes by 2 min 37 s, and the ru
 that much on this machine from run to run. 244 minutes of CPU need 30.5 minutes on 8 cores even
 without a gap, so under 30 minutes needs at least a tenth less CPU, which the benches as they stand
 do not give without shorter runs or fewer samples than their rows need.
+
+The run of commit e13b94a misses the aim by 4 min 30 s. The tolerances that would halve the weak-field
+run stopped half of its mismatch samples, and the full-field runs, which are the next largest, move
+their peaks with the time step, so neither is a safe place to save time. The aim stays missed, and
+the mismatch samples and run lengths stay as their rows need them.
+

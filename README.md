@@ -56,19 +56,42 @@ build/gds/clamp_core.macro.spice instead. layout/macro_netlist.py writes it from
 the fingers merged into the schematic's ten instances and the rppd body nets dropped, keeping 4115 of the
 6081 fF. On the core bench the merged netlist reads the 5 mA rail 3 to 4 mV below Magic's own.
 
+## Relations and model
+
+model/relations.py holds the two relations of the clamp: the turn-on at 1 uA from the code (three
+equal source-gate drops of the string at the current that leaves the shunt its share of 1 uA across
+R3) and the leakage at a 2.2 V rail from the subthreshold currents of the string and the shunt
+(doc/relations.rst). The `relations` bench fits them at each corner to single-device ngspice sweeps
+of the string pMOS, one shunt part, one trim switch and one rppd unit, and checks them on the
+extracted core over the 32 codes. In the CI run below the turn-on relation is within 1.9 to 3.9 mV
+and the leakage relation within 0.9 to 5.8 %.
+
+model/cerap.va is a Verilog-A model of the macro for system simulation, compiled by OpenVAF
+(doc/model.rst). Its clamp is the same law, fitted by the `model` bench at each corner to the
+extracted core from 1 uA to 10 mA at codes 0 and 31. At the code that the production trim then
+chooses, with 5 mA shunted, the model's rail lies within 5.6 mV of the transistors' (3.3321 against
+3.3376 V at tt, 3.3459 against 3.3448 V at ss_cold, 3.3883 against 3.3939 V at ff_hot, in the CI run
+below). The model runs the first 320 us of full field in 0.2 s, where the transistors take 454 s
+(single runs at tt that doc/model.rst names), and `make envelope` runs it through a 10 ms power-up with a 1 ms dropout (doc/envelope.png, not in CI).
+
+doc/datasheet.md is the user guide for integrating Cerap, with its electrical characteristics and
+curves from the CI run below.
+
 ## Results
 
 The table and the figures below come from one run unless another run is named: `bash .ci/run` in a
-fresh clone of commit 4839f30 on 2026-12-24 with an empty HOME, which ran the project's tests,
-`signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 32 min 37 s (244 min of
-CPU) on 8 cores, over the aim of 30 minutes. The same run of commit 1c94ea4, with the same benches,
-gave the same figures in 39 min 22 s (doc/ci_time.rst). doc/results_table.py wrote the table
-from that run's build/signoff/cerap/spec/table.md. signoff labels each row of the macro "on the
-schematic", because the blocks other than the clamp core have no layout. The Netlist column says what
-each row simulated: every bench that holds the clamp core simulates its extraction (the merged netlist
-described above), and only the ldo bench has no clamp core. The rows that the specification calls
-"Extracted" are therefore judged on the drawn core, and the rows it calls "Schematic" ran with the
-drawn core in place of the schematic one. The full-field rows run the whole macro as transistors.
+fresh clone of commit e13b94a on 2026-12-24 with an empty HOME, which ran the project's 129 tests,
+`signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 34 min 30 s (247 min of
+CPU) on 8 cores, over the aim of 30 minutes (doc/ci_time.rst). The macro's sign-off ended in SIGNOFF
+OPEN, with 51 of 54 rows met, the three others listed in signoff/pending, and both planted circuit
+faults caught. doc/results_table.py wrote the table from that run's build/signoff/cerap/spec/table.md.
+signoff labels each row of the macro "on the schematic", because the blocks other than the clamp core
+have no layout. The Netlist column says what each row simulated: every bench that holds the clamp core
+simulates its extraction (the merged netlist described above), and only the ldo bench has no clamp
+core. The rows that the specification calls "Extracted" are therefore judged on the drawn core, and
+the rows it calls "Schematic" ran with the drawn core in place of the schematic one. The full-field
+rows run the whole macro as transistors. The weak-field rows read the rail over 300 to 340 us, about
+40 mV below the settled rail at ff_hot (benches/rect.sp), so they sit lower than in earlier runs.
 
 | Row | Limit | Worst | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -83,7 +106,7 @@ drawn core in place of the schematic one. The full-field rows run the whole macr
 | typical process with mismatch: lowest core rail over 0 to 200 uA loads | at least 1.164 | 1.1725 V | tt vdd=2.0 sample 3 | 1.1725 to 1.1801 | schematic | met |
 | typical process with mismatch: highest core rail over 0 to 200 uA loads | at most 1.236 | 1.2121 V | tt vdd=2.0 sample 7 | 1.2056 to 1.2121 | schematic | met |
 | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | at least 45 | 85.201 deg | ff_hot vdd=2.0 | 85.201 to 86.568 | schematic | met |
-| every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | at least 2.2 | 2.3156 V | ff_hot | 2.3156 to 2.6926 | extracted clamp core, other blocks schematic | met |
+| every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | at least 2.2 | 2.2795 V | ff_hot | 2.2795 to 2.6435 | extracted clamp core, other blocks schematic | met |
 | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | at most 500 | 216.38 us | ss_cold | 192.44 to 216.38 | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at reset release, lower bound of regulation | at least 1.164 | 1.1876 V | ff_hot | 1.1876 to 1.195 | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at reset release, upper bound of regulation | at most 1.236 | 1.195 V | ss_cold | 1.1876 to 1.195 | extracted clamp core, other blocks schematic | met |
@@ -96,8 +119,8 @@ drawn core in place of the schematic one. The full-field rows run the whole macr
 | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | at most 15 | 11.438 uA | tt vdd=2.5 | 11.438 to 11.438 | extracted clamp core, other blocks schematic | met |
 | typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9024 % | tt | 1.9024 to 1.9024 | extracted clamp core, other blocks schematic | met |
 | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9928 % | ss_cold | 1.5099 to 1.9928 | extracted clamp core, other blocks schematic | met |
-| Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 |  |  |  | model | not measured |
-| typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 | 2.5951 V | tt sample 5 | 2.5951 to 2.64 | extracted clamp core, other blocks schematic | met |
+| Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 | 5.591 mV | tt | 1.097 to 5.591 | model against the extracted clamp core alone | met |
+| typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 | 2.5319 V | tt sample 5 | 2.5319 to 2.56 | extracted clamp core, other blocks schematic | met |
 | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.7459 V | ff_hot temp=0 | 3.6218 to 3.7459 | extracted clamp core, other blocks schematic | missed |
 | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.7795 V | ff_hot temp=0 | 3.6612 to 3.7795 | extracted clamp core, other blocks schematic | missed |
 | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | at least 1 | 5.475 mV | ff_hot | 5.475 to 6.087 | extracted clamp core, other blocks schematic | met |
@@ -126,6 +149,8 @@ drawn core in place of the schematic one. The full-field rows run the whole macr
 | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | at most 300 | 1.4541 mV | ff_hot vdd=3.4 | 0.0061588 to 1.4541 | extracted clamp core, other blocks schematic | met |
 | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 | 81.86 deg | ss_cold | 81.86 to 83.19 | extracted clamp core alone | met |
 | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 | 3.5505 V | ff_hot temp=0 | 3.4159 to 3.5505 | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | at most 8 | 3.924 mV | ff_hot | 1.94 to 3.924 | extracted clamp core alone | met |
+| every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | at most 15 | 5.794 % | ff_hot | 0.909 to 5.794 | extracted clamp core alone | met |
 
 The drawn core alone (signoff/clamp_core.toml, Magic's full netlist) ends in SIGNOFF PASS in the same
 run: DRC clean, LVS matched, the layout fault (a trim segment's via left out) caught, and the `core`
@@ -148,14 +173,13 @@ These rows are still open and listed in signoff/pending, with their attempts:
   delivers each half-cycle as a pulse of about 20 mA, so the peak follows the clamp's DC curve near
   20 mA. The attempts and their costs are in doc/failures/clamp.md; the next step needs a change of
   architecture, such as a shunt on the coil side.
-- The model row (model_rail_5ma) has no bench yet. The relations, the model, the circuit faults and the
-  datasheet are not built yet.
 
 Other costs that a user should know:
 
 - The weak-field rows run the part at code 0, the lowest turn-on, where the untrimmed clamp already
-  conducts at the weak-field rail. The rail minimum at ff_hot (2.3156 V) is set by the clamp
-  there, and it bounds every trimmed code from below.
+  conducts at the weak-field rail. The rail minimum at ff_hot (2.2795 V over 300 to 340 us, 2.3156 V
+  over 400 to 440 us in the run of 4839f30) is set by the clamp there, and it bounds every trimmed
+  code from below.
 - The 8 pF speed-up capacitor lifts the shunt gate while the rail rises. On a 10 mV/us ramp to 1.8 V
   at code 0 the clamp shunts 0.42 mA (ss_cold) to 1.58 mA (ff_hot) at its peak (`clamp_ramp` bench,
   `signoff sim` runs of 2026-12-24; not in CI, because no row uses it). Full-field release took
@@ -163,9 +187,9 @@ Other costs that a user should know:
   84 us before the capacitor was added (doc/failures/clamp.md).
 - The regulator's inner loop is lightly damped above a few MHz: in the ldo bench's AC run with the
   rail as the source at 200 uA and the loop closed, the rejection falls to 1.4 to 1.8 dB at 8.9 MHz at
-  tt and to 0.7 dB at ss_cold, and a load step rings at 8 to 9 MHz for about three cycles (`signoff sim` runs of 2026-12-24,
-  doc/failures/ldo.md). At the rectifier's 250 kHz ripple the CI run above gives a rejection of
-  28.9 to 33.6 dB.
+  tt and to 0.7 dB at ss_cold, and a load step rings at 8 to 9 MHz for about three cycles
+  (`signoff sim` runs of 2026-12-24, doc/failures/ldo.md). At the rectifier's 250 kHz ripple the CI
+  run above gives a rejection of 30.4 to 34.3 dB with the loop closed.
 - At the crossings (doc/crossings.rst, `make crossings`, not in CI) the untrimmed turn-on at code 0
   spans 2.47 V at tt to 2.73 V with ss MOS and bcs passives, and every code that the trim chose read
   2.78 to 2.80 V. With the rail forced at 3.4 V at ss and 0 C the quiescent bench reads 5.2 mA, because

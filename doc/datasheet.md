@@ -63,8 +63,6 @@ the drawn clamp core by itself, "schematic" is the regulator's own bench, and "m
 model against the extracted core.
 
 The table was written by doc/datasheet_table.py from the spec/values.csv of the run named below it.
-That run was made before the model bench and the relations bench existed, so their rows read "not
-measured in this run".
 
 <!-- datasheet_table.py begin -->
 | Parameter | Condition | Min | Typical | Max | Limit | Unit | Netlist |
@@ -83,8 +81,8 @@ measured in this run".
 | Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5535 | 3.5895 | 3.6354 | at most 3.6 | V | extracted |
 | Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6612 |  | 3.7795 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
-| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.3156 | 2.6404 | 2.6926 | at least 2.2 | V | extracted |
-| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5951 |  | 2.64 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.2795 | 2.5559 | 2.6435 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5319 |  | 2.56 | at least 2.2 | V | extracted |
 | LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0061588 | 0.015899 (VRECT 2.0 V), 0.066016 (VRECT 3.4 V) | 1.4541 | at most 300 | mV | extracted |
 | **Regulator** | | | | | | | |
 | VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1733 | 1.1749 (VRECT 2.0 V), 1.1771 (VRECT 3.4 V) | 1.1777 | at least 1.164 | V | schematic |
@@ -105,21 +103,21 @@ measured in this run".
 | **Quiescent current** | | | | | | | |
 | VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 11.438 | 11.438 | 11.438 | at most 15 | uA | extracted |
 | **Model and relations** | | | | | | | |
-| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations |  | not measured in this run |  | at most 25 | mV | model against extracted core |
-| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps |  | not measured in this run |  | at most 8 | mV | extracted (core alone) |
-| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps |  | not measured in this run |  | at most 15 | % | extracted (core alone) |
+| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.097 | 5.591 | 5.591 | at most 25 | mV | model against extracted core |
+| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 1.94 | 2.768 | 3.924 | at most 8 | mV | extracted (core alone) |
+| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.909 | 0.951 | 5.794 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit 1c94ea4 with an empty HOME on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit e13b94a with an empty HOME on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
-The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 1c94ea4 run)
+The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same e13b94a run)
 spans 2.4627 to 2.4777 V over the 20 mismatch samples at tt, with a mean of 2.4699 V and a standard
 deviation of 4.1 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
 ss_cold. The trim chose code 25 at tt (24 in one mismatch sample), 12 at ss_cold and 30 at ff_hot.
 
 ## What is not met
 
-These rows of the sign-off miss the specification's 3.6 V in the 1c94ea4 run and stand open in
+These rows of the sign-off miss the specification's 3.6 V in the e13b94a run and stand open in
 signoff/pending:
 
 - Under full field at ff_hot, the largest of VRECT, LA, LB and LA - LB peaks at 3.6354 V.
@@ -133,12 +131,11 @@ instances and a wider rectifier were tried, and doc/failures/clamp.md gives each
 Closing these rows needs a change of architecture, such as a shunt on the coil side.
 
 The stretch goal on leakage (below 100 nA at 2.2 V) is missed at ff_hot with 143.59 nA. It gates
-nothing, and the specification's 250 nA is met. The model row and the two relation rows have no
-figure in the 1c94ea4 run.
+nothing, and the specification's 250 nA is met.
 
 Note two costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
-conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there (2.3156 V) is set by
-the clamp. The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
+conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
+(2.2795 V over 300 to 340 us in the table, still climbing toward about 2.32 V). The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
 draws current during every power-up (see the start-up curve below).
 
 ## Production trim
@@ -168,7 +165,7 @@ TRIM[4:0] from the 1.2 V domain (TRIM0 is the LSB). Hold TRIM at 00000 while POR
 your logic is in reset then, and load the stored code once POR_N is released. Code 0 is the lowest
 turn-on, so the rail is safe before the code is loaded. The clamp and top benches run the same program
 with ngspice as the tester, and the top bench loads the code after release as described here. In the
-1c94ea4 run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
+e13b94a run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
 `clamp_test_mode_error` in the table).
 
 ## Verilog-A model
@@ -206,9 +203,8 @@ and the rail at 5 mA on Magic's full extracted netlist).
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The benches of the 1c94ea4 run did not yet write the files that the
-curves read, so the curves are not drawn yet. They will be drawn from the next sign-off run, and the footer of each PNG
-names the folder and the date of the files it came from.
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the e13b94a
+run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)
 
@@ -237,5 +233,6 @@ POR_N is released about 50 us after VCORE is good and REF_OK is high.
 
 ![Rail rejection](datasheet_rail_rejection.png)
 
-The rejection from VRECT to VCORE against frequency at 200 uA, from the ldo bench's AC run. The
-rectifier's ripple lies at 250 kHz.
+The rejection from VRECT to VCORE against frequency at 200 uA with the loop closed, from the ldo
+bench's AC run. At the rectifier's ripple of 250 kHz it is 30.4 to 34.3 dB over the corners, and it
+falls to a few dB near 9 MHz, where the regulator's inner loop is lightly damped.
