@@ -208,7 +208,7 @@ signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | Sets up the Python environment and simulates the whole macro at tt from zero field to regulation (bench `top`), printing its figures |
-| `make check` | What CI runs: the project's tests (`pytest`), the GDS and its rule check, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list |
+| `make check` | What CI runs: the project's tests (`pytest`), the GDS and its rule check, the extraction, the model's compile, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list |
 | `make sim BENCH=clamp CORNER=ss_cold` | One bench at one corner |
 | `make tables` | gm/ID tables of the sg13_hv devices into build/gmid |
 | `make gds` | Draws the clamp core into build/gds/clamp_core.gds |
