@@ -3,7 +3,7 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python
-BENCHES := clamp clamp_loop clamp_ramp ldo rect startup por reset_cases iq nofield top stress
+BENCHES := clamp clamp_loop clamp_ramp ldo rect startup por reset_cases iq nofield top stress relations model
 CORNERS := tt ss_cold ff_hot
 BENCH ?= top
 CORNER ?= tt
@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables test check signoff pending sim plots crossings gds rules extracted clean model envelope datasheet relations
+.PHONY: all venv tables test check signoff release pending sim plots crossings gds rules extracted clean model envelope datasheet relations
 
 all: venv
 	@echo "make: whole macro at tt, full field from zero to regulation"
@@ -41,6 +41,15 @@ signoff: rules extracted model
 	echo "make: signoff run signoff/clamp_core.toml (exit $$drawn)"; \
 	cat build/clamp_core.signoff.log; \
 	test $$macro -eq 0 -a $$drawn -eq 0
+
+# The release bars (nothing may be open), one configuration after the other, each verdict printed
+release: rules extracted model
+	@echo "make: signoff run signoff/clamp_core.toml --release"
+	@signoff run signoff/clamp_core.toml --release --out build/release/clamp_core; core=$$?; \
+	echo "make: signoff run signoff/cerap.toml --release"; \
+	signoff run signoff/cerap.toml --release --out build/release/cerap; macro=$$?; \
+	echo "make: release exits: clamp_core $$core, cerap $$macro"; \
+	test $$macro -eq 0 -a $$core -eq 0
 
 pending:
 	@echo "make: signoff/pending, every item not met yet"

@@ -6,7 +6,9 @@
 
 * Integrate with first-order Gear. At second order the nominal run at tt and mismatch
 * samples at tt and ss_cold stopped with a timestep too small at the field source.
-.options maxord=1
+* Solve with KLU: every figure of this bench within 0.05 mV of Sparse 1.3, in less time
+* (doc/ci_time.rst).
+.options maxord=1 klu
 
 * field and reference
 xfield la lb weak_field vpk=2.8

@@ -6,7 +6,9 @@
 
 * Integrate with first-order Gear in this run. At order 2 the full-field run stalled
 * with a timestep too small in the clamp string or at LA in every variant tried.
-.options maxord=1
+* Solve with KLU: every figure of this bench within 1.1 mV of Sparse 1.3, in less time
+* (doc/ci_time.rst).
+.options maxord=1 klu
 
 * full field from zero while REF_OK stays low, so the regulator and reset stay off
 xcoil LA LB coil ipk=12m

@@ -5,7 +5,9 @@
 .include $ROOT/benches/common/load.sp
 * Integrate with first-order Gear in this run. At order 2 the full-field run stalled
 * with a timestep too small in the clamp string or at LA in every variant tried.
-.options maxord=1
+* Solve with KLU: every rail and device figure of this bench within 0.9 mV of Sparse 1.3, in less time
+* (doc/ci_time.rst).
+.options maxord=1 klu
 
 .param code=0
 .param bit0={floor(code / 1) - 2 * floor(code / 2)}

@@ -166,3 +166,46 @@ run stopped half of its mismatch samples, and the full-field runs, which are the
 their peaks with the time step, so neither is a safe place to save time. The aim stays missed, and
 the mismatch samples and run lengths stay as their rows need them.
 
+
+The matrix solver was tried next. A profile of the weak-field deck at ff_hot over its first 120 us
+(``rusage all``, single thread, 2026-12-24) gave 157.6 s of analysis, of which 129.5 s loading the
+devices, 17.4 s factoring and 5.3 s solving, with 27 108 accepted and 24 010 rejected time points;
+six in ten points lie at the four comparator edges of each cycle. KLU in place of Sparse 1.3 can
+only shorten the factoring, so it was judged on whole runs: ``signoff run signoff/cerap.toml`` of
+commit 184599d with ``.options maxord=1 klu`` in the weak-field, full-field and stress decks,
+against the release run of the same commit with Sparse (``signoff run signoff/cerap.toml
+--release``, whose relations and model benches stopped at their first import because the venv was
+not on PATH, and beside which ran the profile above for its first minutes). In seconds of one core
+each, by the same method as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sparse 1.3
+     - KLU
+     - Largest change of a figure
+   * - rect (11 runs)
+     - 5406
+     - 5150
+     - 0.05 mV (rail minimum, tt sample 7)
+   * - top (5 runs)
+     - 2512
+     - 2394
+     - 0.9 mV (device voltage, ss_cold); VCORE error 1.5099 against 1.5081 % at ff_hot
+   * - stress (3 runs)
+     - 1255
+     - 1351
+     - 1.1 mV (device voltage, ss_cold)
+   * - the whole spec phase
+     - 1748 s of wall time
+     - 1632 s of wall time
+     -
+
+Each weak-field run took 5 to 23 % less with KLU (477 against 398 s at ff_hot, 484 against 371 s
+at ss_cold, 522 against 431 s at tt, 456 to 569 against 425 to 534 s over the first five samples),
+but the sums by bench move by as much from run to run as the solver saves: the clamp bench, which
+kept Sparse, took 2316 s in the first run and 1768 s in the second. The KLU run kept all 8 cores
+busy to its 26th minute, so its wall time is its CPU time over 8. KLU was kept in the three decks,
+each with its largest change in a comment; the other decks keep Sparse, and KLU is in no deck with
+a .noise analysis.

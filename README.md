@@ -210,6 +210,7 @@ signoff/pending.
 | `make` | Sets up the Python environment and simulates the whole macro at tt from zero field to regulation (bench `top`), printing its figures |
 | `make check` | What CI runs: the project's tests (`pytest`), the GDS and its rule check, the extraction, the model's compile, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list |
 | `make sim BENCH=clamp CORNER=ss_cold` | One bench at one corner |
+| `make release` | The release bars, `signoff run --release`, on signoff/clamp_core.toml and then signoff/cerap.toml (nothing may be open), into build/release |
 | `make tables` | gm/ID tables of the sg13_hv devices into build/gmid |
 | `make gds` | Draws the clamp core into build/gds/clamp_core.gds |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS |
@@ -223,6 +224,11 @@ signoff/pending.
 | `make test` | The project's tests alone |
 
 The test command of the project is `make check`; `.ci/run` installs what it needs and calls it.
+
+Run `signoff` through these targets, or with the project's `.venv/bin` first on PATH: the command
+benches (clamp, iq, top, clamp_loop, relations, model) run `python3`, which must be the environment
+that `make venv` builds from requirements.txt. Run from a shell without it, the relations and model
+benches stop at their first import and their rows give no value.
 
 ## Pins
 
