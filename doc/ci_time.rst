@@ -27,6 +27,10 @@ signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
        relations and model benches, the two circuit faults and the weak-field run of 340 us
      - 8 cores
      - 34 min 30 s (247 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
+   * - ``bash .ci/run`` in a fresh clone of commit 2080abe with an empty HOME, started 2026-12-24,
+       with KLU in the weak-field, full-field and stress decks
+     - 8 cores
+     - 32 min 4 s (231 min of CPU), ending in SIGNOFF OPEN and SIGNOFF PASS
 
 The runs of commit 4839f30, by bench, in seconds of one core each (from the times of each run's
 command and log files in build/signoff/cerap/spec of that run):
@@ -209,3 +213,16 @@ kept Sparse, took 2316 s in the first run and 1768 s in the second. The KLU run 
 busy to its 26th minute, so its wall time is its CPU time over 8. KLU was kept in the three decks,
 each with its largest change in a comment; the other decks keep Sparse, and KLU is in no deck with
 a .noise analysis.
+
+The CI run of commit 2080abe, with KLU, by bench in seconds of one core each (same method): rect
+5406, top 2484, clamp 2276, stress 1271, por 619, startup 585, reset_cases 248, nofield 226, ldo 190,
+model 170, iq 29, relations 25 and clamp_loop 16, 13 544 s in all. Its spec phase took 1741 s, with all
+8 cores busy to its 27th minute and the drawn core's sign-off (205 s of spec) beside it; the faults
+took 132 s, and the setup, the 129 tests (24 s), the layout and the extraction the rest. It misses the
+aim by 2 min 4 s. Against the run of e13b94a it is 2 min 26 s shorter, but its weak-field runs took as
+long in sum as the Sparse runs of 184599d, so the gain cannot be laid on the solver alone; the same
+work varies by a tenth or more from run to run here. Under 30 minutes needs about a tenth less CPU
+again. Of the attempts above, the only ones that gave that much (looser simulator tolerances) stopped
+mismatch samples with a timestep too small or moved the full-field peaks by up to 26 mV, and a still
+shorter weak-field run would read the rail further below its settled value, with 80 mV left to
+the 2.2 V limit at ff_hot already. The aim stays missed.

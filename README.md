@@ -80,8 +80,8 @@ curves from the CI run below.
 ## Results
 
 The table and the figures below come from one run unless another run is named: `bash .ci/run` in a
-fresh clone of commit e13b94a on 2026-12-24 with an empty HOME, which ran the project's 129 tests,
-`signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 34 min 30 s (247 min of
+fresh clone of commit 2080abe, started on 2026-12-24 with an empty HOME, which ran the project's 129 tests,
+`signoff run signoff/cerap.toml` and `signoff run signoff/clamp_core.toml` in 32 min 4 s (231 min of
 CPU) on 8 cores, over the aim of 30 minutes (doc/ci_time.rst). The macro's sign-off ended in SIGNOFF
 OPEN, with 51 of 54 rows met, the three others listed in signoff/pending, and both planted circuit
 faults caught. doc/results_table.py wrote the table from that run's build/signoff/cerap/spec/table.md.
@@ -117,17 +117,17 @@ rows run the whole macro as transistors. The weak-field rows read the rail over 
 | every corner: lowest POR_N after release through the 200 uA load step, rail forced at 2.0 and 3.4 V | at least 0.6 | 1.1786 V | ff_hot vdd=2.0 | 1.1786 to 1.1812 | extracted clamp core, other blocks schematic | met |
 | typical process with mismatch: core rail at reset release | at least 1.164 | 1.1905 V | tt vdd=2.0 sample 5 | 1.1905 to 1.2025 | extracted clamp core, other blocks schematic | met |
 | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | at most 15 | 11.438 uA | tt vdd=2.5 | 11.438 to 11.438 | extracted clamp core, other blocks schematic | met |
-| typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9024 % | tt | 1.9024 to 1.9024 | extracted clamp core, other blocks schematic | met |
-| every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9928 % | ss_cold | 1.5099 to 1.9928 | extracted clamp core, other blocks schematic | met |
+| typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9002 % | tt | 1.9002 to 1.9002 | extracted clamp core, other blocks schematic | met |
+| every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 | 1.9918 % | ss_cold | 1.5081 to 1.9918 | extracted clamp core, other blocks schematic | met |
 | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 | 5.591 mV | tt | 1.097 to 5.591 | model against the extracted clamp core alone | met |
 | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 | 2.5319 V | tt sample 5 | 2.5319 to 2.56 | extracted clamp core, other blocks schematic | met |
-| tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.7459 V | ff_hot temp=0 | 3.6218 to 3.7459 | extracted clamp core, other blocks schematic | missed |
-| tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.7795 V | ff_hot temp=0 | 3.6612 to 3.7795 | extracted clamp core, other blocks schematic | missed |
+| tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.7456 V | ff_hot temp=0 | 3.6216 to 3.7456 | extracted clamp core, other blocks schematic | missed |
+| tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.779 V | ff_hot temp=0 | 3.6609 to 3.779 | extracted clamp core, other blocks schematic | missed |
 | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | at least 1 | 5.475 mV | ff_hot | 5.475 to 6.087 | extracted clamp core, other blocks schematic | met |
 | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | at most 2 | 0.759 mV | ff_hot | 0.049 to 0.759 | extracted clamp core, other blocks schematic | met |
-| every corner: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.5976 V | ff_hot | 3.505 to 3.5976 | extracted clamp core, other blocks schematic | met |
-| every corner: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.6354 V | ff_hot | 3.5535 to 3.6354 | extracted clamp core, other blocks schematic | missed |
-| every corner: largest of the rail, LA, LB and LA - LB under full field with REF_OK held low | at most 3.6 | 3.3624 V | ss_cold | 2.8571 to 3.3624 | extracted clamp core, other blocks schematic | met |
+| every corner: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 | 3.5974 V | ff_hot | 3.5042 to 3.5974 | extracted clamp core, other blocks schematic | met |
+| every corner: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 | 3.6351 V | ff_hot | 3.5526 to 3.6351 | extracted clamp core, other blocks schematic | missed |
+| every corner: largest of the rail, LA, LB and LA - LB under full field with REF_OK held low | at most 3.6 | 3.3613 V | ss_cold | 2.8569 to 3.3613 | extracted clamp core, other blocks schematic | met |
 | every corner: time from EN rising to 0.35 uA out of the bias block, rail at 2.0 and 3.4 V | at most 5 | 0.04687 us | ss_cold vdd=3.4 | 0.01269 to 0.04687 | schematic | met |
 | every corner: lowest POR_N over the start-up from zero field, release included | at least -0.1 | -0.00064978 V | ss_cold | -0.00064978 to -0.00045923 | extracted clamp core, other blocks schematic | met |
 | every corner: highest POR_N from zero field until 1 us before release | at most 0.3 | 0.0034061 V | ss_cold | 0.0023213 to 0.0034061 | extracted clamp core, other blocks schematic | met |
@@ -169,7 +169,7 @@ by doc/layout_plot.py from the built GDS, shows the drawn core.
 These rows are still open and listed in signoff/pending, with their attempts:
 
 - Under full field at ff_hot the largest device voltage is 3.635 V, and at 0 C the rail peak
-  (3.622 and 3.746 V at tt and ff) and the device voltage (3.661 and 3.780 V) pass 3.6 V. The rectifier
+  (3.622 and 3.746 V at tt and ff) and the device voltage (3.661 and 3.779 V) pass 3.6 V. The rectifier
   delivers each half-cycle as a pulse of about 20 mA, so the peak follows the clamp's DC curve near
   20 mA. The attempts and their costs are in doc/failures/clamp.md; the next step needs a change of
   architecture, such as a shunt on the coil side.

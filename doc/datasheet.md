@@ -76,10 +76,10 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4159 |  | 3.5505 | at most 3.6 | V | extracted |
 | Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 8.908 | 35.52 | 143.59 | at most 250 (stretch at most 100) | nA | extracted |
 | Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 81.86 | 82.05 | 83.19 | at least 45 | deg | extracted (core alone) |
-| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.505 | 3.548 | 3.5976 | at most 3.6 | V | extracted |
-| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6218 |  | 3.7459 | at most 3.6 | V | extracted |
-| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5535 | 3.5895 | 3.6354 | at most 3.6 | V | extracted |
-| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6612 |  | 3.7795 | at most 3.6 | V | extracted |
+| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.5042 | 3.548 | 3.5974 | at most 3.6 | V | extracted |
+| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6216 |  | 3.7456 | at most 3.6 | V | extracted |
+| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5526 | 3.5896 | 3.6351 | at most 3.6 | V | extracted |
+| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6609 |  | 3.779 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
 | VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.2795 | 2.5559 | 2.6435 | at least 2.2 | V | extracted |
 | VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5319 |  | 2.56 | at least 2.2 | V | extracted |
@@ -90,7 +90,7 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1725 |  | 1.1801 | at least 1.164 | V | schematic |
 | VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2056 |  | 1.2121 | at most 1.236 | V | schematic |
 | Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 85.201 | 85.857 (VRECT 2.0 V), 86.132 (VRECT 3.4 V) | 86.568 | at least 45 | deg | schematic |
-| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.5099 | 1.9024 | 1.9928 | at most 3 | % | extracted |
+| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.5081 | 1.9002 | 1.9918 | at most 3 | % | extracted |
 | **Reset** | | | | | | | |
 | Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 192.44 | 200.5 | 216.38 | at most 500 | us | extracted |
 | VCORE at release | every corner: core rail at reset release | 1.1876 | 1.192 | 1.195 | 1.164 to 1.236 | V | extracted |
@@ -107,22 +107,22 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 1.94 | 2.768 | 3.924 | at most 8 | mV | extracted (core alone) |
 | Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.909 | 0.951 | 5.794 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit e13b94a with an empty HOME on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit 2080abe with an empty HOME, started on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
-The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same e13b94a run)
+The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 2080abe run)
 spans 2.4627 to 2.4777 V over the 20 mismatch samples at tt, with a mean of 2.4699 V and a standard
 deviation of 4.1 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
 ss_cold. The trim chose code 25 at tt (24 in one mismatch sample), 12 at ss_cold and 30 at ff_hot.
 
 ## What is not met
 
-These rows of the sign-off miss the specification's 3.6 V in the e13b94a run and stand open in
+These rows of the sign-off miss the specification's 3.6 V in the 2080abe run and stand open in
 signoff/pending:
 
-- Under full field at ff_hot, the largest of VRECT, LA, LB and LA - LB peaks at 3.6354 V.
-- Under full field at 0 C, VRECT peaks at 3.6218 V (tt) and 3.7459 V (ff), and the largest device
-  voltage reaches 3.6612 V (tt) and 3.7795 V (ff).
+- Under full field at ff_hot, the largest of VRECT, LA, LB and LA - LB peaks at 3.6351 V.
+- Under full field at 0 C, VRECT peaks at 3.6216 V (tt) and 3.7456 V (ff), and the largest device
+  voltage reaches 3.6609 V (tt) and 3.7790 V (ff).
 
 The rectifier delivers each half-cycle of full field as a pulse of about 20 mA, which the 10 nF cannot
 absorb, so the peak follows the clamp's DC curve near 20 mA rather than at 5 mA. The clamp's turn-on
@@ -165,7 +165,7 @@ TRIM[4:0] from the 1.2 V domain (TRIM0 is the LSB). Hold TRIM at 00000 while POR
 your logic is in reset then, and load the stored code once POR_N is released. Code 0 is the lowest
 turn-on, so the rail is safe before the code is loaded. The clamp and top benches run the same program
 with ngspice as the tester, and the top bench loads the code after release as described here. In the
-e13b94a run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
+2080abe run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
 `clamp_test_mode_error` in the table).
 
 ## Verilog-A model
@@ -203,7 +203,7 @@ and the rail at 5 mA on Magic's full extracted netlist).
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the e13b94a
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 2080abe
 run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)
