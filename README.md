@@ -166,6 +166,12 @@ doc/trim_law.png and doc/clamp_iv.png show the trim law and the clamp's I-V; doc
 from its own ngspice runs of the schematic clamp core (`make plots`). doc/clamp_core_layout.png, drawn
 by doc/layout_plot.py from the built GDS, shows the drawn core.
 
+The release bars (`make release`, which runs `signoff run --release` on both configurations) were
+run in the same clone of 2080abe after CI, started on 2026-12-25: signoff/clamp_core.toml ends in
+SIGNOFF PASS, and signoff/cerap.toml in SIGNOFF FAIL (exit 1), with 51 of 54 rows met, both circuit
+faults caught, and the same three rows failing as below, because a release allows nothing open.
+The macro is therefore not signed off for release.
+
 These rows are still open and listed in signoff/pending, with their attempts:
 
 - Under full field at ff_hot the largest device voltage is 3.635 V, and at 0 C the rail peak
