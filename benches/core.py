@@ -3,7 +3,7 @@
 
 import sys
 
-from tester import TRIM_TEMP_C, ReadingError, corner_environment, start_tester, trim_part
+from tester import TRIM_DRIVE, TRIM_TEMP_C, ReadingError, corner_environment, start_tester, trim_part
 
 SHUNTED_A = 5e-3
 
@@ -14,18 +14,7 @@ DECK = """* clamp core bench, the core alone
 xdut vrect trim0 trim1 trim2 trim3 trim4 0 clamp_core
 vforce vrect 0 dc 0
 
-* trim drive from the 1.2 V domain
-vbit0 drive0 0 dc 0
-vbit1 drive1 0 dc 0
-vbit2 drive2 0 dc 0
-vbit3 drive3 0 dc 0
-vbit4 drive4 0 dc 0
-rbit0 drive0 trim0 1k
-rbit1 drive1 trim1 1k
-rbit2 drive2 trim2 1k
-rbit3 drive3 trim3 1k
-rbit4 drive4 trim4 1k
-.end
+""" + TRIM_DRIVE + """.end
 """
 
 

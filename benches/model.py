@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tester import ROOT, ReadingError, Tester, corner_environment, start_tester, trim_part  # noqa: E402
+from tester import ROOT, TRIM_DRIVE, ReadingError, Tester, corner_environment, start_tester, trim_part  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
 from relations import Clamp, Mos  # noqa: E402
@@ -60,18 +60,7 @@ vforce vrect 0 dc 0
 xunit unit_top 0 0 rppd w=0.5u l=240.4u b=0
 vunit unit_top 0 dc {unit_probe}
 
-* trim drive from the 1.2 V domain
-vbit0 drive0 0 dc 0
-vbit1 drive1 0 dc 0
-vbit2 drive2 0 dc 0
-vbit3 drive3 0 dc 0
-vbit4 drive4 0 dc 0
-rbit0 drive0 trim0 1k
-rbit1 drive1 trim1 1k
-rbit2 drive2 trim2 1k
-rbit3 drive3 trim3 1k
-rbit4 drive4 trim4 1k
-.end
+""" + TRIM_DRIVE + """.end
 """
 
 MODEL_DECK = """* model bench, the Verilog-A macro in test mode
@@ -88,18 +77,7 @@ rref_ok ref_ok 0 1k
 rcore vcore 0 120k
 rporn porn 0 1meg
 
-* trim drive from the 1.2 V domain
-vbit0 drive0 0 dc 0
-vbit1 drive1 0 dc 0
-vbit2 drive2 0 dc 0
-vbit3 drive3 0 dc 0
-vbit4 drive4 0 dc 0
-rbit0 drive0 trim0 1k
-rbit1 drive1 trim1 1k
-rbit2 drive2 trim2 1k
-rbit3 drive3 trim3 1k
-rbit4 drive4 trim4 1k
-
+""" + TRIM_DRIVE + """
 .control
 pre_osdi {osdi}
 .endc

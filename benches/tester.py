@@ -16,6 +16,20 @@ FORCED_A = 1e-6
 SWEEP_V = (1.8, 4.2, 0.01)
 PROMPT_TIMEOUT_S = 120
 
+# The TRIM pins driven from the 1.2 V domain through 1 kohm, shared by every deck of the clamp core
+TRIM_DRIVE = """* trim drive from the 1.2 V domain
+vbit0 drive0 0 dc 0
+vbit1 drive1 0 dc 0
+vbit2 drive2 0 dc 0
+vbit3 drive3 0 dc 0
+vbit4 drive4 0 dc 0
+rbit0 drive0 trim0 1k
+rbit1 drive1 trim1 1k
+rbit2 drive2 trim2 1k
+rbit3 drive3 trim3 1k
+rbit4 drive4 trim4 1k
+"""
+
 DECK = """* clamp bench, test mode
 .include {header}
 .include {netlist}
@@ -37,18 +51,7 @@ vforce vrect 0 dc 0
 ebare bare 0 vrect 0 1
 xbare bare trim0 trim1 trim2 trim3 trim4 0 clamp_core
 
-* trim drive from the 1.2 V domain
-vbit0 drive0 0 dc 0
-vbit1 drive1 0 dc 0
-vbit2 drive2 0 dc 0
-vbit3 drive3 0 dc 0
-vbit4 drive4 0 dc 0
-rbit0 drive0 trim0 1k
-rbit1 drive1 trim1 1k
-rbit2 drive2 trim2 1k
-rbit3 drive3 trim3 1k
-rbit4 drive4 trim4 1k
-.end
+""" + TRIM_DRIVE + """.end
 """
 
 
