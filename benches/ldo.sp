@@ -210,7 +210,7 @@ print vcore_min_v
 print vcore_max_v
 
 * largest voltage across the pass device's gate oxide (gate to source and gate to drain)
-let vox = max(abs(v(vrect) - v(xldo.gp)), abs(v(xldo.gp) - v(vcore)))
+let vox = max(abs(v(vrect) - v(xldo.pass_gate)), abs(v(xldo.pass_gate) - v(vcore)))
 meas tran pass_vox_max_v max vox
 
 * write the 10 to 200 uA steps for the datasheet

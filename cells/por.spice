@@ -66,9 +66,10 @@ xpschmitt_fb VSS schmitt schmitt_p VRECT sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34
 xnschmitt_b schmitt ramp schmitt_n VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; L = 1u limits crossover current
 xnschmitt_a schmitt_n ramp VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xnschmitt_b
 xnschmitt_fb VRECT schmitt schmitt_n VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; feedback sets the hysteresis
-* Slow the trigger's snap to a few ns. With only gate capacitance on schmitt the edge took
-* picoseconds, and a mismatch run stopped there with a timestep too small.
-xcschmitt schmitt VSS cap_cmim w=5u l=5u ; about 37 fF
+* Slow the trigger's snap. With only gate capacitance on schmitt the edge took
+* picoseconds, and with 37 fF it took a few ns. Both stopped runs with a timestep too small
+* at release.
+xcschmitt schmitt VSS cap_cmim w=15u l=15u ; about 0.34 pF
 
 * release gate, reset = not (EN and delay done)
 xndone done schmitt VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter

@@ -1,6 +1,4 @@
 * core load
-* A resistor to VSS through a wide kit nMOS switch. The bench drives SW with 1 us
-* edges at the core level.
 .subckt switched_load VCORE SW VSS params: r=6k
 rload VCORE nload {r}
 xswitch nload SW VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=24u pd=24u

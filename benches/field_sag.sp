@@ -1,0 +1,116 @@
+* Cerap with the field cut and restored
+.include $ROOT/cells/cerap.spice
+.include $ROOT/benches/common/coil.sp
+.include $ROOT/benches/common/reference.sp
+.include $ROOT/benches/common/load.sp
+.options klu
+
+* Use code 25, the code that the production trim chooses at tt.
+.param code=25 cut_time=200u sag_level=2.25
+.param bit0={floor(code / 1) - 2 * floor(code / 2)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)}
+
+* field gate
+* The gate opens again once the rail has sagged to sag_level, and a latch holds it open.
+* Both edges take 0.5 us, because a hard step in a behavioural source stalls the time step.
+bsagged 0 sagged i = (time > {cut_time} && v(VRECT) < {sag_level}) ? 1e-6 * min(1, max(0, (1.5 - v(sagged)) / 0.05)) : 0
+csagged sagged 0 1p
+rsagged sagged 0 1g
+bgate gate 0 v = max(min(1, max(0, ({cut_time} - time) / 0.5u)), min(1, max(0, (v(sagged) - 0.5) / 0.5)))
+
+* coil with the gated field
+xcoil LA LB coil ipk=0
+bfield LB LA i = 12m * sin(2 * pi * 125k * time) * v(gate)
+crail VRECT 0 10n
+
+* unloaded full-field copy
+xcoil_ref REF_LA REF_LB coil_ref
+
+* reference and test pin
+xreference VRECT VREF REF_OK reference
+vlow low 0 0
+rtest low TEST 1k
+
+* trim: 00000 until the core logic loads the code, 10 us after release
+btimer 0 trim_timer i = (v(POR_N) > 0.6) ? 1e-6 * min(1, max(0, (12 - v(trim_timer)) / 0.05)) : 0
+ctimer trim_timer 0 1p
+rtimer trim_timer 0 1g
+btrim0 drive0 0 v = bit0 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim1 drive1 0 v = bit1 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim2 drive2 0 v = bit2 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim3 drive3 0 v = bit3 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+btrim4 drive4 0 v = bit4 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
+rtrim0 drive0 TRIM0 1k
+rtrim1 drive1 TRIM1 1k
+rtrim2 drive2 TRIM2 1k
+rtrim3 drive3 TRIM3 1k
+rtrim4 drive4 TRIM4 1k
+
+xcerap LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap
+
+* core rail: 200 uA from the start, and the reset input of the core logic
+ccore VCORE 0 100p
+xload VCORE SW 0 core_load
+vsw sw_drive 0 pulse(0 {vlogic} 0 1u 1u 1 2)
+rsw sw_drive SW 1k
+xlogic_n logic_reset POR_N 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+save v(VRECT) v(VCORE) v(POR_N) v(gate) v(REF_LA) v(REF_LB)
+echo "field_sag: full field, cut at 200 us, restored once the rail sags to 2.25 V"
+tran 50n 330u 0 50n
+
+* check the run reached its end, released before the cut and restored the field
+let tend = time[length(time) - 1]
+if tend < 329u
+  echo "error: transient stopped early"
+  quit 1
+end
+meas tran porn_at_cut find v(POR_N) at=199u
+if porn_at_cut < 0.6
+  echo "error: reset not released before the cut"
+  quit 1
+end
+let gate_end = v(gate)[length(time) - 1]
+if gate_end < 0.99
+  echo "error: the rail never sagged to 2.25 V, so the field was not restored"
+  quit 1
+end
+meas tran release_time when v(POR_N)=0.6 rise=1
+meas tran restore_time when v(gate)=0.5 rise=1
+meas tran vrect_cut_max max v(VRECT) from=190u to=200u
+meas tran vrect_sag_min min v(VRECT) from=200u to=330u
+
+* core rail and reset after the first release
+echo "field_sag: reading the core rail and POR_N"
+let after_release = release_time + 1u
+meas tran porn_released_min min v(POR_N) from=$&after_release to=330u
+meas tran vcore_peak max v(VCORE)
+meas tran vcore_released_min min v(VCORE) from=$&after_release to=330u
+
+* reference coil amplitude from 250 us to the end
+let ref_diff = v(REF_LA) - v(REF_LB)
+meas tran ref_high max ref_diff from=250u to=330u
+meas tran ref_low min ref_diff from=250u to=330u
+
+let restore_us = restore_time * 1e6
+let field_sag_vrect_top_v = vrect_cut_max
+let field_sag_vrect_min_v = vrect_sag_min
+let field_sag_vcore_max_v = vcore_peak
+let field_sag_vcore_min_v = vcore_released_min
+let field_sag_porn_min_v = porn_released_min
+let coil_ref_v = (ref_high - ref_low) / 2
+echo "restore_us = $&restore_us"
+echo "field_sag_vrect_top_v = $&field_sag_vrect_top_v"
+echo "field_sag_vrect_min_v = $&field_sag_vrect_min_v"
+echo "field_sag_vcore_max_v = $&field_sag_vcore_max_v"
+echo "field_sag_vcore_min_v = $&field_sag_vcore_min_v"
+echo "field_sag_porn_min_v = $&field_sag_porn_min_v"
+echo "coil_ref_v = $&coil_ref_v"
+.endc
+.end

@@ -2,30 +2,106 @@
 
 The regulator is an nMOS pair (VREF against FB) with nMOS cascodes and a cascoded pMOS mirror, driving
 the gate of a 100 um pMOS pass device. The compensation capacitor is split between the two cascode
-sources. VCORE falling pulls the pass gate down through the nMOS cascode, and VCORE rising pushes it up
-through the pMOS cascode, so a load step in either direction moves the gate without waiting for the tail
-current. A 420 kohm and 0.7 pF network from the gate to VRECT damps the inner loop. The tail is 3.5 uA
-and the bleed on VCORE 2.5 uA, both from one nMOS mirror. The loop is checked by benches/ldo.sp and,
-while sizing, by design/size_ldo.py.
+sources, 41 pF on the nMOS side (ref_drain) and 2.7 pF on the pMOS side (mirror_out). VCORE falling pulls
+the pass gate down through the nMOS cascode, and VCORE rising pushes it up through the pMOS cascode, so a
+load step in either direction moves the gate without waiting for the tail current. A 150 kohm and 0.7 pF
+network from the gate to VRECT damps the inner loop. The pMOS cascode gate comes from a diode at 1 uA
+through a 1 us filter to VSS. The tail is 4 uA and the bleed on VCORE 2.5 uA, both from one nMOS mirror.
+The loop is checked by benches/ldo.sp and, while sizing, by design/size_ldo.py. The regulator on a moving
+rail is checked by benches/reset_cases.sp and benches/field_sag.sp.
 
 ## Figures
 
-Schematic, `signoff sim signoff/cerap.toml ldo --corner C`, 2026-12-24. The dips and overshoots are
-the switched-resistor load stepping with 1 us gate edges, from 0 and from 10 uA to 200 uA and back.
+Schematic, `signoff sim signoff/cerap.toml ldo --corner C --samples 0`, 2026-12-25. The dips and
+overshoots are the switched-resistor load stepping with 1 us gate edges, from 0 and from 10 uA to
+200 uA and back.
 
 | Corner, rail | VCORE min / max (V) | PM (deg) | GM (dB) | PSRR 250 kHz (dB) | dip / overshoot from 0 (mV) | dip / overshoot from 10 uA (mV) | ldo and bias current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt 2.0 V | 1.175 / 1.209 | 85.9 | 20.6 | 31.6 | 20.1 / 14.4 | 14.8 / 13.3 | 7.40 |
-| tt 3.4 V | 1.177 / 1.208 | 86.1 | 20.7 | 31.3 | 17.9 / 13.0 | 13.2 / 11.9 | 8.15 |
-| ss_cold 2.0 V | 1.173 / 1.212 | 86.3 | 21.2 | 33.2 | 22.5 / 16.1 | 16.2 / 14.7 | 5.99 |
-| ss_cold 3.4 V | 1.176 / 1.210 | 86.6 | 21.2 | 33.6 | 19.8 / 14.2 | 14.2 / 12.9 | 6.66 |
-| ff_hot 2.0 V | 1.176 / 1.208 | 85.2 | 20.5 | 29.4 | 18.3 / 13.6 | 13.6 / 12.1 | 9.23 |
-| ff_hot 3.4 V | 1.178 / 1.207 | 85.3 | 19.3 | 28.9 | 16.4 / 12.5 | 12.3 / 10.9 | 10.06 |
+| tt 2.0 V | 1.173 / 1.214 | 102.1 | 18.9 | 28.3 | 22.3 / 18.4 | 17.0 / 16.0 | 8.65 |
+| tt 3.4 V | 1.175 / 1.212 | 101.9 | 19.3 | 29.0 | 19.9 / 16.5 | 15.2 / 14.3 | 9.57 |
+| ss_cold 2.0 V | 1.171 / 1.217 | 102.5 | 19.5 | 27.8 | 24.8 / 20.8 | 18.6 / 18.0 | 6.99 |
+| ss_cold 3.4 V | 1.174 / 1.214 | 102.2 | 19.8 | 28.9 | 21.7 / 18.4 | 16.4 / 15.8 | 7.82 |
+| ff_hot 2.0 V | 1.174 / 1.211 | 101.2 | 18.7 | 28.4 | 20.3 / 16.4 | 15.6 / 14.5 | 10.79 |
+| ff_hot 3.4 V | 1.176 / 1.209 | 101.2 | 17.2 | 29.0 | 18.1 / 14.8 | 14.0 / 13.0 | 11.82 |
 
-With 10 mismatch samples at each corner and both rails, VCORE stays within 1.171 and 1.215 V. At the
-crossings (ss at 60 C, ff at 0 C) VCORE stays within 1.1713 and 1.2124 V. VCORE sits about 5 mV under
-1.2 V in this bench, because the bias block's 0.5 uA flows through the bench's 10 kohm reference
-resistance. The whole macro draws 11.44 uA at a 2.5 V rail at tt (iq bench).
+With 10 mismatch samples at tt and both rails (`--samples 10`), VCORE stays within 1.1705 and 1.2162 V.
+VCORE sits about 5 mV under 1.2 V in this bench, because the bias block's 0.5 uA flows through the
+bench's 10 kohm reference resistance. The whole macro draws 12.75 uA at a 2.5 V rail at tt (iq bench).
+
+## The core rail followed a falling rail
+
+Once the field stops, the 200 uA load drains the 10 nF at about 24 mV/us. The core rail then left
+1.236 V with the rail still at 2.39 V and followed the rail up to 1.85 V (2.04 V at tt and 0 C) until
+REF_OK fell at a 1.79 V rail. POR_N, in the VCORE domain, rose with it.
+
+The cause was the pMOS cascode gate. It was filtered to VSS over 5 us and fed from a diode at 0.25 uA,
+while the mirror has only about 0.2 V between the rail and mirror_out. On a rail falling at 25 mV/us the
+filter lagged by about 0.12 V, and the filter's own discharge current (about 0.12 uA) starved the
+diode, which added more. The mirror went into triode, its gate collapsed to 0.45 V, and the pull-up of
+the pass gate was lost. The VREF side of the pair then pulled the gate down, so the pass device turned
+fully on and VCORE followed the rail.
+
+Mending the filter alone showed two more faults in the coil-driven bench (benches/field_sag.sp).
+
+- When the field returns, the rail climbs about 1 V in 8 us. Mirror_out has to follow it, and the
+  22 pF of rising-side Cc between mirror_out and VCORE took most of the mirror's current and pushed
+  VCORE up. The same happened in the ripple's troughs during start-up, while the clamp still holds
+  code 0.
+- The rectifier's edges lift the rail at up to 2.6 V/us. The rail-to-VCORE gain peaked at -2 dB near
+  9 MHz (the lightly damped inner loop noted under Open), so each edge kicked VCORE by tens of mV.
+
+These changes were made:
+
+| Change | Effect |
+|---|---|
+| Cascode gate filter 1 Mohm and 1 pF (1 us) instead of 5 pF | lag of about 25 mV at 25 mV/us |
+| Cascode gate diode 2 um wide at 1 uA instead of 0.5 um at 0.25 uA | the filter's current no longer starves it |
+| Cc 41 pF on ref_drain and 2.7 pF on mirror_out instead of 22 pF each | a moving rail couples less onto VCORE |
+| Damping resistor 150 kohm instead of 420 kohm | rail-to-VCORE peak at -11 dB instead of -2 dB |
+| Tail 4 uA instead of 3.5 uA | wins back the load-step dip that the smaller damping resistor costs |
+
+The 250 kHz rejection falls from about 32 dB to about 28 dB, because the shorter filter passes more of
+the ripple onto mirror_out. The regulator draws 0.4 uA more in the tail and 0.75 uA more in the
+cascode gate diode.
+
+The following were tried on the coil-driven case at tt (code 25, the field_sag deck run with ngspice by
+hand with the earlier Schmitt capacitor and bench reference, 2026-12-25). The figure is the highest VCORE
+over the run.
+
+| Variant | Highest VCORE (V) | Result |
+|---|---|---|
+| Regulator before this change | 1.280 | fails at start-up |
+| 5 us filter, 1 uA diode | 1.255 | the forced 25 mV/us fall passes, the field's return does not |
+| 3.3 us filter, a pMOS that lets the cascode gate catch up with a rising rail, a diode from the rail to mirror_out, Cc 38 and 5.5 pF | 1.247 | start-up edges too high |
+| No filter | 1.283 | ripple reaches VCORE through mirror_out |
+| 0.25 pF from the pass gate to VRECT | 1.246 | no gain |
+| 1 us filter, damping 200 kohm, Cc 38 and 5.5 pF | 1.230 | met at tt, 1.236 V at ss_cold |
+| Cc 22 pF each side with that filter and damping | 1.280 | the field's return lifts VCORE |
+
+The catch devices were dropped once the filter was 1 us, because they no longer changed the result.
+
+After the change, `signoff sim signoff/cerap.toml BENCH --corner C --samples 0` gave these figures
+(2026-12-25). The falling-rail case of reset_cases drives its rail source from 3.4 V down to 1.5 V and
+back at 25 mV/us with 200 uA and code 31. Field_sag runs at code 25 and restores the field once the rail
+has sagged to 2.25 V.
+
+| Figure (V) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| reset_cases, highest VCORE over the 2.4 V sag run | 1.194 | 1.195 | 1.193 | at most 1.236 |
+| reset_cases falling rail, highest VCORE while released | 1.197 | 1.198 | 1.195 | at most 1.236 |
+| reset_cases falling rail, lowest VCORE while released | 1.183 | 1.182 | 1.182 | at least 1.164 |
+| reset_cases falling rail, highest VCORE at any time | 1.197 | 1.198 | 1.195 | at most 1.236 |
+| field_sag, highest VCORE at any time | 1.224 | 1.229 | 1.218 | at most 1.236 |
+| field_sag, lowest POR_N after release | 1.189 | 1.190 | 1.188 | at least 0.6 |
+
+With the regulator from before the change, the same tt decks gave 1.261 V over the 2.4 V sag run,
+2.141 V while released on the falling rail and 1.274 V in field_sag (at start-up). Those were the decks
+of the tt runs above with the earlier ldo cell put back, run with `ngspice -b run.sp` in copies of the
+run folders (2026-12-25).
+
+The margin is smallest in field_sag at ss_cold, at the field's return. If you change the cascode gate
+filter, the compensation split or the damping, run field_sag at every corner as well as the ldo bench.
 
 ## Load steps left the regulation window
 
@@ -62,10 +138,11 @@ Two problems appeared on the way to the final circuit.
   2.0 V. The pass gate sits only 0.45 V under the rail there at zero load, and the cascode was left
   with 16 mV across it. A 0.5 um by 2 um diode at 0.25 uA leaves 0.16 to 0.21 V across the mirror and
   at least 0.24 V across the cascode at every corner.
-- Rail rejection at 250 kHz fell from 33 dB to 7 dB, because y1 followed the rail and Cc coupled it
-  onto VCORE. A 1 Mohm and 5 pF filter on the cascode gate raised it to 16 dB. Putting each pMOS
-  cascode's body on its own source removed the rest, which came through the body effect, and the
-  rejection is back at 29 to 34 dB.
+- Rail rejection at 250 kHz fell from 33 dB to 7 dB, because mirror_out followed the rail and Cc
+  coupled it onto VCORE. A 1 Mohm and 5 pF filter on the cascode gate raised it to 16 dB. Putting each
+  pMOS cascode's body on its own source removed the rest, which came through the body effect, and the
+  rejection was back at 29 to 34 dB. The filter is now 1 us, for the reason given under The core rail
+  followed a falling rail.
 
 ## Earlier failures
 
@@ -88,15 +165,10 @@ figure had been about 1 dB low, so the regulator's rows and budgets were not aff
 
 ## Open
 
-- The inner loop is lightly damped above a few MHz, because the 420 kohm damping resistor no longer
-  dominates the pass gate's impedance above about 2 MHz. In the ldo bench's AC run with the rail as the
-  source (200 uA, main loop broken at FB, as the bench then ran it), the rejection fell to 0.8 dB at
-  8.4 MHz at tt and to 0 dB at ss_cold, against 18 dB at 4 MHz in the first cut. With the loop closed
-  it falls to 1.4 to 1.8 dB at 8.9 MHz at tt and 0.7 to 1.5 dB at 7.9 to 8.9 MHz at ss_cold (rails of
-  2.0 and 3.4 V, `signoff sim` runs of the ldo bench, 2026-12-24). A load step rings at 8 to 9 MHz
-  for about three cycles. Under full field the core rail error is 1.85 % at tt, 1.93 % at ss_cold and
-  1.47 % at ff_hot (top bench, 2026-12-24), against 0.96 % at tt with the first-cut regulator and the
-  same other blocks. These attempts were made:
+- The inner loop is still lightly damped near 9 MHz, and a load step rings there. With the 420 kohm
+  damping resistor the closed-loop rail-to-VCORE gain at 200 uA peaked at -1.8 dB near 9 MHz at tt.
+  With 150 kohm it peaks at -11.4 dB (AC deck of the regulator, bias and enables with a 2.5 V rail, run
+  by hand with ngspice, 2026-12-25). Earlier attempts with the old compensation split:
 
   | Change | Lowest rejection, 200 uA, tt (dB) | Dip from zero load, tt (mV) | Result |
   |---|---|---|---|
@@ -106,4 +178,4 @@ figure had been about 1 dB low, so the regulator's rows and budgets were not aff
 
 - The pass oxide reaches 3.41 V at a 3.4 V rail while the gate is held at VRECT and VCORE is at 0.
 - The bench's 100 pF is an ideal capacitor, and the pass device has as and ad from a 10-finger guess.
-- Area: two 22 pF and one 5 pF MIM capacitors, and about 3500 squares of rppd.
+- Area: MIM capacitors of about 41, 2.7, 1 and 0.7 pF, and about 4400 squares of rppd.

@@ -70,3 +70,18 @@ with a timestep too small at VRECT (CI run of commit 03e27c0 on 2026-12-24). The
 the schematic core. The largest time step of those transients is now 50 ns instead of 200 ns, and
 `signoff sim` of reset_cases at tt, ss_cold and ff_hot and of por at tt with 8 samples at 2.0 and
 3.4 V then measured every run.
+
+## Release and REF_OK's fall stopped the reset cases again
+
+After the regulator change for falling rails, reset_cases at tt stopped with a timestep too small at
+VRECT in three places over a few variants of the regulator: at release in the 2.4 V sag case (103 us),
+as REF_OK fell in the same case (280 us), and as REF_OK fell in the falling-rail case (214 us). At the
+first, `schmitt` was the only node moving, by 60 mV over the last few steps of a few ns, so the 37 fF
+of the earlier fix was not enough. At the other two, the bench reference had just discharged its timer
+at 1 mS, which dropped REF_OK, and with it EN, in about 1 ns.
+
+The Schmitt capacitor is now 0.34 pF (15 um by 15 um), nine times the old one, to slow the snap. The bench
+reference (benches/common/reference.sp) discharges its timer at 10 uA, so REF_OK falls about 0.5 us
+after VREF leaves its window, with an edge of about 0.1 us. The sag case then ran to its end when run
+alone, and `signoff sim signoff/cerap.toml reset_cases --corner C --samples 0` ran every case at tt,
+ss_cold and ff_hot with all 20 rows met (2026-12-25).
