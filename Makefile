@@ -3,23 +3,43 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python
-BENCHES := clamp clamp_loop clamp_ramp ldo rect startup por reset_cases iq nofield top stress relations model
 CORNERS := tt ss_cold ff_hot
 BENCH ?= top
 CORNER ?= tt
+SAMPLES ?= 0
+AT ?=
+JOBS ?= 2
+MAIN_OUT := build/main
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv tables test check signoff release pending sim plots crossings gds rules extracted clean model envelope datasheet relations
 
-all: venv
-	@echo "make: whole macro at tt, full field from zero to regulation"
-	signoff sim signoff/cerap.toml top --corner tt
+# Main job, bench top at tt and 27 C
+# The bench's own progress lines are followed from its log, because signoff prints only at the end.
+# The --at replaces the 0 C points of the cold rows, so signoff judges them on the 27 C run as
+# well. Their 0 C figures come from make sim BENCH=top AT=temp=0 and from make check.
+all: venv model extracted
+	@echo "make: bench top at tt and 27 C, full field from zero to regulation, into $(MAIN_OUT)"
+	@rm -rf $(MAIN_OUT); \
+	signoff sim signoff/cerap.toml top --corner tt --samples 0 --at temp=27 -j $(JOBS) --out $(MAIN_OUT) & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls $(MAIN_OUT)/spec/top/*/command.log >/dev/null 2>&1; do sleep 1; done; \
+	for log in $(MAIN_OUT)/spec/top/*/command.log; do \
+	  if [ -f "$$log" ]; then tail -n +1 -F --pid=$$sim "$$log" 2>/dev/null | grep --line-buffered '^top:'; fi; \
+	done; \
+	wait $$sim; status=$$?; \
+	case $$status in \
+	  0) echo "make: verdict MET, every row of bench top holds at tt and 27 C (signoff sim exit 0, $(MAIN_OUT)/spec/table.md)";; \
+	  1) echo "make: verdict NOT MET at tt and 27 C (signoff sim exit 1, $(MAIN_OUT)/spec/table.md)";; \
+	  *) echo "make: no verdict, signoff sim stopped with exit $$status";; \
+	esac; \
+	exit $$status
 
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
+	@echo "make: Python environment $(VENV) from requirements.txt"
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -57,10 +77,13 @@ pending:
 
 check: test signoff pending
 
-sim: venv
-	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make: unknown bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: unknown corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim signoff/cerap.toml $(BENCH) --corner $(CORNER)
+# One bench at one corner and its own temperature, unless SAMPLES or AT ask for more
+sim: venv model extracted
+	@temp=$$($(PYTHON) -c 'import sys, tomllib; corners = tomllib.load(open("signoff/cerap.limits.toml", "rb"))["corner"]; print(*[c["temp"] for c in corners if c["name"] == sys.argv[1]])' $(CORNER)); \
+	at="$(AT)"; \
+	if [ -z "$$at" ] && [ -n "$$temp" ]; then at="temp=$$temp"; fi; \
+	echo "make: bench $(BENCH) at $(CORNER), $${at:-no --at}, $(SAMPLES) mismatch samples, $(JOBS) cores"; \
+	signoff sim signoff/cerap.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $${at:+--at $$at} -j $(JOBS)
 
 plots: gds
 	$(VENV_PY) doc/plots.py
@@ -74,6 +97,7 @@ crossings: venv
 	$(VENV_PY) design/crossings.py -j 4
 
 gds: venv
+	@echo "make: drawing the clamp core"
 	$(VENV_PY) layout/clamp_core.py --out build/gds/clamp_core.gds
 
 rules: gds
@@ -82,6 +106,7 @@ rules: gds
 # Reduce the extracted core for the whole-macro benches
 # Magic's netlist has one device a shunt finger, which makes every full-field run too slow.
 extracted: gds
+	@echo "make: extracting the clamp core and merging its shunt fingers for the macro benches"
 	signoff extract signoff/clamp_core.toml
 	$(VENV_PY) layout/macro_netlist.py build/extracted/clamp_core.spice build/gds/clamp_core.macro.spice
 
@@ -89,6 +114,7 @@ extracted: gds
 model: build/model/cerap.osdi
 
 build/model/cerap.osdi: model/cerap.va
+	@echo "make: compiling the Verilog-A model"
 	@mkdir -p build/model
 	openvaf model/cerap.va -o $@
 

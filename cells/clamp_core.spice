@@ -18,16 +18,16 @@ xspeedup VRECT gate cap_cmim w=73u l=73u ; 8 pF, a larger one stalls the weak-fi
 * L of 0.6 um rated for the full rail
 * Ten instances of 120 fingers, because one instance of 1200 fingers jumps from 21 mA to
 * 136 mA at 3.37 V drain in the kit's model at a fixed gate
-xshunt0 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 1 of 10
-xshunt1 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 2 of 10
-xshunt2 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 3 of 10
-xshunt3 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 4 of 10
-xshunt4 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 5 of 10
-xshunt5 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 6 of 10
-xshunt6 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 7 of 10
-xshunt7 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 8 of 10
-xshunt8 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 9 of 10
-xshunt9 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; part 10 of 10
+xshunt0 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt1 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt2 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt3 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt4 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt5 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt6 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt7 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt8 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+xshunt9 VRECT gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
 
 * R3, 250 kohm units of 0.5 um rppd
 * fixed 3.5 units keep the string under half of 1 uA at code 31

@@ -1,12 +1,14 @@
 """Known-answer tests of the production trim"""
 
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
-import cerap_trim  # noqa: E402
+PROGRAM = Path(__file__).resolve().parent.parent / "trim" / "cerap_trim.py"
+sys.path.insert(0, str(PROGRAM.parent))
 from cerap_trim import ReadingError, trim  # noqa: E402
 
 
@@ -94,6 +96,34 @@ def test_final_reading_outside_window_fails():
     assert not result.passed
 
 
+def test_in_window_neighbour_beats_nearer_one_outside():
+    # Steps near code 31 are about 94 mV at ff, so the nearer neighbour can miss the window.
+    curve = straddling_part(2.735, 2.829, code=30)
+    result = trim(fake_tester(curve))
+    print(f"code 30 at 2.735 V, code 31 at 2.829 V: {result.line()}")
+    assert result.code == 31
+    assert result.passed
+    assert result.line() == "PASS code 31 volts 2.8290"
+
+
+def test_in_window_lower_code_is_kept_over_outside_upper():
+    curve = straddling_part(2.745, 2.865)
+    result = trim(fake_tester(curve))
+    assert result.code == 13
+    assert result.passed
+
+
+def test_nearer_code_is_kept_when_neither_is_in_window():
+    curve = straddling_part(2.730, 2.870)
+    result = trim(fake_tester(curve))
+    assert result.code == 13
+    assert not result.passed
+    curve = straddling_part(2.690, 2.862)
+    result = trim(fake_tester(curve))
+    assert result.code == 14
+    assert not result.passed
+
+
 def test_still_rising_reading_is_rejected():
     count = {"reads": 0}
 
@@ -161,26 +191,81 @@ def test_falling_rail_is_rejected_when_lower_code_reads_higher():
         trim(fake_tester(curve))
 
 
-def test_program_speaks_the_tester_protocol(monkeypatch, capsys):
-    import io
+def run_program(curve, arguments=(), silent_after=None):
+    # Answer the program's requests through pipes, as a tester would
+    process = subprocess.Popen([sys.executable, str(PROGRAM), *arguments], stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, text=True)
+    requests = []
+    started = time.monotonic()
+    for line in process.stdout:
+        fields = line.split()
+        if fields[:1] != ["read"]:
+            verdict = line.strip()
+            break
+        code = int(fields[1])
+        requests.append(code)
+        if silent_after is not None and len(requests) > silent_after:
+            continue
+        process.stdin.write(f"{code} {curve[code]:.5f}\n")
+        process.stdin.flush()
+    else:
+        verdict = ""
+    process.stdin.close()
+    status = process.wait(timeout=60)
+    return status, verdict, requests, time.monotonic() - started
+
+
+def test_program_speaks_the_tester_protocol():
     curve = logarithmic_part(2.50)
-    answers = []
-
-    class Tester(io.StringIO):
-        def readline(self):
-            out = capsys.readouterr().out.strip().splitlines()
-            request = out[-1].split()
-            assert request[0] == "read"
-            answers.append(int(request[1]))
-            return f"{request[1]} {curve[int(request[1])]:.5f}\n"
-
-    monkeypatch.setattr(sys, "stdin", Tester())
-    assert cerap_trim.main() == 0
-    assert answers[:2] == [16, 16]
+    status, verdict, requests, _ = run_program(curve)
+    print(f"program: {verdict} after {len(requests)} requests")
+    assert status == 0
+    assert verdict.startswith("PASS code ")
+    assert requests[:2] == [16, 16]
 
 
-def test_program_exit_code_on_rejection(monkeypatch, capsys):
-    import io
-    monkeypatch.setattr(sys, "stdin", io.StringIO("16 abc\n"))
-    assert cerap_trim.main() == 2
-    assert "REJECT non-numeric" in capsys.readouterr().out
+def test_program_exit_code_on_failure():
+    status, verdict, _, _ = run_program(logarithmic_part(2.93))
+    assert status == 1
+    assert verdict.startswith("FAIL code 0 ")
+
+
+def test_program_exit_code_on_rejection():
+    process = subprocess.run([sys.executable, str(PROGRAM)], input="16 abc\n", capture_output=True,
+                             text=True, timeout=60)
+    assert process.returncode == 2
+    assert process.stdout.splitlines()[-1].startswith("REJECT non-numeric")
+
+
+def test_program_rejects_closed_input():
+    process = subprocess.run([sys.executable, str(PROGRAM)], input="16 2.5\n", capture_output=True,
+                             text=True, timeout=60)
+    assert process.returncode == 2
+    assert process.stdout.splitlines()[-1] == "REJECT missing reading for code 16"
+
+
+def test_program_rejects_a_silent_tester_after_its_timeout():
+    curve = logarithmic_part(2.50)
+    status, verdict, requests, elapsed = run_program(curve, ["--timeout", "0.5"], silent_after=3)
+    print(f"silent tester: {verdict} after {elapsed:.2f} s")
+    assert status == 2
+    assert verdict == f"REJECT no reply from the tester within 0.5 s for code {requests[-1]}"
+    assert len(requests) == 4
+    assert elapsed >= 0.5
+
+
+def test_help_prints_the_protocol_and_the_timeout():
+    process = subprocess.run([sys.executable, str(PROGRAM), "--help"], capture_output=True, text=True,
+                             timeout=60)
+    assert process.returncode == 0
+    assert "read CODE" in process.stdout
+    assert "CODE VOLTS" in process.stdout
+    assert "REJECT" in process.stdout
+    assert "30 s" in process.stdout
+
+
+def test_program_refuses_a_timeout_that_is_not_positive():
+    process = subprocess.run([sys.executable, str(PROGRAM), "--timeout", "0"], capture_output=True,
+                             text=True, timeout=60)
+    assert process.returncode == 2
+    assert "--timeout must be positive" in process.stderr

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Cerap production trim: successive approximation of the clamp code"""
+"""Cerap production trim"""
 
+import argparse
+import queue
 import sys
+import threading
 
 CODES = 32
 BITS = 5
@@ -11,6 +14,31 @@ AGREE_V = 1e-3
 MAX_READS = 6
 PLAUSIBLE_V = (0.5, 5.0)
 FALL_TOLERANCE_V = 2e-3
+REPLY_TIMEOUT_S = 30.0
+
+PROTOCOL = f"""\
+Trims the Cerap clamp at 27 C, in test mode with the coil inputs open and VREF at 0 V.
+
+The program writes one request a line, `read CODE` (CODE 0 to {CODES - 1}). The tester then sets
+TRIM[4:0] to CODE, forces 1 uA into VRECT and answers with one line, `CODE VOLTS`, the rail in
+volts, on the program's input.
+
+Each code is read until two readings agree within {AGREE_V * 1e3:g} mV, at most {MAX_READS} times. The bits
+are kept from the MSB down while the rail stays at or below {TARGET_V:.2f} V. That code and the next
+one up are then compared. A reading inside {WINDOW_V[0]:.2f} to {WINDOW_V[1]:.2f} V is preferred, then the one
+nearer {TARGET_V:.2f} V, and the lower code wins a tie. The chosen code is read once more, and the
+part is judged on that reading.
+
+The last line is the verdict:
+  PASS code N volts V    final reading inside {WINDOW_V[0]:.2f} to {WINDOW_V[1]:.2f} V, exit 0
+  FAIL code N volts V    final reading outside that window, exit 1
+  REJECT reason          no code returned, exit 2
+
+A reading is rejected when it is missing, repeated, out of order, non-numeric or outside
+{PLAUSIBLE_V[0]:g} to {PLAUSIBLE_V[1]:g} V, when a code does not settle, and when the rail falls as the code
+rises. A tester that closes the input, or sends no reply within {REPLY_TIMEOUT_S:g} s of a request
+(--timeout sets another time), also ends the run with REJECT.
+"""
 
 
 class ReadingError(Exception):
@@ -48,6 +76,20 @@ def parse_reading(line, code):
     return volts
 
 
+def in_window(volts):
+    return WINDOW_V[0] <= volts <= WINDOW_V[1]
+
+
+def nearer_code(below_code, below_volts, above_volts):
+    """Pick between two neighbouring codes, preferring the one inside the window."""
+    below_inside, above_inside = in_window(below_volts), in_window(above_volts)
+    if below_inside != above_inside:
+        return below_code + 1 if above_inside else below_code
+    if abs(above_volts - TARGET_V) < abs(below_volts - TARGET_V) - 1e-9:
+        return below_code + 1
+    return below_code
+
+
 class Trimmer:
     def __init__(self, read_line):
         # read_line(code) asks the tester once and returns its answer line
@@ -76,41 +118,65 @@ class Trimmer:
                 raise ReadingError(f"rail falls as the code rises: code {code} reads {volts:.4f} V, code {other} reads {other_volts:.4f} V")
 
     def run(self):
-        # Keep each bit, MSB first, while the rail stays at or below target.
+        # Keep bits MSB first
         code = 0
         for bit in reversed(range(BITS)):
             trial = code | (1 << bit)
             if self.settled(trial) <= TARGET_V:
                 code = trial
 
-        # Compare with the next code up; a tie keeps the lower, cooler rail.
+        # Choose between the code and the next one up
         chosen = code
         if code + 1 < CODES:
-            below = self.settled(code)
-            above = self.settled(code + 1)
-            if abs(above - TARGET_V) < abs(below - TARGET_V) - 1e-9:
-                chosen = code + 1
+            chosen = nearer_code(code, self.settled(code), self.settled(code + 1))
 
-        # Read the chosen code again and judge the part on that reading.
+        # Read the chosen code again and judge the part on that reading
         self.settled_volts.pop(chosen, None)
         final = self.settled(chosen)
-        passed = WINDOW_V[0] <= final <= WINDOW_V[1]
-        return Result(chosen, final, passed, self.count)
+        return Result(chosen, final, in_window(final), self.count)
 
 
 def trim(read_line):
     return Trimmer(read_line).run()
 
 
-def main():
-    # Talk to the tester on stdin and stdout: `read CODE` out, `CODE VOLTS` back.
-    def read_line(code):
-        print(f"read {code}", flush=True)
-        line = sys.stdin.readline()
-        return line if line else None
+class TesterLink:
+    """Requests on stdout, replies from stdin, each reply awaited for a bounded time."""
 
+    def __init__(self, source, sink, timeout_s):
+        self.sink = sink
+        self.timeout_s = timeout_s
+        self.replies = queue.Queue()
+        # Read on a daemon thread, because a blocked readline cannot be interrupted otherwise.
+        threading.Thread(target=self.pump, args=(source,), daemon=True).start()
+
+    def pump(self, source):
+        while True:
+            line = source.readline()
+            self.replies.put(line if line else None)
+            if not line:
+                return
+
+    def read_line(self, code):
+        print(f"read {code}", file=self.sink, flush=True)
+        try:
+            return self.replies.get(timeout=self.timeout_s)
+        except queue.Empty:
+            raise ReadingError(f"no reply from the tester within {self.timeout_s:g} s for code {code}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="cerap_trim.py", description=PROTOCOL, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--timeout", type=float, default=REPLY_TIMEOUT_S, metavar="SECONDS",
+                        help=f"longest wait for each reply of the tester (default {REPLY_TIMEOUT_S:g})")
+    arguments = parser.parse_args(argv)
+    if not arguments.timeout > 0:
+        parser.error("--timeout must be positive")
+
+    link = TesterLink(sys.stdin, sys.stdout, arguments.timeout)
     try:
-        result = trim(read_line)
+        result = trim(link.read_line)
     except ReadingError as error:
         print(f"REJECT {error}", flush=True)
         return 2
