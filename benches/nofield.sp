@@ -3,8 +3,6 @@
 .include $ROOT/benches/common/coil.sp
 .include $ROOT/benches/common/reference.sp
 
-.options maxord=1
-
 * Two parts on one forced rail ramped in 200 us: one with its coil and no field, one
 * with each input left on 1 Mohm to VSS, as a tester or an open coil leaves it
 vrail rail_source 0 pwl(0 0 200u {vdd})
@@ -13,6 +11,7 @@ rrail_open rail_source VRECT_open 1
 crail_coil VRECT_coil 0 10n
 crail_open VRECT_open 0 10n
 xcoil LA_coil LB_coil coil ipk=0
+xcoil_ref LA_ref LB_ref coil_ref
 rla LA_open 0 1meg
 rlb LB_open 0 1meg
 
@@ -35,8 +34,9 @@ rcore_open VCORE_open 0 120k
 
 .control
 set num_threads=1
-save v(LA_coil) v(LB_coil) v(LA_open) v(LB_open) v(VRECT_coil)
-tran 200n 400u 0 200n
+save v(LA_coil) v(LB_coil) v(LA_open) v(LB_open) v(VRECT_coil) v(LA_ref) v(LB_ref)
+* Hold the step to 50 ns. At 200 ns the full-field coil copy swung only 11.2 V.
+tran 50n 400u 0 50n
 
 * check the run reached its end
 let tend = time[length(time) - 1]
@@ -62,9 +62,18 @@ let coil_min_mv = 1e3 * coil_low
 * highest excursion while the rail ramps and nothing is biased yet
 let ramp_max_mv = 1e3 * max(max(maximum(v(LA_coil)), maximum(v(LB_coil))), max(maximum(v(LA_open)), maximum(v(LB_open))))
 meas tran rail_end find v(VRECT_coil) at=399u
+
+* swing of the full-field coil copy, half its peak-to-peak
+let coil_ref_diff = v(LA_ref) - v(LB_ref)
+let coil_ref_late = time ge 250u
+let coil_ref_high = vecmax(coil_ref_diff - 100 * (1 - coil_ref_late))
+let coil_ref_low = vecmin(coil_ref_diff + 100 * (1 - coil_ref_late))
+let coil_ref_v = (coil_ref_high - coil_ref_low) / 2
+
 echo "coil_offset_mv = $&coil_offset_mv"
 echo "coil_min_mv = $&coil_min_mv"
 echo "ramp_max_mv = $&ramp_max_mv"
 echo "rail_v = $&rail_end"
+echo "coil_ref_v = $&coil_ref_v"
 .endc
 .end

@@ -26,6 +26,9 @@ xcoil LA LB coil ipk=0
 rla LA 0 1meg
 rlb LB 0 1meg
 
+* full-field coil copy on its own nodes
+xcoil_ref LA_ref LB_ref coil_ref
+
 xcerap LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap
 
 * core rail load and the reset input of the core logic
@@ -45,7 +48,7 @@ rstep sw_drive SW 1k
 
 .control
 set num_threads=1
-save v(POR_N) v(VCORE) v(SW)
+save v(POR_N) v(VCORE) v(SW) v(LA_ref) v(LB_ref)
 * Hold the step to 50 ns. At 200 ns two mismatch runs on the extracted clamp core stopped at
 * release with a timestep too small at VRECT.
 tran 50n 650u 0 50n
@@ -96,5 +99,13 @@ let porn_low_v = porn_low
 let porn_pre_max_v = porn_pre_max
 echo "porn_low_v = $&porn_low_v"
 echo "porn_pre_max_v = $&porn_pre_max_v"
+
+* swing of the full-field coil copy, half its peak-to-peak
+let coil_ref_diff = v(LA_ref) - v(LB_ref)
+let coil_ref_late = time ge 250u
+let coil_ref_high = vecmax(coil_ref_diff - 100 * (1 - coil_ref_late))
+let coil_ref_low = vecmin(coil_ref_diff + 100 * (1 - coil_ref_late))
+let coil_ref_v = (coil_ref_high - coil_ref_low) / 2
+echo "coil_ref_v = $&coil_ref_v"
 .endc
 .end

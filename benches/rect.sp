@@ -4,11 +4,8 @@
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
 
-* Integrate with first-order Gear. At second order the nominal run at tt and mismatch
-* samples at tt and ss_cold stopped with a timestep too small at the field source.
-* Solve with KLU: every figure of this bench within 0.05 mV of Sparse 1.3, in less time
-* (doc/ci_time.rst).
-.options maxord=1 klu
+* Solve with KLU for speed.
+.options klu
 
 * field and reference
 xfield la lb weak_field vpk=2.8
@@ -37,12 +34,8 @@ rsw sw_drive sw 1k
 .control
 set num_threads=1
 
-* Run 340 us. At code 0 the clamp conducts at the weak-field rail, and its gate follows R3 and
-* the speed-up capacitor (69 us), so the rail minimum still climbs slowly. At ff_hot, over 40 us
-* windows from 300, 340, 400 and 440 us it read 2.2795, 2.3025, 2.3156 and 2.3188 V (runs of this
-* deck to 440 and 500 us, 2026-12-24), about 2.322 V when extrapolated. The window from 300 us
-* reads about 40 mV below the settled rail there, on the safe side of a minimum, and saves a
-* quarter of the run against 440 us.
+* Stop at 340 us. The rail minimum still climbs slowly there, because at code 0 the clamp
+* conducts at the weak-field rail and its gate settles over 69 us, so the window reads low.
 tran 10n 340u 0 50n
 
 * check the run reached its end

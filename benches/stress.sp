@@ -4,14 +4,12 @@
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
 
-* Integrate with first-order Gear in this run. At order 2 the full-field run stalled
-* with a timestep too small in the clamp string or at LA in every variant tried.
-* Solve with KLU: every figure of this bench within 1.1 mV of Sparse 1.3, in less time
-* (doc/ci_time.rst).
-.options maxord=1 klu
+* Solve with KLU for speed.
+.options klu
 
 * full field from zero while REF_OK stays low, so the regulator and reset stay off
 xcoil LA LB coil ipk=12m
+xcoil_ref LA_ref LB_ref coil_ref
 crail VRECT 0 10n
 xreference VRECT VREF REF_OK reference hold=1
 
@@ -34,7 +32,7 @@ rsw sw_drive SW 1k
 
 .control
 set num_threads=1
-save v(VRECT) v(LA) v(LB) v(POR_N)
+save v(VRECT) v(LA) v(LB) v(POR_N) v(LA_ref) v(LB_ref)
 tran 50n 300u 0 50n
 
 * check the run reached its end
@@ -50,10 +48,19 @@ let vdiff_max_v = maximum(abs(v(LA) - v(LB)))
 let vin_over_rail_v = maximum(max(v(LA), v(LB)) - v(VRECT))
 let vdev_max_v = max(vrect_peak_v, max(vdiff_max_v, max(maximum(v(LA)), maximum(v(LB)))))
 let porn_max_v = maximum(v(POR_N))
+
+* swing of the unloaded coil copy, half its peak-to-peak
+let coil_ref_diff = v(LA_ref) - v(LB_ref)
+let coil_ref_late = time ge 250u
+let coil_ref_high = vecmax(coil_ref_diff - 100 * (1 - coil_ref_late))
+let coil_ref_low = vecmin(coil_ref_diff + 100 * (1 - coil_ref_late))
+let coil_ref_v = (coil_ref_high - coil_ref_low) / 2
+
 echo "vrect_peak_v = $&vrect_peak_v"
 echo "vdiff_max_v = $&vdiff_max_v"
 echo "vin_over_rail_v = $&vin_over_rail_v"
 echo "vdev_max_v = $&vdev_max_v"
 echo "porn_max_v = $&porn_max_v"
+echo "coil_ref_v = $&coil_ref_v"
 .endc
 .end

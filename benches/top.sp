@@ -3,11 +3,9 @@
 .include $ROOT/benches/common/coil.sp
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
-* Integrate with first-order Gear in this run. At order 2 the full-field run stalled
-* with a timestep too small in the clamp string or at LA in every variant tried.
-* Solve with KLU: every rail and device figure of this bench within 0.9 mV of Sparse 1.3, in less time
-* (doc/ci_time.rst).
-.options maxord=1 klu
+
+* Solve with KLU for speed.
+.options klu
 
 .param code=0
 .param bit0={floor(code / 1) - 2 * floor(code / 2)}
@@ -18,6 +16,7 @@
 
 * full field from zero: 12 V open circuit on the coil
 xcoil LA LB coil ipk=12m
+xcoil_ref LA_ref LB_ref coil_ref
 crail VRECT 0 10n
 
 * reference and test pin
@@ -52,7 +51,7 @@ xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.3
 
 .control
 set num_threads=1
-save v(VRECT) v(VCORE) v(POR_N) v(LA) v(LB) v(TRIM4) v(TRIM0)
+save v(VRECT) v(VCORE) v(POR_N) v(LA) v(LB) v(TRIM4) v(TRIM0) v(LA_ref) v(LB_ref)
 tran 50n 320u 0 50n
 
 * check the run reached its end and the reset released
@@ -92,6 +91,13 @@ let porn_low_v = minimum(v(POR_N))
 let held_end = release_time - 0.5u
 meas tran porn_held_max max v(POR_N) from=0 to=$&held_end
 
+* swing of the unloaded coil copy, half its peak-to-peak
+let coil_ref_diff = v(LA_ref) - v(LB_ref)
+let coil_ref_late = time ge 250u
+let coil_ref_high = vecmax(coil_ref_diff - 100 * (1 - coil_ref_late))
+let coil_ref_low = vecmin(coil_ref_diff + 100 * (1 - coil_ref_late))
+let coil_ref_v = (coil_ref_high - coil_ref_low) / 2
+
 echo "release_us = $&release_us"
 echo "vcore_err_pct = $&vcore_err_pct"
 echo "vcore_min_v = $&vcore_low"
@@ -104,5 +110,6 @@ echo "vin_over_rail_v = $&vin_over_rail_v"
 echo "vdev_max_v = $&vdev_max_v"
 echo "porn_low_v = $&porn_low_v"
 echo "porn_held_max_v = $&porn_held_max"
+echo "coil_ref_v = $&coil_ref_v"
 .endc
 .end

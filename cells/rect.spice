@@ -1,9 +1,9 @@
 * Cerap rectifier
-* Junction areas: every diffusion is 0.34 um long. A device of ng fingers gets the
-* ng/2 + 1 outer diffusions on both terminals, because source and drain swap each half-cycle.
 .subckt rect LA LB VRECT RUN RUNB VSS
 
 * side A pass device and its well switch
+* Give a device of ng fingers the ng/2 + 1 outer diffusions, 0.34 um long, on both terminals,
+* because source and drain swap every half-cycle.
 * Three instances of 1200 um hold LA within 25 mV of VRECT at the full-field peak. One
 * instance left 60 mV, and LA - LB then reached 3.65 V at tt.
 xpass_a1 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; a third of 3.6 mm, 120 fingers
@@ -32,17 +32,30 @@ xsink_a2 cmp_a bias VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08
 xfloor_a LA bias VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one bias unit, 0.9 uA off the coil in use
 * Add 0.18 uA to the output sink while the pass device is on. The hysteresis (on at +38 mV,
 * off at +11 mV) stops the pass device chattering at 25 MHz once its drop falls below the on threshold.
-xkeep_a keep_a drv_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch, minimum size
-xsink_a3 cmp_a bias keep_a VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.18 uA of hysteresis
+* Put the switch above the sink, so that the node between them rests at VSS instead of
+* floating on about a femtofarad.
+* Close the switch from the pass gate through on_a, not from drv_a. Driven by drv_a, it closed a
+* positive loop through cmp_a, drv_a and keep_a with only femtofarads in it, and at the turn-on
+* Newton iterates on that loop ran past 30 V within a 10 ns step and then to NaN.
+xkeep_a cmp_a on_a keep_a VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size
+xsink_a3 keep_a bias VSS VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.18 uA of hysteresis
 xhold_a cmp_a RUN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the pass gate at VRECT while RUN is low, minimum size
+* Load the comparator output with 20 fF of MIM, so that its edge rate is set by a capacitor that
+* the step control sees and not by a few femtofarads of gates and junctions.
+xcmp_cap_a cmp_a VSS cap_cmim w=3.6u l=3.6u ; 20 fF, several times the gates and junctions on the node
 
 * side A gate driver
-xinv_an drv_a cmp_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, keeps the comparator load near 5 fF
+xinv_an drv_a cmp_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, so it adds little to the comparator output
 xinv_ap drv_a cmp_a VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nMOS for equal edges
 * Swing the 9 pF pass gate in about 30 ns, not 2 ns. A 2 ns edge on 3 pF stopped the
 * whole-macro run at ss_cold and ff_hot with a timestep too small.
 xbuf_an gate_a drv_a VSS VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; slow edge on purpose
 xbuf_ap gate_a drv_a VRECT VRECT sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; slow edge on purpose
+
+* side A pass gate sense
+* on_a follows the 9 pF pass gate, so the hysteresis loop runs at the gate's 30 ns edge.
+xon_an on_a gate_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size
+xon_ap on_a gate_a VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size
 
 * side B pass device and its well switch (as side A)
 xpass_b1 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xpass_a1
@@ -62,15 +75,20 @@ xref_b cmp_b sense_b VRECT VRECT sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.6
 xsink_b1 sense_b bias VSS VSS sg13_hv_nmos w=1.8u l=4u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; as xsink_a1
 xsink_b2 cmp_b bias VSS VSS sg13_hv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as xsink_a2
 xfloor_b LB bias VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xfloor_a
-xkeep_b keep_b drv_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xkeep_a
-xsink_b3 cmp_b bias keep_b VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as xsink_a3
+xkeep_b cmp_b on_b keep_b VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xkeep_a
+xsink_b3 keep_b bias VSS VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as xsink_a3
 xhold_b cmp_b RUN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xhold_a
+xcmp_cap_b cmp_b VSS cap_cmim w=3.6u l=3.6u ; as xcmp_cap_a
 
 * side B gate driver (as side A)
 xinv_bn drv_b cmp_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xinv_an
 xinv_bp drv_b cmp_b VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xinv_ap
 xbuf_bn gate_b drv_b VSS VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xbuf_an
 xbuf_bp gate_b drv_b VRECT VRECT sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xbuf_ap
+
+* side B pass gate sense (as side A)
+xon_bn on_b gate_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xon_an
+xon_bp on_b gate_b VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xon_ap
 
 * comparator bias from VRECT
 * The comparators take their own bias, because VREF and REF_OK can come late.

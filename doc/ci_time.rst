@@ -226,3 +226,54 @@ again. Of the attempts above, the only ones that gave that much (looser simulato
 mismatch samples with a timestep too small or moved the full-field peaks by up to 26 mV, and a still
 shorter weak-field run would read the rail further below its settled value, with 80 mV left to
 the 2.2 V limit at ff_hot already. The aim stays missed.
+
+Time step of the full-field benches
+-----------------------------------
+
+The full-field benches integrate with second-order Gear at a largest step of 50 ns. The step is
+kept because halving it moves the rail crest and the device voltage of the top bench by less than
+0.3 mV at ff_hot, where the rail runs highest, at 27 C and at 0 C. Every deck with a coil also
+carries an unloaded copy of its coil, whose swing is held within 2 % of 12 V by the
+``*_coil_ref`` rows, so a change of integration that damps the tank fails at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Rail crest (V)
+     - Device voltage (V)
+     - Coil copy (V)
+     - ngspice time
+   * - ff_hot, 27 C
+     - 50 ns
+     - 3.61421
+     - 3.65532
+     - 11.9715
+     - 57 s
+   * - ff_hot, 27 C
+     - 25 ns
+     - 3.61447
+     - 3.65536
+     - 11.9736
+     - 60 s
+   * - ff, 0 C
+     - 50 ns
+     - 3.76081
+     - 3.79742
+     - 11.9715
+     - 61 s
+   * - ff, 0 C
+     - 25 ns
+     - 3.76086
+     - 3.79748
+     - 11.9735
+     - 65 s
+
+The 50 ns rows come from ``signoff sim signoff/cerap.toml top --corner ff_hot --samples 0 -j 2``
+on 2026-12-25 (extracted clamp core, trimmed code 30), which runs the corner at 27 C and at 0 C.
+For the 25 ns rows, the rendered deck of each run (``top_run.sp`` in the run's folder under
+``spec/top``) was run again by ``ngspice -b`` with ``tran 25n 320u 0 25n`` in place of
+``tran 50n 320u 0 50n``. You can repeat the check this way after any change to the rectifier or
+the clamp. With first-order Gear the same bench took about 500 s a run, and the coil copy swung
+6.74 V.

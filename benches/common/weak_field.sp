@@ -1,8 +1,11 @@
-* weak field
-* Floating 2.8 V peak sine with 5 ohm per side. The envelope rises with the
-* coil's 2Q/omega of 51 us, starting at zero field.
+* Weak field
 .subckt weak_field LA LB params: vpk=2.8 tau=51u
+
+* floating source
+* The envelope rises with the coil's 2Q/omega of 51 us, so the rail starts from zero field as on the tag.
 bdrive np nn v = {vpk} * (1 - exp(-time / {tau})) * sin(2 * pi * 125k * time)
+
+* source resistance and a DC path for each input
 rside_a np LA 5
 rside_b nn LB 5
 rfloat_a LA 0 100meg

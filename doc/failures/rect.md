@@ -32,4 +32,38 @@ An nMOS from each input to VSS on the comparator bias (xfloor_a, xfloor_b, one b
 
 ## Weak-field runs stopped at second order
 
-With the wider pass devices the rect bench stopped with a timestep too small at the field source in several runs: sample 1 at ss_cold (85 us, pass device at 2.4 mm), and with the final sizes the nominal run at tt (141 us) and sample 6 at tt (81 us). The rect bench now integrates with first-order Gear, as the full-field benches do. Every run then finishes (the nominal run at tt and all 8 samples at tt gave 2.602 to 2.649 V), but a run takes 7 to 9 minutes of CPU instead of about 2.
+With the wider pass devices the rect bench stopped with a timestep too small at the field source in several runs: sample 1 at ss_cold (85 us, pass device at 2.4 mm), and with the final sizes the nominal run at tt (141 us) and sample 6 at tt (81 us). The rect bench then integrated with first-order Gear, as the full-field benches did. Every run finished (the nominal run at tt and all 8 samples at tt gave 2.602 to 2.649 V), but a run took 7 to 9 minutes of CPU instead of about 2. The cause was found later at the comparator output, and second-order Gear is back (see the next section).
+
+## Timestep too small at the comparator turn-on
+
+First-order Gear damps the coil's tank, so the full-field benches drove the rectifier with a weaker field than stated. An unloaded copy of the coil beside the macro in the top deck swung 6.74 V instead of 12 V at a 50 ns step. With second-order Gear the copy swings 11.97 V, but the top bench at ff and 0 C stopped at 157 us with a timestep too small, reported at LA. Trapezoidal integration, Sparse in place of KLU, ten times the well capacitance and 40 Newton iterations in place of 10 all stopped in the same way.
+
+Every stop came at the start of a comparator turn-on. The input was 10 to 20 mV above VRECT, the comparator output had just left VRECT, and the last accepted step was the full 50 ns. In runs that passed, the same turn-on was entered with steps cut to a few nanoseconds and resolved in steps of 0.1 to 1 ns. The comparator output carried only a few femtofarads of gates and junctions. The likely reason is ngspice's charge tolerance of 10 fC, against which a few femtofarads swinging 2 V hardly enter the step control, so the simulator stepped into the regenerative edge blind and then failed to converge at any step. LA is only where the last attempt failed, because at a step near 1e-19 s the 25.3 nF of the coil dominates the matrix.
+
+A 20 fF MIM capacitor now loads each comparator output (xcmp_cap_a, xcmp_cap_b), and the hysteresis switch sits above its sink, so that the node between them rests at VSS instead of floating. The moved switch alone still stopped at tt (145 us) and at ff and 0 C (151 us). With both changes every run of `signoff sim signoff/cerap.toml BENCH --corner C --samples 0` on 2026-12-25 ran to its end at second order: top at tt and ff_hot (each at 27 and 0 C) and at ss_cold in about 60 s of ngspice time a run against about 500 s before, and stress and rect at every corner in 50 to 60 s. With `--samples 8` the 8 mismatch samples of rect at tt ran as well (2.547 to 2.556 V). At tt the rail peak of the top bench moved from 3.563 to 3.565 V and the device voltage from 3.608 to 3.610 V against the unloaded comparator at second order. The weak-field rail minimum reads 2.554, 2.640 and 2.277 V at tt, ss_cold and ff_hot, within 4 mV of the unloaded comparator at second order.
+
+## Rail minimum still climbing at the end of the weak-field run
+
+At code 0 the clamp conducts at the weak-field rail, and its gate follows R3 and the speed-up capacitor (69 us), so the rail minimum of the rect bench climbs slowly for hundreds of microseconds. At ff_hot, with first-order Gear, 40 us windows starting at 300, 340, 400 and 440 us read 2.2795, 2.3025, 2.3156 and 2.3188 V (runs of benches/rect.sp to 440 and 500 us, 2026-12-24), about 2.322 V when extrapolated. The bench therefore stops at 340 us and reads the window from 300 us, which is about 40 mV below the settled rail, on the safe side of a minimum, and saves a quarter of the run against 440 us.
+
+## NaN in the hysteresis loop at the comparator turn-on
+
+The 20 fF load on each comparator output did not remove the stop described above. At 0 C, at tt and ff, about one full-field top run in ten still stopped with a timestep too small, reported at LA, at the start of a comparator turn-on. With `set ngdebug` ngspice reports LA as NaN in every attempt. LA is the first node of the matrix, so the report names only the first node that the convergence test reaches. The NaN comes from a single Newton iterate of the first attempt, and every retry starts from that iterate, so each shorter step fails the same way down to 6.25e-20 s. When the deterministic run at ff and 0 C was paused at its last accepted point (193.444 us) and resumed, the same step passed.
+
+To find the failing loop, a current source was added to one node at a time. It carries no current between -30 and +30 V and 10 S beyond them, and it was switched on only after the last accepted point, so the run up to that point stays bit-identical. On cmp_a, drv_a or keep_a alone it let the step pass, and on gate_a, well_a, sense_a or bias it did not. Left on for the whole run, the same source changes the result whenever an iterate leaves the ±30 V band. It did so on cmp, drv and keep of both sides and on gate_b and well_b, and never on LA, LB, VRECT, sense or well_a. No iterate left ±1000 V before the failing step. A single PSP device gave finite currents at every bias within ±200 V, so the NaN needs a far larger iterate, which points at a nearly singular Newton matrix.
+
+The cause was the hysteresis switch. Gated by drv_a, xkeep_a closed a positive loop through cmp_a, the inverter, drv_a and keep_a, and the only capacitance in that loop is the 20 fF on cmp_a, the buffer gates on drv_a and about a femtofarad on keep_a. Across a step of 10 to 17 ns the loop gain is far above one, and it passes through one while the devices turn on, which leaves the matrix nearly singular. The PSP models apply no voltage limiting, so the next iterate goes far enough for the model to return NaN.
+
+The switch is now gated by on_a, the output of a minimum inverter on the pass gate (xon_an, xon_ap, and xon_bn, xon_bp on side B). The loop then runs through the 9 pF pass gate and its 30 ns edge. The extra sink still flows exactly while the pass device is on, so the thresholds of +38 and +11 mV are unchanged.
+
+The campaign on 2026-12-25 used the top deck at 0 C with the field current scaled by 1 + k·1e-4. Every run reached 320 us at second order. The figures before the change are the four runs k = 1 to 4 with the 20 fF load alone.
+
+| Runs | Stops | vrect_peak_v (V) | vdev_max_v (V) |
+|---|---|---|---|
+| tt, k = 1 to 14 | 0 of 14 | 3.6381 to 3.6385 | 3.6811 to 3.6815 |
+| tt, k = 1 to 4, before | 0 of 4 | 3.6385 to 3.6386 | 3.6814 to 3.6817 |
+| ff, k = 1 to 14 | 0 of 14 | 3.7611 to 3.7614 | 3.7977 to 3.7982 |
+| ff, k = 1 to 4, before | 0 of 4 | 3.7612 to 3.7613 | 3.7979 to 3.7980 |
+| ff, k = 0 (stopped at 193.444 us before) | 0 of 1 | 3.7610 | 3.7978 |
+
+The weak-field rect bench at ff_hot gave a rail minimum of 2.2767 V against 2.2769 V before, and the iq bench at tt gave 12.747 uA, as before. Note that with the ±30 V sources left on the six loop nodes for the whole run, the new rectifier at ff and 0 C still stopped once, at 145.2 us on a 50 ns step, with LA 0.1 V below VRECT and well_a floating 84 mV above both. That source is not part of any bench, but the case shows that a second-order run can still meet a NaN outside this loop.
