@@ -1,16 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the
-plan. Each finding was checked against the plan and the kit, and the plan was fixed as stated. No
-limit was eased. A second set of cases was found later by reading the plan (R2-1 and R2-2), and a
-third by reading the netlists and waveforms of the first cut of the whole macro (RV1 to RV8).
+Cerap rests on four choices that this review tests. The rectifier switches its pass devices and
+ground switches from comparators biased off the rail, the clamp's turn-on is set by three
+diode-connected pMOS over the trimmed resistor R3 with the shunt gate on R3 and an 8 pF speed-up
+capacitor from the rail, the regulator has a cascoded mirror with its compensation split into both
+cascode sources, and the reset releases only when REF_OK, the rail comparator and the delay all agree.
+Each row below is a case in which one of these choices could break a limit, the fix that the design now
+carries, and the bench or run that shows it. No limit was eased for any of them.
 
-The last column names the bench or run that shows each case and whether it has run. A bench named
-with its figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot.
-"In CI" names the run of ``bash .ci/run`` on a clean clone of commit 4839f30 on 2026-12-24, whose
-figures the README's Results give; there every row named here was met except those in
-signoff/pending (top_device_voltage, top_rail_peak_cold and top_device_voltage_cold under RV2).
+The cases DR1 to DR11, R2-1 and R2-2 were found in the plan, RV1 to RV8 in the netlists and waveforms
+of the first whole macro, and RV9 to RV17 in the macro with every row built. A bench named with its
+figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot. "In CI" names
+the run of ``bash .ci/run`` given in doc/ci_time.rst, whose figures the README's results give; there
+every row named here was met except those in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,75 @@ signoff/pending (top_device_voltage, top_rail_peak_cold and top_device_voltage_c
      - Every device of rect, ldo, bias and por carries its reason beside it. benches/tester.py holds
        the tester that the clamp, top, iq and core benches import.
      - Read, not tested.
+   * - RV9
+     - The full-field benches integrated with first-order Gear at a 50 ns step, which damped the coil
+       to 6.74 V of its 12 V swing, so every full-field figure was read on a weaker field than stated.
+     - Every full-field row
+     - Second-order Gear in every bench. Each deck with a coil carries an unloaded copy of it, and the
+       ``*_coil_ref`` rows hold that copy's swing within 12 V ± 2 %. The stall at LA that had forced
+       first-order Gear is described in doc/failures/rect.md with its fix.
+     - Rows ``top_coil_ref``, ``top_coil_ref_cold``, ``stress_coil_ref``, ``nofield_coil_ref``,
+       ``por_coil_ref``, ``reset_cases_coil_ref`` and ``field_sag_coil_ref``, in CI. Halving the
+       largest step moves the rail crest and device voltage by under 0.3 mV at ff_hot at 27 and 0 C
+       (run in doc/ci_time.rst). The full-field rows that fail on the converged benches are in
+       signoff/pending.
+   * - RV10
+     - CI took 231 to 291 CPU-minutes, about two hours on the two cores that this project usually
+       gets.
+     - CI cannot land
+     - Second-order integration cuts each full-field and weak-field run about sevenfold. No row,
+       corner or sample was dropped.
+     - The clean-clone run by bench in doc/ci_time.rst.
+   * - RV11
+     - The trim kept the nearer of two neighbouring codes even when it lay outside 2.74 to 2.86 V
+       and the other inside.
+     - A good part rejected
+     - The in-window neighbour nearest 2.78 V is kept.
+     - tests/test_trim.py, ``test_in_window_neighbour_beats_nearer_one_outside`` (2.735 V at code 30
+       and 2.829 V at code 31 pass at code 31) and the two cases beside it. In CI.
+   * - RV12
+     - ``make`` on a clean clone stopped for want of the extracted core, then ran silently and exited
+       on the cold rows. ``make sim`` ran 22 simulations for one bench at one corner.
+     - Main job broken
+     - ``make`` builds the environment, the model and the extraction, prints its steps and the bench's
+       progress, and ends with signoff's verdict on bench ``top`` at tt and 27 C. ``make sim`` runs
+       one simulation unless SAMPLES or AT ask for more.
+     - ``make`` in a clean clone, recorded in doc/ci_time.rst.
+   * - RV13
+     - In full field the rail's crest and LA - LB pass 3.6 V at ff_hot and in the cold, because the
+       rectifier's pass device turns on late and the shunt gate follows only part of each pulse.
+     - Device stress, project rows
+     - Open. The clamp redesign takes it.
+     - Rows ``top_rail_peak``, ``top_device_voltage`` and their cold rows, in CI, listed in
+       signoff/pending with their converged figures.
+   * - RV14
+     - The turn-on follows ln R3, so the steps grow from about 6 mV at code 0 to about 100 mV at code
+       31, and one mismatch sample trims to 2.7658 V, outside 2.80 V ± 30 mV.
+     - Stretch goal missed in one sample
+     - Open. The clamp redesign takes it.
+     - ``clamp`` bench prints ``step_min_mv`` and ``step_max_mv`` at every corner and sample. In CI.
+   * - RV15
+     - Under mismatch the test-mode error compared two copies of the core that drew their own
+       mismatch, so it printed up to 13.4 mV that no part has.
+     - A figure that measures nothing
+     - The ``clamp`` bench reads the test-mode error at the corners only, and says so in each mismatch
+       sample's log.
+     - ``clamp`` bench, row ``clamp_test_mode_error``. In CI.
+   * - RV16
+     - Only the clamp core is drawn. An integrator has no layout, abstract, symbol or stub of the
+       macro.
+     - Cannot be integrated
+     - Open. The other blocks and the assembled macro are drawn next.
+     - None yet.
+   * - RV17
+     - Once the field stops, 200 uA drains the 10 nF at about 24 mV/us, and the core rail followed the
+       rail up to 1.85 V (2.04 V at 0 C) while reset was still released, because the regulator's pMOS
+       cascode gate lagged the rail and its mirror collapsed.
+     - Core logic overstressed while released
+     - The cascode-gate filter is 1 us and its diode runs at 1 uA. The compensation is split 41 pF to
+       the falling side and 2.7 pF to the rising side, and the damping resistor is 150 kohm
+       (doc/failures/ldo.md).
+     - ``reset_cases`` rows ``reset_sag_vcore_high``, ``reset_fall_vcore_high``,
+       ``reset_fall_vcore_low`` and ``reset_fall_vcore_peak`` (a rail from 3.4 V down through the bottom
+       of the range and back at 25 mV/us) and the coil-driven ``field_sag`` bench (rows
+       ``field_sag_vcore_high`` and ``field_sag_reset_stays``), every corner, in CI.
