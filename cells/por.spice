@@ -25,6 +25,10 @@ xnsel_high tap_high goodb trip VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p 
 xpsel_high tap_high good trip tap_high sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a gate only
 xnsel_low tap_low good trip VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a gate only
 xpsel_low tap_low goodb trip tap_low sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a gate only
+* Slow the switch-over of the threshold with 0.5 pF on trip. The select closes a positive loop
+* through the comparator, and with only femtofarads in it Newton iterates at the crossing ran
+* away and stopped a mismatch run with a timestep too small.
+xctrip trip VSS cap_cmim w=18u l=18u ; about 0.5 pF, 0.2 us with the taps' 0.5 Mohm
 
 * comparator
 xntail tail nbias VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two nMOS units, 0.2 uA
@@ -38,6 +42,9 @@ xpdecision decision mirror load_head VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.
 * drew 10 uA through the pair.
 xpload_on load_head ENB VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch, drop under 1 mV
 xndecision_off decision ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch, minimum size
+* Give the decision 50 fF of MIM. Its own few femtofarads on a node of 0.2 uA let Newton
+* iterates run far from the crossing, and mismatch runs stopped there with a timestep too small.
+xcdecision decision VSS cap_cmim w=5.8u l=5.8u ; about 50 fF, a 0.5 us edge at 0.2 uA, far inside the 2 us filter
 
 * decision buffers, goodb = not (decision and EN)
 * Long channels limit the crossover current while the decision slews.

@@ -85,3 +85,23 @@ reference (benches/common/reference.sp) discharges its timer at 10 uA, so REF_OK
 after VREF leaves its window, with an edge of about 0.1 us. The sag case then ran to its end when run
 alone, and `signoff sim signoff/cerap.toml reset_cases --corner C --samples 0` ran every case at tt,
 ss_cold and ff_hot with all 20 rows met (2026-12-25).
+
+## Threshold select stopped a mismatch run
+
+In the clean-clone CI run of commit b6e3b9b (2026-12-25), the por bench at tt with the rail forced to
+2.0 V stopped in mismatch sample 5 with a timestep too small at VRECT, at 195.35 us, while VCORE rose
+through the trip level. Over the last accepted steps the decision rose from 0.55 to 0.86 V and goodb
+fell from 1.94 to 1.79 V, and nothing else moved. goodb and good switch trip from tap_high to tap_low,
+so the threshold select closes a positive loop through the comparator, and that loop held only the
+femtofarads of small gates and junctions. This is the loop that stopped the rectifier's runs
+(doc/failures/rect.md): Newton iterates on it run away as its gain passes one within a step.
+
+A 0.5 pF MIM capacitor now holds trip (xctrip), so the threshold moves over about 0.2 us through the
+taps' 0.5 Mohm instead of within a step. That alone was not enough. `signoff sim signoff/cerap.toml
+por --corner tt --samples 24` still stopped 2 of its 48 mismatch runs (samples 12 and 18 at 3.4 V),
+one again at the crossing and one as EN rose, because the decision itself is a node of 0.2 uA with a few
+femtofarads, so one Newton step can move it far from the crossing. A 50 fF MIM capacitor on the
+decision (xcdecision) sets its edge to about 0.5 us, well inside the 2 us filter of a fall and the 50 us
+delay of a release. With both capacitors the same 48 runs ran to their end (2026-12-25), with the
+lowest VCORE at release 1.1891 V, and the deck that had stopped in CI released at 238.7 us, against
+238.5 us with the trip capacitor alone.
