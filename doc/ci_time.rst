@@ -3,8 +3,173 @@ CI time
 
 CI runs ``.ci/run``, which sets up the Python environment, runs the project's tests, draws and checks
 the clamp core, extracts it, and then runs ``signoff run signoff/cerap.toml`` (tt, ss_cold and ff_hot,
-tt and ff_hot at 0 C for the cold rows, the mismatch samples) with ``signoff run
-signoff/clamp_core.toml`` beside it. The aim is under 30 minutes on 8 cores.
+tt and ff_hot at 0 C for the cold rows, the mismatch samples, the planted faults) with ``signoff run
+signoff/clamp_core.toml`` beside it. It must finish within 120 minutes on the two cores that this
+project's machines usually have, so the clean-clone run may take at most 170 minutes of CPU (user plus
+system), and no single simulation may take over 20 minutes.
+
+Clean-clone run
+---------------
+
+``bash .ci/run`` in a fresh clone of commit 461cb9c with an empty HOME, started on 2026-12-25 on
+8 cores under ``/usr/bin/time -v``, ended in SIGNOFF OPEN for signoff/cerap.toml (the four full-field
+rows of signoff/pending failed, nothing else) and SIGNOFF PASS for signoff/clamp_core.toml, with exit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Value
+   * - CPU time, user plus system
+     - 4877 s (81.3 min), against the limit of 170 min
+   * - Wall time on 8 cores
+     - 11 min 59 s
+   * - Wall time expected on 2 cores
+     - about 41 min, the CPU time over two
+   * - Longest single simulation
+     - 143 s (startup at one corner), against the limit of 20 min
+
+By bench, each run's time is the wall time from its command file to the last write of its log in
+build/signoff/cerap/spec. Every run is a single-thread ngspice job, and no more jobs than cores ran
+at once, so this is close to its CPU time. The table was written by ``python3 doc/ci_bench_time.py
+build/signoff/cerap/spec`` from that run. The faults took 74 s more, the drawn core's sign-off 158 s
+of its own bench, and the setup, the 154 tests, the layout and the extraction the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Total (s)
+   * - clamp
+     - 25
+     - 40 to 94
+     - 1678
+   * - rect
+     - 11
+     - 59 to 86
+     - 742
+   * - por
+     - 22
+     - 16 to 25
+     - 417
+   * - startup
+     - 3
+     - 125 to 143
+     - 394
+   * - top
+     - 5
+     - 74 to 78
+     - 382
+   * - nofield
+     - 6
+     - 25 to 45
+     - 196
+   * - reset_cases
+     - 3
+     - 61 to 70
+     - 191
+   * - field_sag
+     - 3
+     - 58 to 63
+     - 182
+   * - stress
+     - 3
+     - 50 to 53
+     - 155
+   * - ldo
+     - 26
+     - 5 to 6
+     - 146
+   * - model
+     - 3
+     - 19 to 71
+     - 119
+   * - iq
+     - 1
+     - 21 to 21
+     - 21
+   * - relations
+     - 3
+     - 5 to 6
+     - 16
+   * - clamp_loop
+     - 3
+     - 3 to 4
+     - 10
+   * - all benches
+     - 117
+     -
+     - 4648
+
+The previous clean-clone run (commit 2080abe, 2026-12-24) took 231 minutes of CPU with first-order
+Gear. Second-order Gear cuts each full-field run from about 500 s to about 75 s and each weak-field run
+from about 500 s to about 65 s (doc/failures/rect.md). No row, corner or mismatch sample was dropped.
+The clamp bench is now the largest item, because it trims the part and sweeps 32 codes in each of its
+25 runs.
+
+Time step of the full-field benches
+-----------------------------------
+
+The full-field benches integrate with second-order Gear at a largest step of 50 ns. The step is
+kept because halving it moves the rail crest and the device voltage of the top bench by less than
+0.3 mV at ff_hot, where the rail runs highest, at 27 C and at 0 C. Every deck with a coil also
+carries an unloaded copy of its coil, whose swing is held within 2 % of 12 V by the
+``*_coil_ref`` rows, so a change of integration that damps the tank fails at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Rail crest (V)
+     - Device voltage (V)
+     - Coil copy (V)
+     - ngspice time
+   * - ff_hot, 27 C
+     - 50 ns
+     - 3.61421
+     - 3.65532
+     - 11.9715
+     - 57 s
+   * - ff_hot, 27 C
+     - 25 ns
+     - 3.61447
+     - 3.65536
+     - 11.9736
+     - 60 s
+   * - ff, 0 C
+     - 50 ns
+     - 3.76081
+     - 3.79742
+     - 11.9715
+     - 61 s
+   * - ff, 0 C
+     - 25 ns
+     - 3.76086
+     - 3.79748
+     - 11.9735
+     - 65 s
+
+The 50 ns rows come from ``signoff sim signoff/cerap.toml top --corner ff_hot --samples 0 -j 2``
+on 2026-12-25 (extracted clamp core, trimmed code 30), which runs the corner at 27 C and at 0 C.
+For the 25 ns rows, the rendered deck of each run (``top_run.sp`` in the run's folder under
+``spec/top``) was run again by ``ngspice -b`` with ``tran 25n 320u 0 25n`` in place of
+``tran 50n 320u 0 50n``. You can repeat the check this way after any change to the rectifier or
+the clamp. With first-order Gear the same bench took about 500 s a run, and the coil copy swung
+6.74 V.
+
+The rectifier's hysteresis switch and the reset comparator's capacitors changed after this comparison
+(doc/failures/rect.md, doc/failures/por.md). The clean-clone run of 461cb9c reads 3.61466 and 3.65567 V
+at ff_hot and 3.76098 and 3.79777 V at ff and 0 C, within 0.5 mV of the 50 ns rows.
+
+Earlier runs with first-order Gear
+----------------------------------
+
+The runs below integrated the field benches with first-order Gear, which damps the coil (RV9 in
+doc/design_review.rst), and they were judged against an earlier aim of 30 minutes on 8 cores.
+Their times are kept for the record.
 
 .. list-table::
    :header-rows: 1
@@ -226,54 +391,3 @@ again. Of the attempts above, the only ones that gave that much (looser simulato
 mismatch samples with a timestep too small or moved the full-field peaks by up to 26 mV, and a still
 shorter weak-field run would read the rail further below its settled value, with 80 mV left to
 the 2.2 V limit at ff_hot already. The aim stays missed.
-
-Time step of the full-field benches
------------------------------------
-
-The full-field benches integrate with second-order Gear at a largest step of 50 ns. The step is
-kept because halving it moves the rail crest and the device voltage of the top bench by less than
-0.3 mV at ff_hot, where the rail runs highest, at 27 C and at 0 C. Every deck with a coil also
-carries an unloaded copy of its coil, whose swing is held within 2 % of 12 V by the
-``*_coil_ref`` rows, so a change of integration that damps the tank fails at once.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Largest step
-     - Rail crest (V)
-     - Device voltage (V)
-     - Coil copy (V)
-     - ngspice time
-   * - ff_hot, 27 C
-     - 50 ns
-     - 3.61421
-     - 3.65532
-     - 11.9715
-     - 57 s
-   * - ff_hot, 27 C
-     - 25 ns
-     - 3.61447
-     - 3.65536
-     - 11.9736
-     - 60 s
-   * - ff, 0 C
-     - 50 ns
-     - 3.76081
-     - 3.79742
-     - 11.9715
-     - 61 s
-   * - ff, 0 C
-     - 25 ns
-     - 3.76086
-     - 3.79748
-     - 11.9735
-     - 65 s
-
-The 50 ns rows come from ``signoff sim signoff/cerap.toml top --corner ff_hot --samples 0 -j 2``
-on 2026-12-25 (extracted clamp core, trimmed code 30), which runs the corner at 27 C and at 0 C.
-For the 25 ns rows, the rendered deck of each run (``top_run.sp`` in the run's folder under
-``spec/top``) was run again by ``ngspice -b`` with ``tran 25n 320u 0 25n`` in place of
-``tran 50n 320u 0 50n``. You can repeat the check this way after any change to the rectifier or
-the clamp. With first-order Gear the same bench took about 500 s a run, and the coil copy swung
-6.74 V.

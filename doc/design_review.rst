@@ -211,9 +211,10 @@ every row named here was met except those in signoff/pending.
      - CI took 231 to 291 CPU-minutes, about two hours on the two cores that this project usually
        gets.
      - CI cannot land
-     - Second-order integration cuts each full-field and weak-field run about sevenfold. No row,
-       corner or sample was dropped.
-     - The clean-clone run by bench in doc/ci_time.rst.
+     - Second-order integration cuts each full-field run from about 500 s to about 75 s and each
+       weak-field run from about 500 s to about 65 s. No row, corner or sample was dropped.
+     - The clean-clone run of 461cb9c by bench in doc/ci_time.rst: 81 minutes of CPU, its longest
+       simulation 143 s.
    * - RV11
      - The trim kept the nearer of two neighbouring codes even when it lay outside 2.74 to 2.86 V
        and the other inside.
@@ -228,7 +229,9 @@ every row named here was met except those in signoff/pending.
      - ``make`` builds the environment, the model and the extraction, prints its steps and the bench's
        progress, and ends with signoff's verdict on bench ``top`` at tt and 27 C. ``make sim`` runs
        one simulation unless SAMPLES or AT ask for more.
-     - ``make`` in a clean clone, recorded in doc/ci_time.rst.
+     - ``make`` in a fresh clone of 461cb9c held to two cores: 1 min 47 s, ending in its verdict
+       (NOT MET, top_device_voltage at 3.610 V, an open row) with no earlier error (README, Quick
+       start).
    * - RV13
      - In full field the rail's crest and LA - LB pass 3.6 V at ff_hot and in the cold, because the
        rectifier's pass device turns on late and the shunt gate follows only part of each pulse.

@@ -69,60 +69,72 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 |---|---|---|---|---|---|---|---|
 | **Clamp** | | | | | | | |
 | Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7813 | 2.7881 | 2.7961 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
-| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7658 |  | 2.7938 | 2.74 to 2.86 | V | extracted |
-| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.475 | 5.712 | 6.087 | at least 1 | mV | extracted |
-| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.049 | 0.102 | 0.759 | at most 2 | mV | extracted |
+| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7814 |  | 2.7938 | 2.74 to 2.86 | V | extracted |
+| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.474 | 5.712 | 6.086 | at least 1 | mV | extracted |
+| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.051 | 0.105 | 0.764 | at most 2 | mV | extracted |
 | VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.3392 | 3.3392 | 3.3955 | at most 3.6 | V | extracted |
 | VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4159 |  | 3.5505 | at most 3.6 | V | extracted |
 | Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 8.908 | 35.52 | 143.59 | at most 250 (stretch at most 100) | nA | extracted |
 | Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 81.86 | 82.05 | 83.19 | at least 45 | deg | extracted (core alone) |
-| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.5042 | 3.548 | 3.5974 | at most 3.6 | V | extracted |
-| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6216 |  | 3.7456 | at most 3.6 | V | extracted |
-| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5526 | 3.5896 | 3.6351 | at most 3.6 | V | extracted |
-| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6609 |  | 3.779 | at most 3.6 | V | extracted |
+| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.5267 | 3.5645 | 3.6147 | at most 3.6 | V | extracted |
+| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6381 |  | 3.761 | at most 3.6 | V | extracted |
+| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5805 | 3.61 | 3.6557 | at most 3.6 | V | extracted |
+| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6812 |  | 3.7978 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
-| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.2795 | 2.5559 | 2.6435 | at least 2.2 | V | extracted |
-| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5319 |  | 2.56 | at least 2.2 | V | extracted |
-| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0061588 | 0.015899 (VRECT 2.0 V), 0.066016 (VRECT 3.4 V) | 1.4541 | at most 300 | mV | extracted |
+| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.2767 | 2.5535 | 2.6403 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5403 |  | 2.5537 | at least 2.2 | V | extracted |
+| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0064509 | 0.015897 (VRECT 2.0 V), 0.065986 (VRECT 3.4 V) | 1.4541 | at most 300 | mV | extracted |
 | **Regulator** | | | | | | | |
-| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1733 | 1.1749 (VRECT 2.0 V), 1.1771 (VRECT 3.4 V) | 1.1777 | at least 1.164 | V | schematic |
-| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2066 | 1.2094 (VRECT 2.0 V), 1.208 (VRECT 3.4 V) | 1.2118 | at most 1.236 | V | schematic |
-| VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1725 |  | 1.1801 | at least 1.164 | V | schematic |
-| VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2056 |  | 1.2121 | at most 1.236 | V | schematic |
-| Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 85.201 | 85.857 (VRECT 2.0 V), 86.132 (VRECT 3.4 V) | 86.568 | at least 45 | deg | schematic |
-| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.5081 | 1.9002 | 1.9918 | at most 3 | % | extracted |
+| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1712 | 1.1729 (VRECT 2.0 V), 1.1753 (VRECT 3.4 V) | 1.1761 | at least 1.164 | V | schematic |
+| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2089 | 1.2136 (VRECT 2.0 V), 1.2117 (VRECT 3.4 V) | 1.2169 | at most 1.236 | V | schematic |
+| VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1705 |  | 1.1783 | at least 1.164 | V | schematic |
+| VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2092 |  | 1.2162 | at most 1.236 | V | schematic |
+| Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 101.17 | 102.13 (VRECT 2.0 V), 101.92 (VRECT 3.4 V) | 102.51 | at least 45 | deg | schematic |
+| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.6355 | 2.0168 | 2.3865 | at most 3 | % | extracted |
 | **Reset** | | | | | | | |
-| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 192.44 | 200.5 | 216.38 | at most 500 | us | extracted |
-| VCORE at release | every corner: core rail at reset release | 1.1876 | 1.192 | 1.195 | 1.164 to 1.236 | V | extracted |
-| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.1751 | 1.1792 | 1.1806 | at least 0.6 | V | extracted |
-| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0023213 | 0.0030999 | 0.0034061 | at most 0.3 | V | extracted |
-| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 166.03 | 243.27 (VRECT 2.0 V), 184.02 (VRECT 3.4 V) | 259.6 | at most 500 | us | extracted |
-| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1915 | 1.1926 (VRECT 2.0 V), 1.1998 (VRECT 3.4 V) | 1.1998 | 1.164 to 1.236 | V | extracted |
-| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018806 | 0.0026167 | 0.0030026 | at most 0.3 | V | extracted |
-| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.185 | 1.1883 | 1.1897 | at least 1.164 | V | extracted |
+| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 188.82 | 196.03 | 212.4 | at most 500 | us | extracted |
+| VCORE at release | every corner: core rail at reset release | 1.1882 | 1.1904 | 1.1916 | 1.164 to 1.236 | V | extracted |
+| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.1763 | 1.1763 | 1.1778 | at least 0.6 | V | extracted |
+| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0022677 | 0.0031467 | 0.0034244 | at most 0.3 | V | extracted |
+| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 162.26 | 238.72 (VRECT 2.0 V), 178.39 (VRECT 3.4 V) | 253.4 | at most 500 | us | extracted |
+| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1914 | 1.1926 (VRECT 2.0 V), 1.1935 (VRECT 3.4 V) | 1.1945 | 1.164 to 1.236 | V | extracted |
+| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018833 | 0.0026195 | 0.003003 | at most 0.3 | V | extracted |
+| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.1822 | 1.1841 | 1.1841 | at least 1.164 | V | extracted |
 | **Quiescent current** | | | | | | | |
-| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 11.438 | 11.438 | 11.438 | at most 15 | uA | extracted |
+| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.747 | 12.747 | 12.747 | at most 15 | uA | extracted |
 | **Model and relations** | | | | | | | |
 | Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.097 | 5.591 | 5.591 | at most 25 | mV | model against extracted core |
 | Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 1.94 | 2.768 | 3.924 | at most 8 | mV | extracted (core alone) |
 | Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.909 | 0.951 | 5.794 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit 2080abe with an empty HOME, started on 2026-12-24 (signoff run signoff/cerap.toml at tt, ss_cold and ff_hot). The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit 461cb9c with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
-The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 2080abe run)
-spans 2.4627 to 2.4777 V over the 20 mismatch samples at tt, with a mean of 2.4699 V and a standard
-deviation of 4.1 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
-ss_cold. The trim chose code 25 at tt (24 in one mismatch sample), 12 at ss_cold and 30 at ff_hot.
+The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 461cb9c run)
+spans 2.4632 to 2.4761 V over the 20 mismatch samples at tt, with a mean of 2.4688 V and a standard
+deviation of 3.8 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
+ss_cold. The trim chose code 25 at tt and in every mismatch sample, 12 at ss_cold and 30 at ff_hot.
+
+### Core rail when the field fades
+
+When the field stops, your 200 uA load drains the 10 nF at about 24 mV/us, and the core rail must stay
+in regulation for as long as POR_N is released. The reset_cases bench ramps the rail from 3.4 V down
+through the bottom of the range and back at 25 mV/us with 200 uA, and the field_sag bench cuts the full
+field until the rail has sagged to about 2.1 V and then restores it. In the 461cb9c run VCORE stayed
+within 1.1819 to 1.1981 V while released on the ramp at every corner, and reached at most 1.2296 V
+(ss_cold) in the field case, with POR_N never below 1.188 V after release. On the ramp VCORE never
+rose above 1.1981 V at any time, released or not.
 
 ## What is not met
 
-These rows of the sign-off miss the specification's 3.6 V in the 2080abe run and stand open in
-signoff/pending:
+These rows of the sign-off miss the specification's 3.6 V in the 461cb9c run and stand open in
+signoff/pending. The full-field benches integrate with second-order Gear, and an unloaded copy of the
+coil in each deck swings 11.97 V against the stated 12 V.
 
-- Under full field at ff_hot, the largest of VRECT, LA, LB and LA - LB peaks at 3.6351 V.
-- Under full field at 0 C, VRECT peaks at 3.6216 V (tt) and 3.7456 V (ff), and the largest device
-  voltage reaches 3.6609 V (tt) and 3.7790 V (ff).
+- Under full field at ff_hot, VRECT peaks at 3.6147 V and the largest of VRECT, LA, LB and LA - LB
+  at 3.6557 V. At tt the largest device voltage is 3.6100 V.
+- Under full field at 0 C, VRECT peaks at 3.6381 V (tt) and 3.7610 V (ff), and the largest device
+  voltage reaches 3.6812 V (tt) and 3.7978 V (ff).
 
 The rectifier delivers each half-cycle of full field as a pulse of about 20 mA, which the 10 nF cannot
 absorb, so the peak follows the clamp's DC curve near 20 mA rather than at 5 mA. The clamp's turn-on
@@ -135,7 +147,7 @@ nothing, and the specification's 250 nA is met.
 
 Note two costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
-(2.2795 V over 300 to 340 us in the table, still climbing toward about 2.32 V). The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
+(2.2767 V over 300 to 340 us in the table, still climbing). The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
 draws current during every power-up (see the start-up curve below).
 
 ## Production trim
@@ -165,8 +177,9 @@ TRIM[4:0] from the 1.2 V domain (TRIM0 is the LSB). Hold TRIM at 00000 while POR
 your logic is in reset then, and load the stored code once POR_N is released. Code 0 is the lowest
 turn-on, so the rail is safe before the code is loaded. The clamp and top benches run the same program
 with ngspice as the tester, and the top bench loads the code after release as described here. In the
-2080abe run the test-mode reading of the whole macro lay within 0.759 mV of the bare clamp core's (row
-`clamp_test_mode_error` in the table).
+461cb9c run the test-mode reading of the whole macro lay within 0.764 mV of the bare clamp core's at
+every process corner (row `clamp_test_mode_error` in the table). It is read at the corners only,
+because in a mismatch run the bare core would draw a mismatch of its own.
 
 ## Verilog-A model
 
@@ -203,7 +216,7 @@ and the rail at 5 mA on Magic's full extracted netlist).
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 2080abe
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 461cb9c
 run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)
@@ -234,5 +247,6 @@ POR_N is released about 50 us after VCORE is good and REF_OK is high.
 ![Rail rejection](datasheet_rail_rejection.png)
 
 The rejection from VRECT to VCORE against frequency at 200 uA with the loop closed, from the ldo
-bench's AC run. At the rectifier's ripple of 250 kHz it is 30.4 to 34.3 dB over the corners, and it
-falls to a few dB near 9 MHz, where the regulator's inner loop is lightly damped.
+bench's AC run. At the rectifier's ripple of 250 kHz it is 27.8 to 29.0 dB over the corners, and near
+9 MHz, where the regulator's inner loop is lightly damped, the rail-to-VCORE gain peaks at about
+-11 dB.
