@@ -27,8 +27,8 @@ lfeed_a rail_source rail_a 1meg
 lfeed_b rail_source rail_b 1meg
 crail_a rail_a 0 {rail_cap}
 crail_b rail_b 0 {rail_cap}
-xloop_a rail_a trim0 trim1 trim2 trim3 trim4 0 gate_a shunt_a clamp_loop
-xloop_b rail_b trim0 trim1 trim2 trim3 trim4 0 gate_b shunt_b clamp_loop
+xloop_a rail_a gate_a trim0 trim1 trim2 trim3 trim4 0 shunt_a clamp_loop
+xloop_b rail_b gate_b trim0 trim1 trim2 trim3 trim4 0 shunt_b clamp_loop
 vinj_a shunt_a gate_a dc 0 ac 1
 vinj_b shunt_b gate_b dc 0 ac 0
 iinj_b 0 gate_b dc 0 ac 1
@@ -111,21 +111,21 @@ def loop_cell(netlist):
     if not found:
         raise RuntimeError("no clamp_core subcircuit in the netlist")
     ports = found.group(1).split()
-    rail, ground = ports[0], ports[-1]
+    rail, gate, ground = ports[0], ports[1], ports[-1]
     lines = []
     shunts = 0
     for line in found.group(2).splitlines():
         fields = line.split()
         if (len(fields) > 5 and fields[0].lower().startswith("x") and fields[5] == "sg13_hv_nmos"
-                and fields[1] == rail and fields[2] == "gate" and fields[3] == ground):
+                and fields[1] == rail and fields[2].lower() == gate.lower() and fields[3] == ground):
             fields[2] = "gate_shunt"
             line = " ".join(fields)
             shunts += 1
         lines.append(line)
     if shunts == 0:
-        raise RuntimeError("no shunt device (drain on the rail, gate on net gate) in clamp_core")
+        raise RuntimeError(f"no shunt device (drain on the rail, gate on net {gate}) in clamp_core")
     print(f"clamp_loop: cut the gate of {shunts} shunt instances", flush=True)
-    return "\n".join([f".subckt clamp_loop {' '.join(ports)} gate gate_shunt", *lines, ".ends clamp_loop"])
+    return "\n".join([f".subckt clamp_loop {' '.join(ports)} gate_shunt", *lines, ".ends clamp_loop"])
 
 
 def main():

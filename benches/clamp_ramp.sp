@@ -2,7 +2,7 @@
 
 * Ramp the rail at 10 mV/us to 1.8 V, below the lowest turn-on (ff at 60 C, code 0), then hold it
 vrail rail 0 pwl(0 0 180u 1.8 360u 1.8)
-xclamp rail 0 0 0 0 0 0 clamp_core
+xclamp rail gate 0 0 0 0 0 0 clamp_core
 
 .control
 set num_threads=1

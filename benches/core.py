@@ -11,7 +11,7 @@ DECK = """* clamp core bench, the core alone
 .include {header}
 .include {netlist}
 
-xdut vrect trim0 trim1 trim2 trim3 trim4 0 clamp_core
+xdut vrect gate trim0 trim1 trim2 trim3 trim4 0 clamp_core
 vforce vrect 0 dc 0
 
 """ + TRIM_DRIVE + """.end

@@ -3,15 +3,11 @@
 .include $ROOT/benches/common/coil.sp
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
+.include $ROOT/benches/common/trim_drive.sp
 .options klu
 
-* Use code 25, the code that the production trim chooses at tt.
-.param code=25 cut_time=200u sag_level=2.25
-.param bit0={floor(code / 1) - 2 * floor(code / 2)}
-.param bit1={floor(code / 2) - 2 * floor(code / 4)}
-.param bit2={floor(code / 4) - 2 * floor(code / 8)}
-.param bit3={floor(code / 8) - 2 * floor(code / 16)}
-.param bit4={floor(code / 16) - 2 * floor(code / 32)}
+* Use code 24, the code that the production trim chooses at tt.
+.param code=24 cut_time=200u sag_level=2.25
 
 * field gate
 * The gate opens again once the rail has sagged to sag_level, and a latch holds it open.
@@ -35,19 +31,7 @@ vlow low 0 0
 rtest low TEST 1k
 
 * trim: 00000 until the core logic loads the code, 10 us after release
-btimer 0 trim_timer i = (v(POR_N) > 0.6) ? 1e-6 * min(1, max(0, (12 - v(trim_timer)) / 0.05)) : 0
-ctimer trim_timer 0 1p
-rtimer trim_timer 0 1g
-btrim0 drive0 0 v = bit0 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
-btrim1 drive1 0 v = bit1 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
-btrim2 drive2 0 v = bit2 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
-btrim3 drive3 0 v = bit3 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
-btrim4 drive4 0 v = bit4 * v(VCORE) * min(1, max(0, (v(trim_timer) - 10) / 1))
-rtrim0 drive0 TRIM0 1k
-rtrim1 drive1 TRIM1 1k
-rtrim2 drive2 TRIM2 1k
-rtrim3 drive3 TRIM3 1k
-rtrim4 drive4 TRIM4 1k
+xtrim POR_N VCORE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_after_release code={code}
 
 xcerap LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap
 

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 from core import DECK as CORE_DECK
 from tester import ROOT, SWEEP_V, TRIM_TEMP_C, corner_environment, start_tester
@@ -14,30 +15,27 @@ sys.path.insert(0, str(ROOT / "model"))
 import relations  # noqa: E402
 
 DRAINS_V = (2.2, 2.8)
-CODES = range(32)
+CODES = range(relations.FULL_CODE + 1)
 
 DEVICE_DECK = """* clamp relations, kit devices alone
 .include {header}
 
 * string pMOS, diode-connected, body on source
-xstring 0 0 source source sg13_hv_pmos w=1u l=3.8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+{string}
 vsource source 0 dc 0.8
 
-* one of the ten shunt instances
-xshunt drain gate 0 0 sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u
+* one of the shunt instances
+{shunt}
 vdrain drain 0 dc {drain0}
 vgate gate 0 dc 0
 
-* one R3 unit, body at VSS
-xunit unit 0 0 rppd w=0.5u l=240.4u b=0
+* the R3 unit, bodies at VSS
+{unit}
 vunit unit 0 dc 0.1
 
 * trim switches on, gate at the logic high
-xnarrow narrow logic 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwide wide logic 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+{switches}
 vswitch switch 0 dc 0.01
-vnarrow switch narrow dc 0
-vwide switch wide dc 0
 vlogic logic 0 dc {vlogic:g}
 
 .control
@@ -56,9 +54,8 @@ let current_a = -i(vunit)
 wrdata {unit_file} unit_v current_a
 dc vswitch 0.005 0.05 0.001
 let drain_v = v(switch)
-let narrow_a = i(vnarrow)
-let wide_a = i(vwide)
-wrdata {switch_file} drain_v narrow_a wide_a
+{switch_currents}
+wrdata {switch_file} drain_v {switch_columns}
 .endc
 .end
 """
@@ -74,8 +71,22 @@ FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|i
                     r"Timestep too small|iteration limit|no such command|Unable to find|Unknown model", re.M)
 
 
-def sweep_devices(workdir, header, temp_c, vlogic):
-    # Run the three device sweeps at one temperature and fail on any ngspice error
+def device_lines(core):
+    # Copy the core's own devices, so that a change of the cell reaches the fit
+    bits = range(len(core.switches))
+    return {
+        "string": core.string.line("xstring", ["0", "0", "source", "source"]),
+        "shunt": core.shunt.line("xshunt", ["drain", "gate", "0", "0"]),
+        "unit": "\n".join(relations.chain(core.unit, "unit", "0", "unit")),
+        "switches": "\n".join([core.switches[bit].line(f"xswitch{bit}", [f"switch{bit}", "logic", "0", "0"])
+                               for bit in bits] + [f"vswitch{bit} switch switch{bit} dc 0" for bit in bits]),
+        "switch_currents": "\n".join(f"let switch{bit}_a = i(vswitch{bit})" for bit in bits),
+        "switch_columns": " ".join(relations.switch_columns()),
+    }
+
+
+def sweep_devices(workdir, header, temp_c, vlogic, core):
+    # Run the device sweeps at one temperature and fail on any ngspice error
     header = re.sub(r"^\.temp .*$", f".temp {temp_c:g}", header, flags=re.M)
     header_path = workdir / f"relations_header_{temp_c:g}c.spice"
     header_path.write_text(header)
@@ -85,7 +96,7 @@ def sweep_devices(workdir, header, temp_c, vlogic):
     deck.write_text(DEVICE_DECK.format(header=header_path, temp=temp_c, drain0=DRAINS_V[0], shunt_sweeps=shunts,
                                        vlogic=vlogic, string_file=relations.sweep_name("string", temp_c),
                                        unit_file=relations.sweep_name("unit", temp_c),
-                                       switch_file=relations.sweep_name("switch", temp_c)))
+                                       switch_file=relations.sweep_name("switch", temp_c), **device_lines(core)))
     for name in ("string", "unit", "switch"):
         (workdir / relations.sweep_name(name, temp_c)).unlink(missing_ok=True)
     for drain in DRAINS_V:
@@ -100,9 +111,9 @@ def sweep_devices(workdir, header, temp_c, vlogic):
                            f"see {deck.with_suffix('.log')}")
 
 
-def fit(workdir, header, temp_c, vlogic):
-    sweep_devices(workdir, header, temp_c, vlogic)
-    clamp = relations.fit_clamp(workdir, temp_c, DRAINS_V)
+def fit(workdir, header, temp_c, vlogic, core):
+    sweep_devices(workdir, header, temp_c, vlogic, core)
+    clamp = relations.fit_clamp(workdir, temp_c, DRAINS_V, core.fixed_units, core.shunt_instances)
     print(f"relations: fitted at {relations.describe(clamp, temp_c)}", flush=True)
     return clamp
 
@@ -112,11 +123,21 @@ def main():
     corner = corner_environment("relations")
     workdir, corner_temp = corner["workdir"], corner["temp"]
 
+    # Read the law's devices from the core's netlist
+    try:
+        core = relations.read_core(Path(corner["netlist"]).read_text())
+    except relations.NetlistError as error:
+        print(f"relations: {error}", flush=True)
+        return 1
+    print(f"relations: R3 = Ru (F + {relations.FULL_CODE} - code) with F = {core.fixed_units:.4f} units "
+          f"({len(core.fixed)} resistors over {len(core.unit)} of the unit), {core.shunt_instances} shunt instances",
+          flush=True)
+
     # Fit the law to the kit's devices, at 27 C and at the corner's temperature
     try:
-        turn_on_law = fit(workdir, corner["header"], TRIM_TEMP_C, corner["vlogic"])
+        turn_on_law = fit(workdir, corner["header"], TRIM_TEMP_C, corner["vlogic"], core)
         leakage_law = (turn_on_law if corner_temp == TRIM_TEMP_C
-                       else fit(workdir, corner["header"], corner_temp, corner["vlogic"]))
+                       else fit(workdir, corner["header"], corner_temp, corner["vlogic"], core))
     except (RuntimeError, relations.SweepError, subprocess.TimeoutExpired) as error:
         print(f"relations: {error}", flush=True)
         return 1
@@ -160,12 +181,14 @@ def main():
           f"largest leakage error {leakage_error_pct[leakage_code]:+.3f} % at code {leakage_code}")
     print(f"relations: fit {fitted_s:.1f} s, whole bench {time.monotonic() - started:.1f} s", flush=True)
 
+    print(f"fixed_units = {core.fixed_units:.4f}")
+    print(f"unit_kohm = {turn_on_law.unit_ohm / 1e3:.3f}")
     print(f"trim_temp_c = {TRIM_TEMP_C}")
     print(f"temp_c = {corner_temp:g}")
     print(f"von_code0_v = {turn_on[0]:.5f}")
-    print(f"von_code31_v = {turn_on[31]:.5f}")
+    print(f"von_code31_v = {turn_on[relations.FULL_CODE]:.5f}")
     print(f"leak_code0_na = {leakage[0] * 1e9:.3f}")
-    print(f"leak_code31_na = {leakage[31] * 1e9:.3f}")
+    print(f"leak_code31_na = {leakage[relations.FULL_CODE] * 1e9:.3f}")
     print(f"von_err_max_mv = {turn_on_max:.3f}")
     print(f"von_err_code = {turn_on_code}")
     print(f"leak_err_max_pct = {leakage_max:.3f}")

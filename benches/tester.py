@@ -13,7 +13,9 @@ from cerap_trim import ReadingError, trim  # noqa: E402,F401
 
 TRIM_TEMP_C = 27
 FORCED_A = 1e-6
-SWEEP_V = (1.8, 4.2, 0.01)
+# Stop the sweep at 3.7 V, above the highest reading (code 31 at ss, about 3.55 V). At 3.9 V a fast
+# mismatch sample carried about 1 A and the sweep stopped with a timestep too small in the reset block.
+SWEEP_V = (1.8, 3.7, 0.01)
 PROMPT_TIMEOUT_S = 120
 
 # The TRIM pins driven from the 1.2 V domain through 1 kohm, shared by every deck of the clamp core
@@ -49,7 +51,7 @@ vforce vrect 0 dc 0
 
 * bare clamp core beside it at the same rail, for the test-mode error
 ebare bare 0 vrect 0 1
-xbare bare trim0 trim1 trim2 trim3 trim4 0 clamp_core
+xbare bare bare_gate trim0 trim1 trim2 trim3 trim4 0 clamp_core
 
 """ + TRIM_DRIVE + """.end
 """

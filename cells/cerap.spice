@@ -3,7 +3,8 @@
 
 xctl TEST REF_OK en enb run runb VRECT VSS ctl
 xrect LA LB vrect_rect run runb VSS rect
-xclamp vrect_clamp TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS clamp_core
+xclamp vrect_clamp clamp_gate TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS clamp_core
+xlimiter LA LB VRECT clamp_gate run runb VSS limiter
 xbias VRECT VREF en enb ib_ldo ib_por VSS bias
 xldo VRECT VREF VCORE VCORE ib_ldo en enb VSS ldo
 xpor VRECT VCORE VREF ib_por en enb POR_N VSS por
@@ -23,4 +24,6 @@ xw_ib_ldo ib_ldo VSS cparasitic c=25f
 xw_ib_por ib_por VSS cparasitic c=25f
 xw_la LA VSS cparasitic c=0.15p
 xw_lb LB VSS cparasitic c=0.15p
+* shunt gate to the limiter's sense, 60 um of Metal2
+xw_gate clamp_gate VSS cparasitic c=15f
 .ends cerap

@@ -9,10 +9,10 @@ import pytest
 
 PROGRAM = Path(__file__).resolve().parent.parent / "trim" / "cerap_trim.py"
 sys.path.insert(0, str(PROGRAM.parent))
-from cerap_trim import ReadingError, trim  # noqa: E402
+from cerap_trim import TARGET_V, ReadingError, trim  # noqa: E402
 
 
-def logarithmic_part(von_code0, slope=0.26, fixed=3.5):
+def logarithmic_part(von_code0, slope=0.30, fixed=2.5):
     # Unequal steps: the turn-on rises with ln(R3 at code 0 / R3 at the code).
     import math
     return [von_code0 + slope * math.log((fixed + 31) / (fixed + 31 - code)) for code in range(32)]
@@ -29,11 +29,11 @@ def fake_tester(curve, log=None):
 def test_typical_part_lands_on_nearest_code():
     curve = logarithmic_part(2.50)
     result = trim(fake_tester(curve))
-    best = min(range(32), key=lambda code: abs(curve[code] - 2.78))
+    best = min(range(32), key=lambda code: abs(curve[code] - TARGET_V))
     print(f"typical part: code {result.code} at {result.volts:.4f} V, best {best}")
     assert result.code == best
     assert result.passed
-    assert abs(result.volts - 2.78) <= 0.04
+    assert abs(result.volts - TARGET_V) <= 0.04
 
 
 def test_steps_are_unequal_in_the_curve_used():
@@ -47,7 +47,7 @@ def test_every_covered_part_passes_within_half_a_step(von_code0):
     curve = logarithmic_part(von_code0)
     result = trim(fake_tester(curve))
     neighbours = [curve[code] for code in (result.code - 1, result.code + 1) if 0 <= code < 32]
-    assert all(abs(result.volts - 2.78) <= abs(other - 2.78) for other in neighbours)
+    assert all(abs(result.volts - TARGET_V) <= abs(other - TARGET_V) for other in neighbours)
     assert result.passed
 
 
@@ -76,17 +76,17 @@ def straddling_part(below, above, code=13):
 
 
 def test_exact_tie_keeps_lower_code():
-    curve = straddling_part(2.77, 2.79)
+    curve = straddling_part(2.79, 2.81)
     assert trim(fake_tester(curve)).code == 13
 
 
 def test_nearer_upper_code_is_chosen():
-    curve = straddling_part(2.765, 2.790)
+    curve = straddling_part(2.785, 2.810)
     assert trim(fake_tester(curve)).code == 14
 
 
 def test_nearer_lower_code_is_chosen():
-    curve = straddling_part(2.775, 2.800)
+    curve = straddling_part(2.795, 2.820)
     assert trim(fake_tester(curve)).code == 13
 
 

@@ -8,7 +8,7 @@ import threading
 
 CODES = 32
 BITS = 5
-TARGET_V = 2.78
+TARGET_V = 2.80
 WINDOW_V = (2.74, 2.86)
 AGREE_V = 1e-3
 MAX_READS = 6
