@@ -8,22 +8,22 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "macro_netlist.py"
 
 
-def write_extracted(path, fingers=1200):
+def write_extracted(path, fingers=1200, gate="GATE"):
     # Build a small flat netlist in Magic's form: shunt fingers both ways round, one string
     # pMOS, one rppd unit with a floating body net, and wiring capacitors
     lines = ["* clamp_core, extracted by Magic\n",
-             ".subckt clamp_core VRECT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS\n"]
+             ".subckt clamp_core VRECT GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS\n"]
     for index in range(fingers):
         drain, source = ("VRECT", "VSS") if index % 2 else ("VSS", "VRECT")
         drain_area = "3.4p" if index == 0 else "1.9p"
-        lines.append(f"X{index} {drain} gate {source} VSS sg13_hv_nmos ad={drain_area} pd=10.38u "
+        lines.append(f"X{index} {drain} {gate} {source} VSS sg13_hv_nmos ad={drain_area} pd=10.38u "
                      "as=1.9p ps=10.38u w=10u l=0.6u pre_layout=0\n")
     lines += [
-        "Xstring string2 string2 string1 string1 sg13_hv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=3.8u\n",
-        "Xunit seg1 body0 VSS rppd l=0.2404m w=0.5u\n",
+        "Xstring string2 string2 string1 string1 sg13_hv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=6u\n",
+        "Xunit seg1 body0 VSS rppd l=0.20192m w=0.5u\n",
         "Cw0 TRIM0 VSS 1e-15\n",
         "Cw1 body1 VSS 3e-14\n",
-        "Cw2 gate body1 2e-15\n",
+        "Cw2 GATE body1 2e-15\n",
         "Rfloat0 body1 0 1e15\n",
         ".ends clamp_core\n",
     ]
@@ -43,6 +43,8 @@ def test_fingers_merge_into_groups(tmp_path):
     shunts = [line for line in text.splitlines() if line.startswith("Xshunt")]
     assert len(shunts) == 10
     assert all("w=1200u" in line and "l=0.6u" in line and "ng=120" in line for line in shunts)
+    assert all(line.split()[1:5] == ["VRECT", "GATE", "VSS", "VSS"] for line in shunts)
+    assert ".subckt clamp_core VRECT GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS" in text
 
     # One finger has the larger drain, so each group carries a tenth of the total
     expected_ad = (1199 * 1.9 + 3.4) / 10
@@ -66,6 +68,23 @@ def test_wrong_finger_count_fails(tmp_path):
     done = run(tmp_path / "magic.spice", tmp_path / "macro.spice")
     assert done.returncode == 1
     assert "found 1199 shunt fingers, expected 1200" in done.stdout
+    assert not (tmp_path / "macro.spice").exists()
+
+
+def test_fingers_on_another_gate_are_not_merged(tmp_path):
+    write_extracted(tmp_path / "magic.spice", gate="string2")
+    done = run(tmp_path / "magic.spice", tmp_path / "macro.spice")
+    assert done.returncode == 1
+    assert "found 0 shunt fingers, expected 1200" in done.stdout
+
+
+def test_unreadable_schematic_fails(tmp_path):
+    write_extracted(tmp_path / "magic.spice")
+    schematic = tmp_path / "clamp_core.spice"
+    schematic.write_text("* no subcircuit here\n")
+    done = run(tmp_path / "magic.spice", tmp_path / "macro.spice", "--schematic", schematic)
+    assert done.returncode == 2
+    assert "no subcircuit clamp_core" in done.stdout
     assert not (tmp_path / "macro.spice").exists()
 
 
