@@ -2,14 +2,20 @@ Verilog-A model
 ===============
 
 model/cerap.va is a behavioural model of the whole macro for system simulation. It runs a
-power-up of several milliseconds in seconds, where the transistors need minutes for a few hundred
-microseconds. The clamp is modelled as the circuit it is: three equal EKV source-gate drops of
-the string pMOS feed R3, whose value follows the TRIM pins by the binary law, and the EKV shunt
-with its DIBL and mobility terms sits on top of R3 behind a series resistance. The string taps
-and the shunt gate are internal nodes, so the rail's I-V at any code is that of
-model/relations.py (``Clamp.rail_v``). The rest of the macro is reduced to what a system
-simulation needs.
+power-up of several milliseconds in seconds, where the transistors need minutes for a fraction of
+a millisecond of full field. The clamp is modelled as the circuit it is: three equal EKV
+source-gate drops of the string pMOS feed R3, and the EKV shunt with its DIBL and mobility terms
+sits on top of R3 behind a series resistance. R3 follows the TRIM pins by the law
+R3 = Ru (F + 31 - code), with the unit Ru and the fixed part F as parameters. The string taps and
+the shunt gate are internal nodes, so the rail's I-V at any code is that of model/relations.py
+(``Clamp.rail_v``). The speed-up capacitor and the rest of the rail-to-gate coupling sit between
+the rail and the gate, and the gate's own capacitance goes to VSS. The rest of the macro is
+reduced to what a system simulation needs.
 
+- The limiter is a sink from each coil input to VSS whose current is ``limiter_gain`` times the
+  shunt's current, times tanh(V / ``limiter_knee_v``) of its own input, so it saturates as the
+  input falls to VSS. The sense and the mirror draw ``limiter_supply_ratio`` times the shunt's
+  current from VRECT. Both are off while TEST is high, as RUN is in the circuit.
 - The rectifier is a conducting path from each coil input to VRECT when the input is above the
   rail by more than a threshold, and from VSS to the input when the input is below VSS by more
   than a threshold, each with an on-resistance. A 0.9 uA sink holds each input at VSS.
@@ -34,28 +40,29 @@ The pins are those of the subcircuit ``cerap`` in cells/cerap.spice, in the same
 =========== ========= ====================================================================
 Pin         Direction Model
 =========== ========= ====================================================================
-LA, LB      in        rectifier paths to VRECT and from VSS, 0.9 uA floor sink
-VRECT       supply    clamp, regulator input, quiescent current
+LA, LB      in        rectifier paths to VRECT and from VSS, limiter sinks, 0.9 uA floor sink
+VRECT       supply    clamp, limiter supply, regulator input, quiescent current
 VCORE       out       regulator output, reset input
 VREF        in        regulator set point and reset thresholds, draws no current
 REF_OK      in        enable, high above half of VRECT
 POR_N       out       reset, low while asserted
 TRIM0-TRIM4 in        R3 code, a bit is set above ``trim_threshold_v``, draws no current
-TEST        in        disables regulator and reset above half of VRECT
+TEST        in        disables limiter, regulator and reset above half of VRECT
 VSS         ground
 =========== ========= ====================================================================
 
 Parameters
 ----------
 
-The clamp's parameters carry the names of model/relations.py. Their defaults are starting values
-only, so take the clamp's values from a run of the model bench at your corner. The rectifier's,
+The clamp's parameters carry the names of model/relations.py. The model bench reads the clamp's,
+the gate's, the limiter's and the rectifier's parameters at each corner, so their defaults are
+starting values only. Take them from clamp_fit.txt of a model bench run at your corner. The
 regulator's and reset's defaults are the values at tt that model/envelope.sp names with their
 bench runs.
 
-======================= ========= =============================================
+======================= ========= ===============================================
 Parameter               Default   Meaning
-======================= ========= =============================================
+======================= ========= ===============================================
 string_spec_a           2e-7 A    string pMOS specific current Is
 string_threshold_v      0.75 V    string pMOS threshold
 string_slope            1.4       string pMOS slope factor n
@@ -65,17 +72,21 @@ shunt_threshold_v       0.75 V    shunt threshold at zero drain voltage
 shunt_slope             1.3       shunt slope factor
 shunt_dibl              0.02 V/V  shunt threshold shift per volt of rail
 shunt_theta             0 1/V     shunt mobility reduction
-unit_ohm                125 kohm  one R3 unit
+unit_ohm                250 kohm  Ru, the R3 segment of TRIM0
+fixed_units             3.5       F, the part of R3 that no switch shorts, in units
 series_ohm              2 ohm     series resistance of the clamp
 switch0_ohm-switch4_ohm 0 ohm     trim switch resistance while its bit is set
 trim_threshold_v        0.6 V     TRIM threshold, half the core level
-speedup_f               8 pF      speed-up capacitor, rail to shunt gate
-overlap_f               2.5 pF    shunt gate-drain overlap
-gate_f                  11 pF     shunt gate and R3 to VSS
-rect_on_ohm             0.75 ohm  coil input to VRECT
-rect_threshold_v        11 mV     threshold of that path
-ground_on_ohm           0.25 ohm  VSS to coil input
-ground_threshold_v      11 mV     threshold of that path
+speedup_f               2 pF      speed-up capacitor, rail to shunt gate
+overlap_f               2.3 pF    rest of the rail-to-gate coupling
+gate_f                  13 pF     shunt gate, R3 and limiter sense to VSS
+limiter_gain            14        each sink's current over the shunt's
+limiter_knee_v          0.15 V    sink input at which tanh saturates
+limiter_supply_ratio    0.04      limiter's VRECT current over the shunt's
+rect_on_ohm             1.5 ohm   coil input to VRECT
+rect_threshold_v        0 V       threshold of that path
+ground_on_ohm           0.8 ohm   VSS to coil input
+ground_threshold_v      0 V       threshold of that path
 floor_a                 0.9 uA    floor sink on each coil input
 ldo_gain                0.996     VCORE over VREF
 ldo_dropout_v           0.21 V    least drop from VRECT to VCORE
@@ -91,7 +102,7 @@ por_delay_s             50 us     release delay
 por_filter_s            2 us      time from a low VCORE to the reset
 por_clear_s             0.2 us    time from a disable to an empty delay state
 por_out_ohm             10 kohm   POR_N output resistance
-======================= ========= =============================================
+======================= ========= ===============================================
 
 The smoothing widths (``trim_smooth_v``, ``rect_smooth_v``, ``ldo_smooth_v``, ``logic_smooth_v``,
 ``por_smooth_v``) are numerical and need no change. Note that the shunt's DIBL term reads the pin
@@ -119,125 +130,213 @@ parameters hold at the temperature that they were fitted at.
 Model bench
 -----------
 
-The model bench (benches/model.py, ``signoff sim signoff/cerap.toml model --corner tt``) fits the
-clamp at each corner and judges the model against the extracted clamp core. It runs these steps:
+The model bench (benches/model.py, ``signoff sim signoff/cerap.toml model --corner tt``) reads
+the model's parameters at each corner from simulations of the blocks at that corner, and judges
+the model against the clamp core. It runs these steps:
 
-1. It trims the extracted core at 27 C with the production program, as the core bench does.
-2. At the corner's temperature, it reads one rppd unit of R3 for ``unit_ohm`` and sweeps the rail
-   from 1.8 to 4.6 V in 5 mV steps at codes 0 and 31. Each sweep is read at 25 currents from
-   1 uA to 10 mA.
-3. It fits the string, the shunt and the series resistance to those 50 points by least squares
-   through ``Clamp.rail_v``. The form spans weak and strong inversion, because a fit to 1 mA
-   alone extrapolates 50 to 60 mV low at 5 mA.
-4. It runs the compiled model in ngspice with the fitted parameters and the TRIM pins driven to
-   the trimmed code, and reads its rail at 5 mA as the tester reads the transistors' rail
+1. It reads R3's fixed part F from the core's netlist (``relations.read_core``, described in
+   doc/relations.rst), and copies TRIM0's segment of R3 and the speed-up capacitor from the same
+   netlist into its deck. No constant of the trim law is typed into the bench.
+2. It trims the core at 27 C with the production program, as the core bench does.
+3. At the corner's temperature, it reads Ru from the copied segment and sweeps the rail from 1.8
+   to 4.6 V in 5 mV steps at codes 0, 31 and the trimmed code. Each sweep of codes 0 and 31 is
+   read at 25 currents from 1 uA to 10 mA, and the sweep at the trimmed code keeps the gate's
+   voltage beside the rail's current.
+4. It reads the gate's capacitances in two AC runs at 500 kHz, with the rail held where the
+   trimmed core carries 1 mA. One amp into the gate with the rail held gives the gate's whole
+   capacitance, and one volt on the rail with no current into the gate gives the coupling from
+   the rail to the gate. The coupling is read from the gate's side, because that is what moves
+   the gate, and the shunt's charge model gives a different transcapacitance from the gate to
+   its drain. ``speedup_f`` is the copied capacitor alone, ``overlap_f`` the rest of the
+   coupling, and ``gate_f`` the whole less the coupling, plus the limiter's sense from step 6.
+5. It runs the rectifier alone for three cycles, its rail held at the same voltage and RUN high,
+   from a floating 125 kHz source 0.4 V above the rail with 5 ohm a side. A straight line of the
+   pass drop (LA less VRECT) and one of the ground drop (VSS less LB) against the current, over
+   the part of the last LA pulse above half its peak, give the on-resistances and thresholds.
+   The half-cycle in which LB is high is left out, because side B's pass device turns off late
+   and current flows back from the rail for tens of nanoseconds.
+6. It runs the limiter alone at the same rail, RUN high and LA and LB at half the rail. It sweeps
+   the gate from 0 to 1.2 V, and divides each sink's current and the limiter's VRECT current by
+   the shunt's current at the same gate voltage, taken from the sweep at the trimmed code. The
+   gain and the supply ratio are the geometric means from 0.1 to 3.2 mA of shunt current. A sweep
+   of LA from 0 to half the rail, the gate at 1 mA of shunt current, gives the knee, and an AC run
+   of the gate gives the sense's capacitance.
+7. It fits the string, the shunt and the series resistance to the 50 points of step 3 by least
+   squares through ``Clamp.rail_v``. The form spans weak and strong inversion, because a fit to
+   1 mA alone extrapolates 50 to 60 mV low at 5 mA.
+8. It runs the compiled model in ngspice with every parameter read above and the TRIM pins driven
+   to the trimmed code, and reads its rail at 5 mA as the tester reads the transistors' rail
    (``tester.forced``). No sweep of the fit contains that point.
 
-It prints ``rail_5ma_err_mv``, the model's and the transistors' rails, and logs the comparison at
-1 uA, 1 mA and 10 mA. It writes the sweeps (sweep_code0.txt, sweep_code31.txt), the fitted
-points (fit_points.txt) and the parameters (clamp_fit.txt) into its run folder. The specification
-holds the error to at most 25 mV at every corner (row ``model_rail_5ma``).
+It prints ``rail_5ma_err_mv``, the model's and the transistors' rails and the block parameters,
+and logs the comparison at 1 uA, 1 mA and 10 mA. It writes the sweeps, the fitted points
+(fit_points.txt), the block runs (rect_run.txt, limiter_gain.txt, limiter_knee.txt) and every
+parameter (clamp_fit.txt) into its run folder. The specification holds the error to at most
+25 mV at every corner (row ``model_rail_5ma``).
 
-The figures below come from ``signoff sim signoff/cerap.toml model --corner CORNER --samples 0``,
-one corner at a time, on the working tree of commit f4e2bd9 on 2026-12-24. Each run took 40 s
-(tt), 107 s (ss_cold) and 53 s (ff_hot), most of it in the fit.
+Note that the bench lists only clamp_core among its cells in signoff/cerap.toml, so it takes the
+rectifier and the limiter from cells/rect.spice and cells/limiter.spice, and says so in its log.
+
+The figures below come from
+``signoff sim signoff/cerap.toml model relations --corner tt,ss_cold,ff_hot --samples 0 -j 2 --schematic``
+on the working tree of branch limiter (based on f6dcd8d) on 2026-12-25. The clamp core is the
+schematic, because its layout has no GATE pin yet and ``make extracted`` stops at LVS. The model
+bench took 20 s (tt), 73 s (ss_cold) and 29 s (ff_hot), most of it in the fit.
 
 ======= ==== ============ ============ ========= ============================
 Corner  Code Transistors  Model        Error     Fit, worst of 50 points
 ======= ==== ============ ============ ========= ============================
-tt      25   3.3376 V     3.3321 V     5.59 mV   1.06 mV
-ss_cold 12   3.3448 V     3.3459 V     1.10 mV   1.64 mV
-ff_hot  30   3.3939 V     3.3883 V     5.52 mV   3.01 mV
+tt      25   3.3380 V     3.3324 V     5.63 mV   1.07 mV
+ss_cold 12   3.3450 V     3.3460 V     1.03 mV   1.64 mV
+ff_hot  30   3.3944 V     3.3889 V     5.47 mV   3.02 mV
 ======= ==== ============ ============ ========= ============================
 
-At the trimmed code the model lies within 5.6 mV of the transistors at every current logged:
+At the trimmed code the model lies within 5.5 mV of the transistors at every current logged:
 
 ======= ============ ============ ============
 Corner  1 uA         1 mA         10 mA
 ======= ============ ============ ============
 tt      -2.9 mV      -5.2 mV      -2.6 mV
-ss_cold +4.3 mV      +3.5 mV      +1.8 mV
+ss_cold +4.3 mV      +3.5 mV      +1.7 mV
 ff_hot  +1.4 mV      -2.5 mV      -5.2 mV
 ======= ============ ============ ============
 
-The fit is not unique. The shunt's specific current settles on its upper bound of 1 A at every
-corner, and with it a mobility term of about 4/V (tt, ff_hot) or a DIBL of 0.14 V/V (ss_cold).
-The fitted values describe the curve from 1 uA to 10 mA, not the device, so do not read them as
-device parameters or use them far beyond 10 mA.
+The block parameters of the same run are below. Both thresholds of the rectifier came out below
+0.25 mV at every corner.
+
+======= ========= ========= ======== ======= ======= ====== ========= =========
+Corner  speedup_f overlap_f gate_f   Limiter Supply  Knee   rect_on   ground_on
+======= ========= ========= ======== ======= ======= ====== ========= =========
+tt      2.004 pF  2.312 pF  12.99 pF 14.25   0.0375  227 mV 1.533 ohm 0.770 ohm
+ss_cold 2.204 pF  2.279 pF  12.96 pF 12.33   0.0355  218 mV 1.896 ohm 0.741 ohm
+ff_hot  1.805 pF  2.329 pF  13.09 pF 16.41   0.0397  240 mV 1.373 ohm 0.800 ohm
+======= ========= ========= ======== ======= ======= ====== ========= =========
+
+The limiter's gain moves with the shunt's current (13.8 to 15.3 at tt, 12.0 to 13.1 at ss_cold
+and 15.2 to 18.0 at ff_hot from 0.1 to 3.2 mA), and tanh misses the sink's drain sweep by up to
+9.5 to 11.8 % of its current, because the sink keeps rising by about 10 % above its knee. The
+gate's capacitance to VSS grows with the shunt's current (10.4 pF at 1 uA and 16.5 pF at 5 mA at
+tt), and the coupling stays within 4.3 to 4.4 pF. The model holds the values at 1 mA.
+
+The clamp's fit is not unique. The shunt's specific current settles on its upper bound of 1 A at
+every corner, and with it a mobility term of about 4/V (tt, ff_hot) or a DIBL of 0.14 V/V
+(ss_cold). The fitted values describe the curve from 1 uA to 10 mA, not the device, so do not
+read them as device parameters or use them far beyond 10 mA.
 
 tests/test_model.py compiles the model into a temporary folder and checks it in ngspice against
-``Clamp.rail_v`` at four codes and five currents from 1 uA to 10 mA, with the ss_cold fit and with
-a set that has the mobility, DIBL and switch terms. The two agree within 8 uV, and the test
-fails above 0.1 mV.
+``Clamp.rail_v`` at four codes and five currents from 1 uA to 10 mA, with the ss_cold fit, with a
+larger fixed part and with a set that has the mobility, DIBL and switch terms. The two agree
+within 11 uV, and the test fails above 0.1 mV. It also checks the limiter's sinks against the
+shunt's current of the relations, with TEST low and high, and the bench's readings of the gate,
+the rectifier and the limiter on signals with known answers.
 
 Power-up record
 ---------------
 
 ``make envelope`` runs the model bench at tt on the extracted core (build it first with ``make
 extracted``) and then model/envelope.py, which reads the bench's clamp_fit.txt, runs
-model/envelope.sp in ngspice and draws doc/envelope.png. The deck drives the
-coil of benches/common/coil.sp with a field that rises from zero to full (12 mA, 12 V open
-circuit) over 5 ms, holds it for 1 ms, turns it off for 1 ms and back on to 10 ms. The rail has
-its 10 nF, VCORE carries 6 kohm (200 uA) and 100 pF, and the bench reference supplies VREF and
-REF_OK. TRIM is at code 0 while the reset is asserted and at the trimmed code (25) once released.
-The regulator, rectifier and reset values in the deck name the bench runs they come from.
+model/envelope.sp in ngspice and draws doc/envelope.png. The deck drives the coil of
+benches/common/coil.sp with a field that rises from zero to full (12 mA, 12 V open circuit) over
+5 ms, holds it for 1 ms, turns it off for 1 ms and back on to 10 ms. The rail has its 10 nF,
+VCORE carries 6 kohm (200 uA) and 100 pF, and the bench reference supplies VREF and REF_OK. TRIM
+is at code 0 while the reset is asserted and at the trimmed code (25) once released. Every
+parameter of the clamp, the gate, the limiter and the rectifier comes from the model bench's
+run, and the regulator and reset values in the deck name the bench runs they come from.
 
 .. image:: envelope.png
 
-The figures below come from ``make envelope`` on the working tree of commit f4e2bd9 on
-2026-12-24.
+The figures below come from ``model/envelope.py --fit`` on the tt clamp_fit.txt of the run above,
+on the same working tree. Until the layout has its GATE pin, you can do the same by hand with
+``--schematic`` on the model bench.
 
 ================================================ ==========
 Figure                                           Value
 ================================================ ==========
-reset release after the field starts             1.023 ms
-VCORE at release                                 1.1952 V
-highest rail over the 10 ms                      3.517 V
-reset asserted after the field goes off          72.400 us
-VCORE below 1.164 V after the field goes off     72.406 us
-VRECT when the reset asserts                     1.788 V
+reset release after the field starts             0.994 ms
+VCORE at release                                 1.1951 V
+highest rail over the 10 ms                      3.481 V
+reset asserted after the field goes off          65.400 us
+VCORE below 1.164 V after the field goes off     65.403 us
+VRECT when the reset asserts                     1.779 V
 second release                                   7.081 ms
 ================================================ ==========
 
-In the dropout the reset asserts before VCORE leaves regulation. Both follow the same event: the
-rail falls to 1.788 V, VREF leaves its 1 % window and REF_OK falls, which asserts the reset at
-once and turns the regulator off. Note that the two times are read on the run's 50 ns time
-step, so their 6 ns difference is not resolved. The order follows from the model itself, in
-which a disable asserts the reset at once, while VCORE needs about 16 ns to fall from 1.195 to
-1.164 V through the 6 kohm load and 100 pF.
+The highest rail comes when the field returns at 7 ms in 10 us, faster than the gate can follow
+through its 2 pF. In the dropout the reset asserts before VCORE leaves regulation. Both follow the
+same event: the rail falls to 1.779 V, VREF leaves its 1 % window and REF_OK falls, which asserts
+the reset at once and turns the regulator off. Note that the two times are read on the run's
+50 ns time step, so their 4 ns difference is not resolved.
 
-While the field rises, the rail stops near 1.8 V from 0.84 to 0.97 ms. Each time REF_OK rises,
-the regulator takes the 200 uA load from the rail, the rail falls below the reference's window,
-and REF_OK falls again. The release waits until the rail can carry the load. The transistors
-were not run through this part of the envelope.
+Slow envelope, model and transistors
+------------------------------------
+
+While the field rises, the rail stops near 1.8 V from about 0.84 ms. Each time REF_OK rises, the
+regulator takes the 200 uA load and its quiescent current from the rail, the rail falls below
+1.788 V, where the bench reference's VREF (VRECT less 0.6 V) leaves its 1 % window, and REF_OK
+falls again. At 17 to 19 % of full field the coil cannot hold the rail above that level with the
+load. To see whether the transistors stop too, the whole macro (schematic cells, tt, code 25) was
+run once through the same envelope from 0 to 0.97 ms with
+``model/envelope.py --fit ... --transistors 0.97m``, which runs model/envelope_top.sp with
+second-order Gear and an unloaded copy of the coil under the same envelope. The copy's half
+peak-to-peak is held against the tank's response to the envelope (12 V times the envelope, lagged
+by the tank's 2RC of 50.6 us), and it stayed within -0.20 % over all 63 cycles whose expected
+swing is 1 V or more. The run took 78 s.
+
+================================== ======================== ====================
+Figure, 0.84 to 0.97 ms            Model                    Transistors
+================================== ======================== ====================
+rail first at 1.8 V                0.822 ms                 0.846 ms
+lowest and highest rail            1.778 and 1.859 V        1.785 and 1.907 V
+rising edges of REF_OK             10                       7
+highest VCORE                      1.194 V                  1.203 V
+reset                              asserted until 0.994 ms  asserted to the end
+================================== ======================== ====================
+
+The transistors stop too, by the same mechanism, so the model is right here. The stop is the
+macro's behaviour under this record: the enable is REF_OK and RUN alone (cells/ctl.spice), with no
+hysteresis on the rail of its own, and the record draws its 200 uA from the start. The reset
+stays asserted throughout (POR_N below 0.2 mV in the transistors), so the core logic sees no
+release, and the release waits until the field can carry the load. A change would belong in the
+circuit, for example a rail threshold with hysteresis on the enable or a load held off until
+release, and none is made here. Note that the specification's start-up row holds the load at
+10 uA until release.
+
+Below a rail of about 1 V the two differ. The transistors' rail stays under 0.1 V until 0.45 ms
+and then rises from 0.5 to 1.0 V within 16 us at 0.56 ms, once the coil's swing of about 1.2 V
+turns the pass and ground devices on as MOS diodes. The model's rectifier conducts from a rail of
+zero, so its rail leads by up to 0.5 V before 0.58 ms, by 0.2 V at 0.6 ms and by 50 mV at 0.8 ms.
 
 Run time
 --------
 
-The model and the transistors were timed on the same first 320 us of full field from zero
-(``tran 50n 320u 0 50n``, 200 uA load, trimmed code loaded after release).
+================================= ================== ============================= ===========
+Run                               Netlist            Span                          Wall time
+================================= ================== ============================= ===========
+envelope_top (--transistors)      transistors        0 to 0.97 ms of the envelope  78 s
+envelope_10ms                     Verilog-A model    10 ms                         2.7 s
+full_field_320us                  Verilog-A model    320 us of full field          0.1 s
+================================= ================== ============================= ===========
 
-=================================== ================= =========== ============ =============
-Run                                 Netlist           Wall time   Release      Rail peak
-=================================== ================= =========== ============ =============
-top bench, tt, 27 C                 transistors       454 s       172.6 us     3.548 V
-model/envelope.py, full_field_320us Verilog-A model   0.2 s       172.5 us     3.517 V
-=================================== ================= =========== ============ =============
-
-The transistors' time is the 27 C point of ``signoff sim signoff/cerap.toml top --corner tt
---samples 0`` on 2026-12-24, from the writing of its deck to the end of its log, with the 0 C
-point of the same run beside it on a machine shared with other runs. The model's time comes from
-``make envelope`` above, whose whole 10 ms envelope took 6.2 s.
+The three rows are the runs above. In full field from zero the model releases the reset at
+80.5 us with a rail peak of 3.263 V (full_field_320us). The top bench was not run with the
+limiter here. Before the limiter (commit f4e2bd9, 2026-12-24), the first 320 us of full field
+took 454 s on the transistors (``signoff sim signoff/cerap.toml top --corner tt``) and 0.2 s on
+the model.
 
 What the model leaves out
 -------------------------
 
-- The rectifier's comparators, their bias and their turn-on delay. The model conducts whenever
-  an input passes the rail by the threshold, and never conducts in reverse. In test mode the
-  real rectifier's comparators are off, and the model does not change its paths.
+- The rectifier's cold start. Below a rail of about 1 V the pass and ground devices conduct only
+  as MOS diodes, while the model conducts from a rail of zero.
+- The rectifier's comparators, their bias and their turn-on delay, and the current that flows
+  back from the rail while a pass device turns off late. In test mode the real rectifier's
+  comparators are off, and the model does not change its paths.
+- The limiter's mirror and the sinks' shared gate, which follow the shunt with a delay, the
+  gain's change with current, and the sinks' rise above their knee.
 - The gates and bodies of the rectifier's devices, so no device voltage other than the pins'.
 - The regulator's loop dynamics beyond one time constant, its ripple rejection and its
   load-step response.
-- The string's and R3's capacitances, other than the shunt gate's lumped capacitance.
+- The string's and R3's capacitances other than the gate's lumped capacitance, and the gate
+  capacitance's change with the shunt's current.
 - Temperature dependence of any parameter other than the thermal voltage, mismatch and process.
 - The bias block and the quiescent current of the rectifier's comparators, and the load on VREF.

@@ -57,8 +57,9 @@ module cerap(LA, LB, VRECT, VCORE, VREF, REF_OK, POR_N, TRIM0, TRIM1, TRIM2, TRI
     parameter real shunt_slope = 1.3 from (0.5:inf);          // n
     parameter real shunt_dibl = 0.02 from [0:inf);            // V/V
     parameter real shunt_theta = 0 from [0:inf);              // 1/V, mobility reduction
-    // R3 and series resistance
-    parameter real unit_ohm = 125e3 from (0:inf);             // ohm, one R3 unit
+    // R3 = Ru (F + 31 - code) and series resistance
+    parameter real unit_ohm = 250e3 from (0:inf);             // ohm, Ru, the segment of TRIM0
+    parameter real fixed_units = 3.5 from [0:inf);            // F, units that no switch shorts
     parameter real series_ohm = 2 from [0:inf);               // ohm
     parameter real switch0_ohm = 0 from [0:inf);              // ohm, TRIM0 switch when on
     parameter real switch1_ohm = 0 from [0:inf);              // ohm, TRIM1 switch when on
@@ -67,16 +68,21 @@ module cerap(LA, LB, VRECT, VCORE, VREF, REF_OK, POR_N, TRIM0, TRIM1, TRIM2, TRI
     parameter real switch4_ohm = 0 from [0:inf);              // ohm, TRIM4 switch when on
     parameter real trim_threshold_v = 0.6 from (0:inf);       // V, half the core level
     parameter real trim_smooth_v = 0.02 from (0:inf);         // V
-    parameter real speedup_f = 8e-12 from [0:inf);            // F, speed-up capacitor, rail to shunt gate
-    parameter real overlap_f = 2.5e-12 from [0:inf);          // F, shunt gate to drain
-    parameter real gate_f = 11e-12 from [0:inf);              // F, shunt gate and R3 to VSS
+    parameter real speedup_f = 2e-12 from [0:inf);            // F, speed-up capacitor, rail to shunt gate
+    parameter real overlap_f = 2.3e-12 from [0:inf);          // F, rest of the rail to shunt gate
+    parameter real gate_f = 13e-12 from [0:inf);              // F, shunt gate, R3 and limiter sense to VSS
+
+    // limiter
+    parameter real limiter_gain = 14 from [0:inf);            // A/A, each sink over the shunt
+    parameter real limiter_knee_v = 0.15 from (0:inf);        // V, each sink's drain at which it saturates
+    parameter real limiter_supply_ratio = 0.04 from [0:inf);  // A/A, sense and mirror from VRECT over the shunt
 
     // rectifier
-    parameter real rect_on_ohm = 0.75 from (0:inf);           // ohm, coil input to VRECT
-    parameter real rect_threshold_v = 0.011 from [0:inf);     // V
-    parameter real ground_on_ohm = 0.25 from (0:inf);         // ohm, VSS to coil input
-    parameter real ground_threshold_v = 0.011 from [0:inf);   // V
-    parameter real rect_smooth_v = 5e-4 from (0:inf);         // V, under a twentieth of the thresholds
+    parameter real rect_on_ohm = 1.5 from (0:inf);            // ohm, coil input to VRECT
+    parameter real rect_threshold_v = 0 from [0:inf);         // V
+    parameter real ground_on_ohm = 0.8 from (0:inf);          // ohm, VSS to coil input
+    parameter real ground_threshold_v = 0 from [0:inf);       // V
+    parameter real rect_smooth_v = 5e-4 from (0:inf);         // V, corner of each path at its threshold
     parameter real floor_a = 0.9e-6 from [0:inf);             // A, holds each coil input at VSS
 
     // regulator
@@ -102,7 +108,7 @@ module cerap(LA, LB, VRECT, VCORE, VREF, REF_OK, POR_N, TRIM0, TRIM1, TRIM2, TRI
     parameter real por_out_ohm = 10e3 from (0:inf);           // ohm, POR_N output
 
     real ut, bit0, bit1, bit2, bit3, bit4, r3;
-    real rail_v, gate_v, shunt_a;
+    real rail_v, gate_v, shunt_a, sink_a;
     real alive, run, ref_ok, enable;
     real set_v, headroom_v, target_v, pass_a;
     real trip_v, comparator, good_v, released;
@@ -127,7 +133,7 @@ module cerap(LA, LB, VRECT, VCORE, VREF, REF_OK, POR_N, TRIM0, TRIM1, TRIM2, TRI
         bit2 = smoothstep(V(TRIM2, VSS) - trim_threshold_v, trim_smooth_v);
         bit3 = smoothstep(V(TRIM3, VSS) - trim_threshold_v, trim_smooth_v);
         bit4 = smoothstep(V(TRIM4, VSS) - trim_threshold_v, trim_smooth_v);
-        r3 = unit_ohm * (7 + 2 * (1 - bit0) + 4 * (1 - bit1) + 8 * (1 - bit2) + 16 * (1 - bit3) + 32 * (1 - bit4))
+        r3 = unit_ohm * (fixed_units + (1 - bit0) + 2 * (1 - bit1) + 4 * (1 - bit2) + 8 * (1 - bit3) + 16 * (1 - bit4))
              + switch0_ohm * bit0 + switch1_ohm * bit1 + switch2_ohm * bit2 + switch3_ohm * bit3 + switch4_ohm * bit4;
 
         // clamp series resistance
@@ -155,6 +161,12 @@ module cerap(LA, LB, VRECT, VCORE, VREF, REF_OK, POR_N, TRIM0, TRIM1, TRIM2, TRI
         run = 1 - smoothstep(V(TEST, VSS) - 0.5 * rail_v, logic_smooth_v);
         ref_ok = smoothstep(V(REF_OK, VSS) - 0.5 * rail_v, logic_smooth_v);
         enable = alive * run * ref_ok;
+
+        // limiter: a sink on each coil input follows the shunt, off in test mode
+        sink_a = run * limiter_gain * shunt_a;
+        I(LA, VSS) <+ sink_a * tanh(V(LA, VSS) / limiter_knee_v);
+        I(LB, VSS) <+ sink_a * tanh(V(LB, VSS) / limiter_knee_v);
+        I(VRECT, VSS) <+ run * limiter_supply_ratio * shunt_a;
 
         // regulator: the set point follows VREF with the loop's settling and falls when disabled
         set_v = ldo_gain * V(VREF, VSS);

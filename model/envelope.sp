@@ -42,12 +42,7 @@ rload VCORE 0 6k
 ccore VCORE 0 100p
 rporn POR_N 0 10meg
 
-* block values from the project's benches at tt, runs of 2026-12-24
-* rectifier: 41.5 mV in all at the full-field peak (top bench, signoff sim top --corner tt:
-* vdiff_max_v 3.5895 less vrect_peak_v 3.5480 V), split 25 to 15 mV between the pass and the
-* ground devices as their sizing in cells/rect.spice sets it, at about 20 mA; the threshold is
-* the comparator's turn-off point of +11 mV in cells/rect.spice
-.param rect_threshold_v=0.011 rect_on_ohm=0.75 ground_threshold_v=0.011 ground_on_ohm=0.25
+* regulator and reset values from the project's benches at tt, runs of 2026-12-24
 * regulator: ldo bench, signoff sim ldo --corner tt, vdd=3.4: vcore_dc_max_v 1.195141 V at no
 * load and vcore_dc_min_v 1.195094 V at 200 uA with VREF at 1.2 V; iq_ldo_ua 8.149; startup_us
 * 9.506 from EN to 1.18 V, which is 4.38 time constants of the set point
@@ -57,15 +52,17 @@ rporn POR_N 0 10meg
 .param ldo_dropout_v=0.21
 * reset: divider taps at 0.92 and 0.83 of VREF and a 50 us delay ramp (cells/por.spice); no
 * bench prints them alone, and the release time of the full-field case is held against the top
-* bench's release_us of 172.59 us at tt
+* bench's release_us at tt
 .param por_high_ratio=0.92 por_low_ratio=0.83 por_delay_s=50e-6
 
-* clamp values from the model bench's fit at tt, in the .param file above
+* clamp, gate, limiter and rectifier values from the model bench at tt, in the .param file above
 .model cerap_envelope cerap
 + string_spec_a={string_spec_a} string_threshold_v={string_threshold_v} string_slope={string_slope}
 + string_theta={string_theta} shunt_spec_a={shunt_spec_a} shunt_threshold_v={shunt_threshold_v}
 + shunt_slope={shunt_slope} shunt_dibl={shunt_dibl} shunt_theta={shunt_theta}
-+ unit_ohm={unit_ohm} series_ohm={series_ohm}
++ unit_ohm={unit_ohm} fixed_units={fixed_units} series_ohm={series_ohm}
++ speedup_f={speedup_f} overlap_f={overlap_f} gate_f={gate_f}
++ limiter_gain={limiter_gain} limiter_knee_v={limiter_knee_v} limiter_supply_ratio={limiter_supply_ratio}
 + rect_on_ohm={rect_on_ohm} rect_threshold_v={rect_threshold_v}
 + ground_on_ohm={ground_on_ohm} ground_threshold_v={ground_threshold_v}
 + ldo_gain={ldo_gain} ldo_dropout_v={ldo_dropout_v} ldo_out_ohm={ldo_out_ohm}

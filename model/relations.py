@@ -1,12 +1,14 @@
 """Cerap clamp relations"""
 
+import heapq
 import math
+import re
 from dataclasses import dataclass
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 STRING_DEVICES = 3
-FIXED_UNITS = 7
-SEGMENT_UNITS = (2, 4, 8, 16, 32)  # TRIM0 to TRIM4; a set bit shorts its segment
+SEGMENT_UNITS = (1, 2, 4, 8, 16)  # TRIM0 to TRIM4; a set bit shorts its segment
+FULL_CODE = sum(SEGMENT_UNITS)
 TURN_ON_A = 1e-6
 LEAKAGE_RAIL_V = 2.2
 
@@ -57,15 +59,17 @@ class Clamp:
 
     string: Mos
     shunt: Mos
-    unit_ohm: float  # one R3 unit
+    unit_ohm: float  # Ru, the segment of TRIM0
+    fixed_units: float  # F, the part of R3 that no switch shorts, in units
     series_ohm: float = 0.0
     switch_ohm: tuple = (0.0,) * len(SEGMENT_UNITS)  # on-resistance of each trim switch, TRIM0 first
 
     def r3_ohm(self, code):
-        # A set bit replaces its segment by its switch, about 2.5 % of R3 at code 31
-        units = FIXED_UNITS + sum(size for bit, size in enumerate(SEGMENT_UNITS) if not (code >> bit) & 1)
+        # R3 = Ru (F + 31 - code), and each set bit adds its switch, about 2.5 % of R3 at code 31
+        if not 0 <= code <= FULL_CODE:
+            raise ValueError(f"code {code} is outside 0 to {FULL_CODE}")
         switches = sum(ohm for bit, ohm in enumerate(self.switch_ohm) if (code >> bit) & 1)
-        return self.unit_ohm * units + switches
+        return self.unit_ohm * (self.fixed_units + FULL_CODE - code) + switches
 
     def string_voltage(self, string_a, temp_c):
         # Each pMOS sits in its own well, so the three drops are equal
@@ -93,8 +97,8 @@ class Clamp:
     def turn_on_v(self, code, temp_c):
         return self.rail_v(TURN_ON_A, code, temp_c)
 
-    def rail_a(self, rail_v, code, temp_c):
-        # Solve 3 Vsg(Vg / R3) + Vg = V for the gate, then I = Vg / R3 + I_shunt(Vg, V); Rs is neglected here
+    def gate_v(self, rail_v, code, temp_c):
+        # Solve 3 Vsg(Vg / R3) + Vg = V for the gate; Rs is neglected here
         r3 = self.r3_ohm(code)
         low, high = 0.0, rail_v
         for _ in range(200):
@@ -106,16 +110,188 @@ class Clamp:
                 high = gate
             else:
                 low = gate
-        gate = 0.5 * (low + high)
-        return gate / r3 + self.shunt.current(gate, temp_c, rail_v)
+        return 0.5 * (low + high)
+
+    def shunt_a(self, rail_v, code, temp_c):
+        return self.shunt.current(self.gate_v(rail_v, code, temp_c), temp_c, rail_v)
+
+    def rail_a(self, rail_v, code, temp_c):
+        # The string's current, which is R3's, and the shunt's
+        gate = self.gate_v(rail_v, code, temp_c)
+        return gate / self.r3_ohm(code) + self.shunt.current(gate, temp_c, rail_v)
 
     def leakage_a(self, code, temp_c, rail_v=LEAKAGE_RAIL_V):
         return self.rail_a(rail_v, code, temp_c)
 
 
+# ---- the clamp core's netlist ------------------------------------------------------------
+
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
+SI_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+LAW_TOLERANCE = 0.02  # R3 from the gate to VSS against F + 31 units
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(found[1]) * SI_SCALE.get(found[2], 1.0)
+
+
+@dataclass
+class Device:
+    """One subcircuit instance of a kit device, nodes in lower case."""
+
+    name: str
+    nodes: list
+    model: str
+    parameters: str
+
+    def value(self, key, default=None):
+        found = re.search(rf"(?:^|\s){re.escape(key)}\s*=\s*(\S+)", self.parameters, re.I)
+        if found:
+            return spice_number(found[1])
+        if default is None:
+            raise NetlistError(f"{self.name} has no {key}")
+        return default
+
+    def line(self, name, nodes):
+        return f"{name} {' '.join(nodes)} {self.model} {self.parameters}"
+
+    def squares(self):
+        # Straight bars only, so that l / w is the resistor's length in squares
+        if self.value("b", 0.0) != 0:
+            raise NetlistError(f"{self.name} is bent (b != 0), and its squares are not l / w")
+        return self.value("l") / self.value("w")
+
+
+def subcircuit(text, name):
+    # Ports and instances of one subcircuit, continuation lines joined and comments dropped
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[;$]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, devices = None, []
+    for line in lines:
+        words = line.split()
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            continue
+        if words[0].lower().startswith(".ends"):
+            break
+        if not words[0].lower().startswith("x"):
+            continue
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        if first >= 3:
+            devices.append(Device(words[0], [word.lower() for word in words[1:first - 1]], words[first - 1].lower(),
+                                  " ".join(words[first:])))
+    if ports is None:
+        raise NetlistError(f"no subcircuit {name} in the netlist")
+    return ports, devices
+
+
+def resistor_path(resistors, start, targets):
+    # Shortest chain of resistors from start to the nearest of targets, in squares, start first
+    best, previous, queue = {start: 0.0}, {}, [(0.0, start)]
+    while queue:
+        squares, node = heapq.heappop(queue)
+        if squares > best[node]:
+            continue
+        if node in targets:
+            path = []
+            while node != start:
+                node, device = previous[node]
+                path.append(device)
+            return squares, path[::-1]
+        for device in resistors:
+            if node not in device.nodes[:2]:
+                continue
+            other = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
+            total = squares + device.squares()
+            if total < best.get(other, math.inf):
+                best[other], previous[other] = total, (node, device)
+                heapq.heappush(queue, (total, other))
+    raise NetlistError(f"no resistor path from {start} to {' or '.join(sorted(targets))}")
+
+
+@dataclass
+class CoreNetlist:
+    """The devices of clamp_core that set its law, read from its schematic or extracted netlist."""
+
+    ports: list
+    string: Device  # the pMOS whose source is on the rail
+    shunt: Device  # one shunt instance
+    shunt_instances: int
+    switches: tuple  # TRIM0 to TRIM4
+    unit: list  # resistors of TRIM0's segment
+    fixed: list  # resistors from the gate to the top of the segments
+    speedup: Device
+    fixed_units: float  # F
+    total_units: float  # R3 at code 0, F + 31 by design
+
+
+def read_core(text, name="clamp_core"):
+    ports, devices = subcircuit(text, name)
+    rail, ground = ports[0], ports[-1]
+    if "gate" not in ports:
+        raise NetlistError(f"{name} has no GATE port (ports {' '.join(ports)})")
+    gate = "gate"
+    resistors = [device for device in devices if device.model in RESISTOR_MODELS and device.nodes[0] != device.nodes[1]]
+    mos = [device for device in devices if device.model.endswith(("_nmos", "_pmos")) and len(device.nodes) == 4]
+
+    # Find the string's top device and the shunt instances
+    strings = [device for device in mos if device.model.endswith("_pmos") and device.nodes[2] == rail
+               and device.nodes[0] == device.nodes[1]]
+    shunts = [device for device in mos if device.model.endswith("_nmos") and device.nodes[:3] == [rail, gate, ground]]
+    if not strings or not shunts:
+        raise NetlistError(f"{name}: no diode-connected pMOS on {rail}, "
+                           f"or no nMOS from {rail} to {ground} gated by {gate}")
+
+    # Find each TRIM bit's switch, the unit between TRIM0's terminals and the fixed part above the segments
+    switches = []
+    for bit in range(len(SEGMENT_UNITS)):
+        found = [device for device in mos if device.model.endswith("_nmos") and device.nodes[1] == f"trim{bit}"]
+        if len(found) != 1:
+            raise NetlistError(f"{name}: {len(found)} switches gated by TRIM{bit}, expected one")
+        switches.append(found[0])
+    unit_squares, unit = resistor_path(resistors, switches[0].nodes[0], {switches[0].nodes[2]})
+    terminals = {node for device in switches for node in (device.nodes[0], device.nodes[2])}
+    fixed_squares, fixed = resistor_path(resistors, gate, terminals)
+    total_squares, _ = resistor_path(resistors, gate, {ground})
+
+    speedups = [device for device in devices
+                if device.model.startswith("cap_") and set(device.nodes[:2]) == {rail, gate}]
+    if len(speedups) != 1:
+        raise NetlistError(f"{name}: {len(speedups)} capacitors from {rail} to {gate}, expected one")
+
+    # Check the whole of R3 against the law, which reads only F and Ru
+    fixed_units, total_units = fixed_squares / unit_squares, total_squares / unit_squares
+    if abs(total_units / (fixed_units + FULL_CODE) - 1) > LAW_TOLERANCE:
+        raise NetlistError(f"{name}: R3 is {total_units:.3f} units at code 0, not F + {FULL_CODE} = "
+                           f"{fixed_units + FULL_CODE:.3f}")
+    return CoreNetlist(ports, strings[0], shunts[0], len(shunts), tuple(switches), unit, fixed, speedups[0],
+                       fixed_units, total_units)
+
+
+def chain(devices, top, bottom, prefix):
+    # Instance lines of a copy of a resistor chain between two new nodes, bodies on node 0
+    nodes = [top] + [f"{prefix}_{index}" for index in range(1, len(devices))] + [bottom]
+    return [device.line(f"x{prefix}{index}", [nodes[index], nodes[index + 1], "0"])
+            for index, device in enumerate(devices)]
+
+
 # ---- device sweeps and the fit -----------------------------------------------------------
 
-SHUNT_INSTANCES = 10
 # Fit ranges, the currents that the clamp's relations reach at the three corners
 STRING_RANGE_A = (3e-9, 6e-7)  # per device, leakage at ss and 0 C to the turn-on at code 31
 SHUNT_RANGE_A = (1e-11, 2e-6)  # per instance, 0.1 nA to 20 uA for the ten
@@ -191,7 +367,7 @@ def fit_string(source_gate_v, current_a, temp_c):
     return Mos(math.exp(result.x[0]), result.x[1], result.x[2], 0.0, result.x[3])
 
 
-def fit_shunt(gate_v, current_a, drain_v, temp_c, instances=SHUNT_INSTANCES):
+def fit_shunt(gate_v, current_a, drain_v, temp_c, instances):
     # Fit one instance in two steps, then scale Is by the instances. The clamp's range is
     # all subthreshold, where Is and Vt trade against each other, so Is and theta come from
     # the whole sweep first and Vt, n and DIBL are then fitted over the range alone.
@@ -237,13 +413,17 @@ def fit_unit(unit_v, current_a):
     return through_origin(unit_v, current_a, UNIT_RANGE_V, "unit")
 
 
-def fit_switches(drain_v, narrow_a, wide_a):
-    # TRIM0's switch is the wide one, twice the others
-    narrow, wide = (through_origin(drain_v, current, SWITCH_RANGE_V, "switch") for current in (narrow_a, wide_a))
-    return (wide,) + (narrow,) * (len(SEGMENT_UNITS) - 1)
+def fit_switches(drain_v, currents_a):
+    # One resistance for each TRIM bit's switch, TRIM0 first
+    return tuple(through_origin(drain_v, current, SWITCH_RANGE_V, f"switch {bit}")
+                 for bit, current in enumerate(currents_a))
 
 
-def fit_clamp(folder, temp_c, drains_v):
+def switch_columns():
+    return [f"switch{bit}_a" for bit in range(len(SEGMENT_UNITS))]
+
+
+def fit_clamp(folder, temp_c, drains_v, fixed_units, instances):
     # Fit the clamp's law at one temperature from the sweep files in folder
     string = read_sweep(f"{folder}/{sweep_name('string', temp_c)}", ["source_gate_v", "current_a"])
     gate, current, drain = [], [], []
@@ -253,11 +433,12 @@ def fit_clamp(folder, temp_c, drains_v):
         current += shunt["current_a"]
         drain += shunt["drain_v"]
     unit = read_sweep(f"{folder}/{sweep_name('unit', temp_c)}", ["unit_v", "current_a"])
-    switch = read_sweep(f"{folder}/{sweep_name('switch', temp_c)}", ["drain_v", "narrow_a", "wide_a"])
+    switch = read_sweep(f"{folder}/{sweep_name('switch', temp_c)}", ["drain_v", *switch_columns()])
     return Clamp(string=fit_string(string["source_gate_v"], string["current_a"], temp_c),
-                 shunt=fit_shunt(gate, current, drain, temp_c),
+                 shunt=fit_shunt(gate, current, drain, temp_c, instances),
                  unit_ohm=fit_unit(unit["unit_v"], unit["current_a"]),
-                 switch_ohm=fit_switches(switch["drain_v"], switch["narrow_a"], switch["wide_a"]))
+                 fixed_units=fixed_units,
+                 switch_ohm=fit_switches(switch["drain_v"], [switch[name] for name in switch_columns()]))
 
 
 def worst(errors):
@@ -269,8 +450,10 @@ def worst(errors):
 def describe(clamp, temp_c):
     # Words only, no "name = value", so that no line reads as a figure
     string, shunt = clamp.string, clamp.shunt
+    switches = ", ".join(f"{ohm / 1e3:.3f}" for ohm in clamp.switch_ohm)
     return (f"{temp_c:g} C: string Is {string.spec_a:.4g} A, Vt {string.threshold_v:.4f} V, n {string.slope:.4f}, "
-            f"theta {string.theta:.4g} 1/V; shunt (ten) Is {shunt.spec_a:.4g} A, Vt {shunt.threshold_v:.4f} V, "
-            f"n {shunt.slope:.4f}, DIBL {shunt.dibl:.4f} V/V, theta {shunt.theta:.4g} 1/V; "
-            f"R3 unit {clamp.unit_ohm / 1e3:.3f} kohm; trim switches {clamp.switch_ohm[1] / 1e3:.3f} kohm, "
-            f"TRIM0's {clamp.switch_ohm[0] / 1e3:.3f} kohm")
+            f"theta {string.theta:.4g} 1/V; shunt (all instances) Is {shunt.spec_a:.4g} A, "
+            f"Vt {shunt.threshold_v:.4f} V, n {shunt.slope:.4f}, DIBL {shunt.dibl:.4f} V/V, "
+            f"theta {shunt.theta:.4g} 1/V; "
+            f"R3 unit {clamp.unit_ohm / 1e3:.3f} kohm, fixed part {clamp.fixed_units:.4f} units; "
+            f"trim switches TRIM0 to TRIM4 {switches} kohm")
