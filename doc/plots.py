@@ -25,7 +25,7 @@ DECK = """* clamp core curves
 .include {cell}
 .temp {temp}
 vforce vrect 0 dc 0
-xclamp vrect trim0 trim1 trim2 trim3 trim4 0 clamp_core
+xclamp vrect gate trim0 trim1 trim2 trim3 trim4 0 clamp_core
 {bits}
 .control
 set num_threads=1
