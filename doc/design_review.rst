@@ -3,14 +3,15 @@ Design review
 
 Cerap rests on four choices that this review tests. The rectifier switches its pass devices and
 ground switches from comparators biased off the rail, the clamp's turn-on is set by three
-diode-connected pMOS over the trimmed resistor R3 with the shunt gate on R3 and an 8 pF speed-up
-capacitor from the rail, the regulator has a cascoded mirror with its compensation split into both
+diode-connected pMOS over the trimmed resistor R3 with the shunt gate on R3, a limiter driven from
+that gate takes the field's surplus from the coil, the regulator has a cascoded mirror with its compensation split into both
 cascode sources, and the reset releases only when REF_OK, the rail comparator and the delay all agree.
 Each row below is a case in which one of these choices could break a limit, the fix that the design now
 carries, and the bench or run that shows it. No limit was eased for any of them.
 
 The cases DR1 to DR11, R2-1 and R2-2 were found in the plan, RV1 to RV8 in the netlists and waveforms
-of the first whole macro, and RV9 to RV17 in the macro with every row built. A bench named with its
+of the first whole macro, RV9 to RV17 in the macro with every row built, and LM1 to LM6 in the plan of
+the coil-side limiter and the new trim law, reviewed before they were sized. A bench named with its
 figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot. "In CI" names
 the run of ``bash .ci/run`` given in doc/ci_time.rst, whose figures the README's results give; there
 every row named here was met except those in signoff/pending.
@@ -236,15 +237,22 @@ every row named here was met except those in signoff/pending.
      - In full field the rail's crest and LA - LB pass 3.6 V at ff_hot and in the cold, because the
        rectifier's pass device turns on late and the shunt gate follows only part of each pulse.
      - Device stress, project rows
-     - Open. The clamp redesign takes it.
-     - Rows ``top_rail_peak``, ``top_device_voltage`` and their cold rows, in CI, listed in
-       signoff/pending with their converged figures.
+     - The limiter (cells/limiter.spice) takes the surplus from the coil before the rectifier, so the
+       rectifier's pulses carry only the load and about a sixteenth of the surplus. The speed-up
+       capacitor is 2 pF (doc/failures/clamp.md).
+     - Rows ``top_rail_peak``, ``top_device_voltage``, their cold rows and ``stress_device_voltage``,
+       in CI.
    * - RV14
      - The turn-on follows ln R3, so the steps grow from about 6 mV at code 0 to about 100 mV at code
        31, and one mismatch sample trims to 2.7658 V, outside 2.80 V ± 30 mV.
      - Stretch goal missed in one sample
-     - Open. The clamp redesign takes it.
-     - ``clamp`` bench prints ``step_min_mv`` and ``step_max_mv`` at every corner and sample. In CI.
+     - A law of 420 kohm units with a fixed part of 2.5 units and a 1/6 um string, and a trim target
+       of 2.80 V. The steps at the codes that tt and ss trim to are 10 to 40 mV. At ff they stay 65 to
+       100 mV, because no law of this kind covers the spread with smaller top steps
+       (doc/failures/clamp.md), so ff lands in the window only where its codes fall.
+     - Rows ``clamp_trim_window``, ``clamp_trim_window_mismatch`` (20 samples), ``clamp_code0_covers``
+       and ``clamp_code31_covers``. The ``clamp`` bench prints ``step_min_mv`` and ``step_max_mv``.
+       In CI. The crossings are in doc/crossings.rst.
    * - RV15
      - Under mismatch the test-mode error compared two copies of the core that drew their own
        mismatch, so it printed up to 13.4 mV that no part has.
@@ -270,3 +278,47 @@ every row named here was met except those in signoff/pending.
        ``reset_fall_vcore_low`` and ``reset_fall_vcore_peak`` (a rail from 3.4 V down through the bottom
        of the range and back at 25 mV/us) and the coil-driven ``field_sag`` bench (rows
        ``field_sag_vcore_high`` and ``field_sag_reset_stays``), every corner, in CI.
+   * - LM1
+     - The core's new GATE port leaves every deck and script that places the core with seven ports,
+       and the loop bench's copy of the core would carry the gate twice.
+     - CI breaks
+     - Every placement carries GATE. The loop bench finds the rail, gate and ground by the port names
+       of the netlist it reads, and the layout has the GATE pin.
+     - ``clamp``, ``core``, ``clamp_loop``, ``clamp_ramp`` and ``model`` benches, and LVS of the drawn
+       core, in CI.
+   * - LM2
+     - In a weak field near a 2.2 V rail at ff_hot the sinks multiplied the shunt's subthreshold
+       current by 24 and drew it from the coil, 0.68 uA a side, and at a 2.4 to 2.5 V rail 9.4 uA.
+     - Margin, weak-field range
+     - A 650 kohm bleed on the sinks' gate keeps them off until the shunt carries about 25 uA.
+     - ``rect`` bench (row ``rail_min_weak_field``) in CI. The review's coil runs at 2.7 and 3 mA of
+       drive were not repeated on the final circuit.
+   * - LM3
+     - No bench tested the limiter's loop through the tank. At four times its gain (ff, 0 C) it rings
+       at the half-cycle rate, and at six times it holds a limit cycle of 3.31 to 3.44 V, a gain
+       margin of 2 to 3 against mismatch of about ±30 % (3 sigma).
+     - Stability unshown
+     - The ``limiter_step`` bench halves the field at 200 us and restores it at 260 us. Its rows hold
+       the crest after the return and the spread of the crests 60 to 100 us later.
+     - Rows ``limiter_step_rail_peak``, ``limiter_step_settles`` and their cold rows, in CI. The
+       gain runs are the review's, in scratch copies.
+   * - LM4
+     - Five of the trim laws that the plan listed miss its own coverage (ff code 31 at 2.608 to
+       2.701 V, ss code 0 at 2.857 to 3.014 V), and one puts the 5 mA rail at 3.620 V at ss and 0 C.
+     - A wrong law chosen
+     - The law was chosen by a sweep of about 190 laws in design/size_clamp.py and checked at the
+       crossings ss_bcs and ff_wcs (doc/failures/clamp.md).
+     - Rows ``clamp_code0_covers``, ``clamp_code31_covers``, ``clamp_rail_5ma`` and
+       ``clamp_rail_5ma_cold``, in CI.
+   * - LM5
+     - The weak-field start-up at ff_hot grows from 39,287 to 58,064 time points (120 to 179 s).
+     - CI time
+     - None in the circuit. The time is in the CI budget of doc/ci_time.rst.
+     - The clean-clone CI run in doc/ci_time.rst.
+   * - LM6
+     - The Verilog-A model kept 8 pF and no sink on the coil inputs, so its power-up envelopes no
+       longer followed the macro.
+     - Model wrong
+     - The model has the limiter and the 2 pF, and the bench reads the gate's capacitances, the
+       sinks' gain and knee and the rectifier's on-resistances at each corner (doc/model.rst).
+     - Row ``model_rail_5ma``, in CI. ``make envelope`` with the transistors beside it, run once.

@@ -108,6 +108,10 @@ The smoothing widths (``trim_smooth_v``, ``rect_smooth_v``, ``ldo_smooth_v``, ``
 ``por_smooth_v``) are numerical and need no change. Note that the shunt's DIBL term reads the pin
 voltage VRECT, as ``Clamp.rail_v`` does, and not the node behind the series resistance.
 
+The defaults of ``unit_ohm`` and ``fixed_units`` (250 kohm and 3.5 units) belong to an earlier
+trim law. The core now holds a fixed part of 2.5 units, and the model bench reads a unit of
+410.7 kohm at tt and 27 C (in the run named under Model bench), so a model card must set both.
+
 Compiling and including the model
 ---------------------------------
 
@@ -121,7 +125,7 @@ mode (``ngspice -b``) and in pipe mode (``ngspice -p``):
 
 An instance is an N device with a model card of type ``cerap``::
 
-   .model cerap_tt cerap string_spec_a=2.18e-8 string_threshold_v=0.630 ...
+   .model cerap_tt cerap string_spec_a=1.33e-8 string_threshold_v=0.623 ...
    nmacro LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap_tt
 
 The temperature is the circuit's (``.temp``), but only the thermal voltage follows it. The fitted
@@ -174,32 +178,40 @@ and logs the comparison at 1 uA, 1 mA and 10 mA. It writes the sweeps, the fitte
 parameter (clamp_fit.txt) into its run folder. The specification holds the error to at most
 25 mV at every corner (row ``model_rail_5ma``).
 
-Note that the bench lists only clamp_core among its cells in signoff/cerap.toml, so it takes the
-rectifier and the limiter from cells/rect.spice and cells/limiter.spice, and says so in its log.
+The bench lists clamp_core, limiter and rect among its cells in signoff/cerap.toml. Only the clamp
+core is drawn, so the limiter and the rectifier are simulated from their schematics, and signoff
+reports the row ``model_rail_5ma`` as met "on the schematic".
 
 The figures below come from
-``signoff sim signoff/cerap.toml model relations --corner tt,ss_cold,ff_hot --samples 0 -j 2 --schematic``
-on the working tree of branch limiter (based on f6dcd8d) on 2026-12-25. The clamp core is the
-schematic, because its layout has no GATE pin yet and ``make extracted`` stops at LVS. The model
-bench took 20 s (tt), 73 s (ss_cold) and 29 s (ff_hot), most of it in the fit.
+``signoff sim signoff/cerap.toml model relations --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/work/docs13/sim``
+on commit fc97aa4 of branch limiter on 2026-12-25, with .venv/bin first on PATH. The clamp core is
+the merged extraction build/gds/clamp_core.macro.spice of the drawn core, built by ``make
+extracted`` from layout/clamp_core.py of the same commit. The model bench took 50 s (tt), 70 s
+(ss_cold) and 48 s (ff_hot), most of it in the fit, and the whole run took 1 min 44 s on two
+cores.
 
 ======= ==== ============ ============ ========= ============================
 Corner  Code Transistors  Model        Error     Fit, worst of 50 points
 ======= ==== ============ ============ ========= ============================
-tt      25   3.3380 V     3.3324 V     5.63 mV   1.07 mV
-ss_cold 12   3.3450 V     3.3460 V     1.03 mV   1.64 mV
-ff_hot  30   3.3944 V     3.3889 V     5.47 mV   3.02 mV
+tt      24   3.3197 V     3.3146 V     5.02 mV   1.80 mV
+ss_cold 13   3.3623 V     3.3609 V     1.37 mV   3.20 mV
+ff_hot  29   3.3763 V     3.3647 V     11.54 mV  2.99 mV
 ======= ==== ============ ============ ========= ============================
 
-At the trimmed code the model lies within 5.5 mV of the transistors at every current logged:
+At the trimmed code the model lies within 11.9 mV of the transistors at every current logged
+(model less transistors):
 
 ======= ============ ============ ============
 Corner  1 uA         1 mA         10 mA
 ======= ============ ============ ============
-tt      -2.9 mV      -5.2 mV      -2.6 mV
-ss_cold +4.3 mV      +3.5 mV      +1.7 mV
-ff_hot  +1.4 mV      -2.5 mV      -5.2 mV
+tt      -5.5 mV      -7.6 mV      +2.6 mV
+ss_cold +2.3 mV      +1.6 mV      -2.0 mV
+ff_hot  +0.6 mV      -7.1 mV      -11.9 mV
 ======= ============ ============ ============
+
+The error is largest at ff_hot, where the model reads 7 to 12 mV low from 1 mA up at code 29,
+although no point of the fit at codes 0 and 31 misses by more than 3.0 mV. The row's 25 mV limit
+is met there with 13 mV to spare.
 
 The block parameters of the same run are below. Both thresholds of the rectifier came out below
 0.25 mV at every corner.
@@ -207,28 +219,32 @@ The block parameters of the same run are below. Both thresholds of the rectifier
 ======= ========= ========= ======== ======= ======= ====== ========= =========
 Corner  speedup_f overlap_f gate_f   Limiter Supply  Knee   rect_on   ground_on
 ======= ========= ========= ======== ======= ======= ====== ========= =========
-tt      2.004 pF  2.312 pF  12.99 pF 14.25   0.0375  227 mV 1.533 ohm 0.770 ohm
-ss_cold 2.204 pF  2.279 pF  12.96 pF 12.33   0.0355  218 mV 1.896 ohm 0.741 ohm
-ff_hot  1.805 pF  2.329 pF  13.09 pF 16.41   0.0397  240 mV 1.373 ohm 0.800 ohm
+tt      2.004 pF  2.443 pF  13.80 pF 12.78   0.0376  225 mV 1.536 ohm 0.772 ohm
+ss_cold 2.204 pF  2.409 pF  13.77 pF 11.25   0.0354  218 mV 1.893 ohm 0.740 ohm
+ff_hot  1.805 pF  2.458 pF  13.91 pF 14.29   0.0397  237 mV 1.378 ohm 0.802 ohm
 ======= ========= ========= ======== ======= ======= ====== ========= =========
 
-The limiter's gain moves with the shunt's current (13.8 to 15.3 at tt, 12.0 to 13.1 at ss_cold
-and 15.2 to 18.0 at ff_hot from 0.1 to 3.2 mA), and tanh misses the sink's drain sweep by up to
-9.5 to 11.8 % of its current, because the sink keeps rising by about 10 % above its knee. The
-gate's capacitance to VSS grows with the shunt's current (10.4 pF at 1 uA and 16.5 pF at 5 mA at
-tt), and the coupling stays within 4.3 to 4.4 pF. The model holds the values at 1 mA.
+The limiter's gain moves with the shunt's current (11.3 to 13.6 at tt, 10.1 to 12.2 at ss_cold
+and 12.3 to 15.0 at ff_hot from 0.1 to 3.2 mA), and tanh misses the sink's drain sweep by up to
+9.7 to 12.1 % of its current, because the sink keeps rising above its knee. The limiter's sense
+adds 0.23 pF to the gate at every corner. The gate's capacitance to VSS grows with the shunt's
+current (11.2 pF at 1 uA and 17.3 pF at 5 mA at tt), and the coupling stays within 4.2 to 4.7 pF
+over the corners. The model holds the values at 1 mA.
 
 The clamp's fit is not unique. The shunt's specific current settles on its upper bound of 1 A at
-every corner, and with it a mobility term of about 4/V (tt, ff_hot) or a DIBL of 0.14 V/V
-(ss_cold). The fitted values describe the curve from 1 uA to 10 mA, not the device, so do not
-read them as device parameters or use them far beyond 10 mA.
+every corner. At tt and ff_hot the DIBL and mobility terms go to their lower bound of zero, and a
+series resistance of 3.9 ohm (tt) or 4.7 ohm (ff_hot) takes up the bend at high current. At
+ss_cold the shunt's threshold settles on its upper bound of 1.5 V, with a DIBL of 0.13 V/V and
+4.0 ohm. The fitted values describe the curve from 1 uA to 10 mA, not the device, so do not read
+them as device parameters or use them far beyond 10 mA.
 
 tests/test_model.py compiles the model into a temporary folder and checks it in ngspice against
 ``Clamp.rail_v`` at four codes and five currents from 1 uA to 10 mA, with the ss_cold fit, with a
-larger fixed part and with a set that has the mobility, DIBL and switch terms. The two agree
-within 11 uV, and the test fails above 0.1 mV. It also checks the limiter's sinks against the
-shunt's current of the relations, with TEST low and high, and the bench's readings of the gate,
-the rectifier and the limiter on signals with known answers.
+larger fixed part and with a set that has the mobility, DIBL and switch terms. On commit fc97aa4
+(``pytest tests/test_model.py``, 21 passed) the two agree within 10.4 uV, and the test fails above
+0.1 mV. It also checks the limiter's sinks against the shunt's current of the relations, with TEST
+low and high, and the bench's readings of the gate, the rectifier and the limiter on signals with
+known answers.
 
 Power-up record
 ---------------
@@ -239,72 +255,81 @@ model/envelope.sp in ngspice and draws doc/envelope.png. The deck drives the coi
 benches/common/coil.sp with a field that rises from zero to full (12 mA, 12 V open circuit) over
 5 ms, holds it for 1 ms, turns it off for 1 ms and back on to 10 ms. The rail has its 10 nF,
 VCORE carries 6 kohm (200 uA) and 100 pF, and the bench reference supplies VREF and REF_OK. TRIM
-is at code 0 while the reset is asserted and at the trimmed code (25) once released. Every
+is at code 0 while the reset is asserted and at the trimmed code (24 at tt) once released. Every
 parameter of the clamp, the gate, the limiter and the rectifier comes from the model bench's
 run, and the regulator and reset values in the deck name the bench runs they come from.
 
 .. image:: envelope.png
 
-The figures below come from ``model/envelope.py --fit`` on the tt clamp_fit.txt of the run above,
-on the same working tree. Until the layout has its GATE pin, you can do the same by hand with
-``--schematic`` on the model bench.
+The figures below and doc/envelope.png come from
+``model/envelope.py --fit build/work/docs13/sim/spec/model/tt/clamp_fit.txt --workdir build/work/docs13/envelope``
+on commit fc97aa4, with the tt clamp_fit.txt of the run above. ``make envelope`` does the same
+with a model bench run of its own.
 
 ================================================ ==========
 Figure                                           Value
 ================================================ ==========
-reset release after the field starts             0.994 ms
-VCORE at release                                 1.1951 V
-highest rail over the 10 ms                      3.481 V
-reset asserted after the field goes off          65.400 us
-VCORE below 1.164 V after the field goes off     65.403 us
-VRECT when the reset asserts                     1.779 V
+reset release after the field starts             0.997 ms
+VCORE at release                                 1.1952 V
+highest rail over the 10 ms                      3.689 V
+reset asserted after the field goes off          64.200 us
+VCORE below 1.164 V after the field goes off     64.203 us
+VRECT when the reset asserts                     1.778 V
 second release                                   7.081 ms
 ================================================ ==========
 
-The highest rail comes when the field returns at 7 ms in 10 us, faster than the gate can follow
-through its 2 pF. In the dropout the reset asserts before VCORE leaves regulation. Both follow the
-same event: the rail falls to 1.779 V, VREF leaves its 1 % window and REF_OK falls, which asserts
-the reset at once and turns the regulator off. Note that the two times are read on the run's
-50 ns time step, so their 4 ns difference is not resolved.
+The highest rail comes 30 us after the field returns at 7 ms in 10 us, when the rail climbs
+from 1.78 V faster than the gate can follow through its coupling to the rail. In full field the
+rail otherwise stays below 3.26 V. In the dropout the reset asserts before VCORE leaves regulation. Both follow the same event: the rail
+falls to 1.778 V, VREF leaves its 1 % window and REF_OK falls, which asserts the reset at once
+and turns the regulator off. Note that the two times are read on the run's 50 ns time step, so
+their 3 ns difference is not resolved.
 
 Slow envelope, model and transistors
 ------------------------------------
 
-While the field rises, the rail stops near 1.8 V from about 0.84 ms. Each time REF_OK rises, the
-regulator takes the 200 uA load and its quiescent current from the rail, the rail falls below
-1.788 V, where the bench reference's VREF (VRECT less 0.6 V) leaves its 1 % window, and REF_OK
-falls again. At 17 to 19 % of full field the coil cannot hold the rail above that level with the
-load. To see whether the transistors stop too, the whole macro (schematic cells, tt, code 25) was
-run once through the same envelope from 0 to 0.97 ms with
-``model/envelope.py --fit ... --transistors 0.97m``, which runs model/envelope_top.sp with
-second-order Gear and an unloaded copy of the coil under the same envelope. The copy's half
-peak-to-peak is held against the tank's response to the envelope (12 V times the envelope, lagged
-by the tank's 2RC of 50.6 us), and it stayed within -0.20 % over all 63 cycles whose expected
-swing is 1 V or more. The run took 78 s.
+While the field rises, the rail stops near 1.8 V. Each time REF_OK rises, the regulator takes
+the 200 uA load and its quiescent current from the rail, the rail falls below 1.788 V, where the
+bench reference's VREF (VRECT less 0.6 V) leaves its 1 % window, and REF_OK falls again. At about
+a fifth of full field the coil cannot hold the rail above that level with the load. The stall
+starts at 16 to 17 % of full field and ends near 19 %, after which REF_OK stays high and the
+reset releases after its delay.
 
-================================== ======================== ====================
-Figure, 0.84 to 0.97 ms            Model                    Transistors
-================================== ======================== ====================
-rail first at 1.8 V                0.822 ms                 0.846 ms
-lowest and highest rail            1.778 and 1.859 V        1.785 and 1.907 V
-rising edges of REF_OK             10                       7
-highest VCORE                      1.194 V                  1.203 V
-reset                              asserted until 0.994 ms  asserted to the end
-================================== ======================== ====================
+To see whether the transistors stop too, the whole macro (schematic cells, tt, code 24) was run
+once through the same envelope from 0 to 0.97 ms with
+``model/envelope.py --fit build/work/docs13/sim/spec/model/tt/clamp_fit.txt --transistors 0.97m --workdir build/work/docs13/envelope_top``
+on commit fc97aa4. It runs model/envelope_top.sp with second-order Gear and an unloaded copy of
+the coil under the same envelope. The copy's half peak-to-peak is held against the tank's
+response to the envelope (12 V times the envelope, lagged by the tank's 2RC of 50.6 us), and it
+stayed within -0.22 % over all 63 cycles whose expected swing is 1 V or more. The run took 88 s.
 
-The transistors stop too, by the same mechanism, so the model is right here. The stop is the
-macro's behaviour under this record: the enable is REF_OK and RUN alone (cells/ctl.spice), with no
-hysteresis on the rail of its own, and the record draws its 200 uA from the start. The reset
-stays asserted throughout (POR_N below 0.2 mV in the transistors), so the core logic sees no
-release, and the release waits until the field can carry the load. A change would belong in the
-circuit, for example a rail threshold with hysteresis on the enable or a load held off until
-release, and none is made here. Note that the specification's start-up row holds the load at
-10 uA until release.
+=================================== ======================== ====================
+Figure, 0.84 to 0.97 ms             Model                    Transistors
+=================================== ======================== ====================
+rail first at 1.8 V                 0.822 ms                 0.842 ms
+lowest and highest rail             1.779 and 1.863 V        1.778 and 1.908 V
+rising edges of REF_OK              9                        10
+last rising edge of REF_OK          0.943 ms (18.9 %)        0.927 ms (18.5 %)
+highest VCORE                       1.195 V                  1.203 V
+reset                               asserted until 0.997 ms  released at 0.969 ms
+=================================== ======================== ====================
+
+The percentages are the field at the last rising edge, as a fraction of full. The transistors
+stop too, by the same mechanism and at the same field, so the model is right here. Both leave
+the stall at about 19 % of full field, the transistors 15 us earlier. Until their last rising
+edge of REF_OK the transistors hold POR_N below 0.12 mV, and they release the reset 42 us after
+it, 28 us ahead of the model. The stall is the macro's behaviour under this record: the enable is
+REF_OK and RUN alone (cells/ctl.spice), with no hysteresis on the rail of its own, and the record
+draws its 200 uA from the start. The core logic sees no release during the stall, and the release
+waits until the field can carry the load. A change would belong in the circuit, for example a
+rail threshold with hysteresis on the enable or a load held off until release, and none is made
+here. Note that the specification's start-up row holds the load at 10 uA until release.
 
 Below a rail of about 1 V the two differ. The transistors' rail stays under 0.1 V until 0.45 ms
 and then rises from 0.5 to 1.0 V within 16 us at 0.56 ms, once the coil's swing of about 1.2 V
 turns the pass and ground devices on as MOS diodes. The model's rectifier conducts from a rail of
-zero, so its rail leads by up to 0.5 V before 0.58 ms, by 0.2 V at 0.6 ms and by 50 mV at 0.8 ms.
+zero, so its rail leads by up to 0.82 V (at 0.44 ms) before 0.58 ms, by 0.21 V at 0.6 ms and by
+65 mV at 0.8 ms.
 
 Run time
 --------
@@ -312,16 +337,16 @@ Run time
 ================================= ================== ============================= ===========
 Run                               Netlist            Span                          Wall time
 ================================= ================== ============================= ===========
-envelope_top (--transistors)      transistors        0 to 0.97 ms of the envelope  78 s
+envelope_top (--transistors)      transistors        0 to 0.97 ms of the envelope  88 s
 envelope_10ms                     Verilog-A model    10 ms                         2.7 s
 full_field_320us                  Verilog-A model    320 us of full field          0.1 s
 ================================= ================== ============================= ===========
 
-The three rows are the runs above. In full field from zero the model releases the reset at
-80.5 us with a rail peak of 3.263 V (full_field_320us). The top bench was not run with the
-limiter here. Before the limiter (commit f4e2bd9, 2026-12-24), the first 320 us of full field
-took 454 s on the transistors (``signoff sim signoff/cerap.toml top --corner tt``) and 0.2 s on
-the model.
+The three rows are the runs above, the transistor run beside the two model runs. In full field
+from zero the model releases the reset at 80.5 us with a rail peak of 3.259 V (full_field_320us).
+The top bench was not run with the limiter here. Before the limiter (commit f4e2bd9, 2026-12-24), the first 320 us
+of full field took 454 s on the transistors (``signoff sim signoff/cerap.toml top --corner tt``)
+and 0.2 s on the model.
 
 What the model leaves out
 -------------------------

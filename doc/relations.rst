@@ -84,24 +84,27 @@ a missing column or a number that does not parse stops the bench.
      - drain 5 to 50 mV
      - conductance through the origin
 
-The fitted ranges are the currents that the relations reach at the three corners. The string
-runs from 7.7 nA (leakage at ss and 0 C, code 0) to 0.37 uA (turn-on at code 31), and one
-shunt instance runs up to 1.09 uA (leakage at ff and 60 C, code 0). The diode-connected string
-holds its drain at its gate, so its DIBL is folded into its other parameters. The shunt's range
-lies in weak inversion, where Is and Vt trade against each other, so Is and theta are taken from
-the whole sweep and held while Vt, n and DIBL are fitted over the range. The shunt's Is is that
-of the one instance swept times the count of shunt instances in the netlist (ten).
+The fitted ranges are the currents that the relations reach at the three corners. With the
+parameters of the run below, the string runs from 4.8 nA (leakage at ss and 0 C, code 0) to
+0.31 uA (turn-on at ss and code 31), and one shunt instance runs up to 1.05 uA (leakage at ff
+and 60 C, code 0). The diode-connected string holds its drain at its gate, so its DIBL is
+folded into its other parameters. The shunt's range lies in weak inversion, where Is and Vt trade
+against each other, so Is and theta are taken from the whole sweep and held while Vt, n and DIBL
+are fitted over the range. The shunt's Is is that of the one instance swept times the count of
+shunt instances in the netlist (ten).
 
 Fitted parameters
 -----------------
 
 The parameters below come from
-``signoff sim signoff/cerap.toml model relations --corner tt,ss_cold,ff_hot --samples 0 -j 2 --schematic``
-on the working tree of branch limiter (based on f6dcd8d) on 2026-12-25. The core is the
-schematic, because its layout has no GATE pin yet and ``make extracted`` stops at LVS. The
-netlist gave F = 3.4998 units at every corner (1682.7 um of rppd over the unit's 480.8 um). The
-shunt's Is is for the ten instances. The string's theta came out at its lower bound of zero at
-every corner.
+``signoff sim signoff/cerap.toml model relations --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/work/docs13/sim``
+on commit fc97aa4 of branch limiter on 2026-12-25. The core is the merged extraction
+build/gds/clamp_core.macro.spice of the drawn core, built by ``make extracted`` from the same
+commit. The netlist gave F = 2.5000 units at every corner: the drawn R3 is a row of equal
+quarter-unit pieces, and ten of them (2019.2 um of rppd) lie between the shunt gate and TRIM4's
+switch, against four (807.7 um) between TRIM0's terminals. The whole of R3 at code 0 came to
+33.50 units. The shunt's Is is for the ten instances. The string's theta came out at zero (below
+1e-16 1/V) at every corner. The relations bench took 6 s at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -112,29 +115,29 @@ every corner.
      - R_u
      - Switches, TRIM1 to TRIM4 and TRIM0
    * - tt, 27 C
-     - 16.51 nA, 0.6240 V, 1.3574
-     - 10.62 mA, 0.6897 V, 1.3773, 0.0126, 1.439 1/V
-     - 244.296 kohm
+     - 11.13 nA, 0.6289 V, 1.3925
+     - 10.63 mA, 0.6898 V, 1.3773, 0.0126, 1.440 1/V
+     - 410.710 kohm
      - 4.794 kohm, 2.278 kohm
    * - ss_cold, 27 C
-     - 16.09 nA, 0.6733 V, 1.3725
-     - 11.41 mA, 0.7454 V, 1.3756, 0.0129, 2.017 1/V
-     - 268.712 kohm
+     - 10.86 nA, 0.6779 V, 1.4088
+     - 11.42 mA, 0.7455 V, 1.3757, 0.0129, 2.019 1/V
+     - 451.725 kohm
      - 6.151 kohm, 2.905 kohm
    * - ss_cold, 0 C
-     - 14.75 nA, 0.7055 V, 1.3641
-     - 7.631 mA, 0.7428 V, 1.3484, 0.0127, 1.182 1/V
-     - 267.561 kohm
+     - 10.14 nA, 0.7105 V, 1.4112
+     - 7.632 mA, 0.7428 V, 1.3485, 0.0127, 1.182 1/V
+     - 449.800 kohm
      - 5.474 kohm, 2.575 kohm
    * - ff_hot, 27 C
-     - 16.88 nA, 0.5748 V, 1.3420
-     - 8.943 mA, 0.6262 V, 1.3668, 0.0126, 0.7839 1/V
-     - 219.881 kohm
+     - 11.36 nA, 0.5800 V, 1.3757
+     - 8.944 mA, 0.6262 V, 1.3668, 0.0126, 0.7840 1/V
+     - 369.695 kohm
      - 3.897 kohm, 1.859 kohm
    * - ff_hot, 60 C
-     - 18.37 nA, 0.5335 V, 1.3500
+     - 12.25 nA, 0.5385 V, 1.3788
      - 10.35 mA, 0.6121 V, 1.3900, 0.0126, 0.8551 1/V
-     - 221.205 kohm
+     - 371.909 kohm
      - 4.447 kohm, 2.128 kohm
 
 Agreement with the core
@@ -153,29 +156,30 @@ corner's temperature. Errors are the relation less the core. The figures are fro
      - Largest leakage error
      - At the trimmed code
    * - tt
-     - -2.871 mV at code 27
-     - +0.948 % at code 0
-     - code 25: -2.45 mV, -0.57 %
+     - -3.536 mV at code 29
+     - +1.196 % at code 0
+     - code 24: -2.14 mV, -0.99 %
    * - ss_cold (leakage at 0 C)
-     - -2.028 mV at code 23
-     - -0.911 % at code 31
-     - code 12: -0.71 mV, -0.61 %
+     - -2.592 mV at code 27
+     - -0.517 % at code 31
+     - code 13: +0.21 mV, -0.02 %
    * - ff_hot (leakage at 60 C)
-     - -4.061 mV at code 29
-     - -5.762 % at code 0
-     - code 30: -3.76 mV, +1.15 %
+     - -5.181 mV at code 29
+     - -6.726 % at code 0
+     - code 29: -5.18 mV, +1.10 %
 
-The trimmed codes are those of the model bench's trim in the same run. The schematic core reads a
-turn-on of 2.4706 to 3.1435 V from code 0 to code 31 at tt, 2.6869 to 3.3874 V at ss_cold and
-2.2506 to 2.8918 V at ff_hot.
+The trimmed codes are those of the model bench's trim in the same run. The extracted core reads a
+turn-on of 2.4724 to 3.3003 V from code 0 to code 31 at tt, 2.6877 to 3.5503 V at ss_cold and
+2.2534 to 3.0416 V at ff_hot.
 
 The leakage error is largest at ff_hot and low codes, because at 60 C their turn-on lies below
-2.2 V and the shunt conducts (11.55 uA at code 0). The shunt current then follows the gate
+2.2 V and the shunt conducts (11.30 uA at code 0). The shunt current then follows the gate
 exponentially, and one millivolt of gate moves it by about 2.5 %. From code 19 up, where the
-leakage is below 1 uA, the error at ff_hot is within 3.5 %. The turn-on error grows toward the
+leakage is below 1 uA, the error at ff_hot is within 2.8 %. The turn-on error grows toward the
 high codes, where the string runs in moderate inversion and one percent of string current moves
-each source-gate drop by more than a millivolt. Leaving out the switches' resistance, about
-2.5 % of R3 at code 31, would raise the turn-on there by 9 to 13 mV.
+each source-gate drop by more than a millivolt. The switches' resistance is 1.9 to 2.4 % of R3 at
+code 31 over the corners, and leaving it out of the fitted relations would raise the turn-on
+there by 9 to 13 mV.
 
 Two rows of the project hold the relations at every corner: relations_turn_on_error at most
 8 mV and relations_leakage_error at most 15 %.
@@ -183,7 +187,6 @@ Two rows of the project hold the relations at every corner: relations_turn_on_er
 What was not run
 ----------------
 
-- The extracted core. Its layout has no GATE pin yet, so every figure above is on the schematic.
 - Mismatch samples. The rows run at the three corners alone, and the fit uses the corner's
   nominal devices.
 - Magic's full netlist of the core. The bench reads the merged netlist that the whole-macro

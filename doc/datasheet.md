@@ -6,14 +6,24 @@ shunt clamp holds VRECT below 3.6 V, a low-dropout regulator makes the 1.2 V cor
 and a hysteretic comparator holds your tag in reset (POR_N low) until VCORE is in regulation and your
 reference reports good on REF_OK.
 
-The clamp is a diode-string-triggered shunt. Three diode-connected sg13_hv pMOS, each in its own n-well
-with its body on its source, feed the tapped rppd resistor R3 to VSS, and the gate of a 12 mm sg13_hv
-nMOS shunt sits on top of R3. No junction is forward-biased into the substrate, so the string leaks far
-less than a string of junction diodes. The five TRIM pins short binary-weighted segments of R3. The
-turn-on follows the logarithm of R3, so code 0 gives the lowest turn-on (about 2.47 V at tt) and each
-code raises it, in steps from about 6 mV at code 0 to about 100 mV at code 31. An 8 pF capacitor from
-the rail to the shunt gate lets the shunt follow the rectifier's pulses in full field. Cerap has no
-clocked logic, so TRIM[4:0] and TEST are static inputs.
+The clamp is a diode-string-triggered shunt. Three diode-connected sg13_hv pMOS of 1/6 um, each in its
+own n-well with its body on its source, feed the tapped rppd resistor R3 to VSS, and the gate of a 12 mm
+sg13_hv nMOS shunt sits on top of R3. No junction is forward-biased into the substrate, so the string
+leaks far less than a string of junction diodes. R3 is a fixed part of 2.5 units and segments of 1, 2,
+4, 8 and 16 units of 420 kohm, and the five TRIM pins short the segments, so R3 is 420 kohm times 33.5
+less the code, apart from the switches. The turn-on follows the logarithm of R3, so code 0 gives the
+lowest turn-on and each code raises it, and the production trim aims at 2.80 V. On the extracted core at
+tt the turn-on at 1 uA is 2.47 V at code 0 and rises in steps from 6 mV at code 0 to 154 mV at code 31
+(relations bench, commit fc97aa4, run named in doc/relations.rst). A 2 pF capacitor from the rail to the
+shunt gate lets the shunt catch the first crest of a power-up.
+
+The shunt gate is also the clamp core's GATE port, and it drives a limiter on the coil side
+(cells/limiter.spice). A copy of the shunt on the gate senses a fixed fraction of the shunt's current,
+and a mirror turns it into the gate drive of two large sinks from LA and LB to VSS. The sinks take the
+field's surplus out of the tank before the rectifier, so the rail's pulses carry only the load, and
+the limiter follows the trimmed clamp at any code, corner and temperature. A bleed on the sinks' gate
+holds them off until the shunt carries about 25 uA, so that a weak field loses nothing to them. The
+limiter is off in test mode. Cerap has no clocked logic, so TRIM[4:0] and TEST are static inputs.
 
 ## Pins
 
@@ -110,10 +120,10 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 Figures from one run: bash .ci/run in a fresh clone of commit 461cb9c with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
-The untrimmed turn-on at 1 uA and code 0 (`von_untrim_v` of the clamp bench, the same 461cb9c run)
-spans 2.4632 to 2.4761 V over the 20 mismatch samples at tt, with a mean of 2.4688 V and a standard
-deviation of 3.8 mV. Over the process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at
-ss_cold. The trim chose code 25 at tt and in every mismatch sample, 12 at ss_cold and 30 at ff_hot.
+The untrimmed turn-on at 1 uA and code 0 is `von_untrim_v` of the clamp bench. On the extracted core
+of commit fc97aa4 it is 2.2534 V at ff_hot, 2.4724 V at tt and 2.6877 V at ss_cold (relations bench),
+and the production trim chose code 29, 24 and 13 (model bench), both in the run named in
+doc/relations.rst.
 
 ### Core rail when the field fades
 
@@ -162,7 +172,7 @@ reading the rail. Set up the part as follows:
 
 The program asks for each reading as a line `read CODE` on its output, and takes the answer as a line
 `CODE VOLTS` on its input. It repeats each reading until two agree within 1 mV, keeps each bit from
-TRIM4 down while the rail stays at or below 2.78 V, compares the result with the next code up and keeps
+TRIM4 down while the rail stays at or below 2.80 V, compares the result with the next code up and keeps
 the nearer (the lower on a tie), and then reads the chosen code again. The part passes when that final
 reading lies within the specification's window of 2.74 to 2.86 V.
 
@@ -176,42 +186,50 @@ Cerap holds no copy of the code. Store it in your tag's nonvolatile memory, and 
 TRIM[4:0] from the 1.2 V domain (TRIM0 is the LSB). Hold TRIM at 00000 while POR_N is low, because
 your logic is in reset then, and load the stored code once POR_N is released. Code 0 is the lowest
 turn-on, so the rail is safe before the code is loaded. The clamp and top benches run the same program
-with ngspice as the tester, and the top bench loads the code after release as described here. In the
-461cb9c run the test-mode reading of the whole macro lay within 0.764 mV of the bare clamp core's at
-every process corner (row `clamp_test_mode_error` in the table). It is read at the corners only,
-because in a mismatch run the bare core would draw a mismatch of its own.
+with ngspice as the tester, and the top bench loads the code after release as described here. The row
+`clamp_test_mode_error` holds the test-mode reading of the whole macro within 2 mV of the bare clamp
+core's at every process corner. It is read at the corners only, because in a mismatch run the bare
+core would draw a mismatch of its own.
 
 ## Verilog-A model
 
 model/cerap.va is a behavioural model of the whole macro for system simulation, with the pins of
 `cerap` in the same order. It runs a power-up of several milliseconds in seconds. The clamp is
 modelled as its circuit (three EKV string drops, R3 following the TRIM pins and the EKV shunt behind
-a series resistance), and the rectifier, regulator and reset are reduced to paths, a set point with
-one time constant, and a comparator with its release delay. Every state is continuous in time, because
-OpenVAF supports no event or delay.
+a series resistance), with the speed-up capacitor and the rest of the gate's capacitance. The limiter
+is a sink on each coil input whose current follows the shunt's, and the rectifier, regulator and reset
+are reduced to paths, a set point with one time constant, and a comparator with its release delay.
+Every state is continuous in time, because OpenVAF supports no event or delay.
 
 To use it, run `make model` (OpenVAF compiles build/model/cerap.osdi), load it with `pre_osdi
-build/model/cerap.osdi` in the deck's `.control` section, and instantiate an N device with a model
-card of type `cerap`. Take the clamp's parameters from the clamp_fit.txt that the model bench
-(benches/model.py) writes at your corner, because the defaults are starting values only. The
-specification holds the model's rail at 5 mA within 25 mV of the extracted clamp's at every corner
-(row `model_rail_5ma`). The model leaves out the rectifier's comparators and reverse conduction, the
-regulator's ripple rejection and load-step response, and every temperature dependence other than the
-thermal voltage. doc/model.rst gives the parameters, the model bench, its results and the power-up
-envelope.
+build/model/cerap.osdi` in the deck's `.control` section, and instantiate an N device with a model card
+of type `cerap`. Take the clamp's parameters from the clamp_fit.txt that the model bench
+(benches/model.py) writes at your corner, together with the gate's, the limiter's and the rectifier's,
+because the defaults are starting values only. The specification holds the model's rail at 5 mA within
+25 mV of the extracted clamp's at every corner (row `model_rail_5ma`). The model leaves out the
+rectifier's comparators, reverse conduction and cold start, the limiter's mirror delay, the regulator's
+ripple rejection and load-step response, and every temperature dependence other than the thermal
+voltage. doc/model.rst gives the parameters, the model bench, its results and the power-up envelope.
 
 ## Layout of the clamp core
 
 ![Clamp core layout](clamp_core_layout.png)
 
-Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk in 212 by 324 um. Each string
-pMOS sits in its own n-well with an n+ ring to its source, and the three are placed in one p+ guard
-ring. R3 is 69 equal rppd units of 125 kohm (0.5 by 240.4 um), all in one orientation, with two dummies
-at each end, so the fixed part and the five segments keep their 7, 2, 4, 8, 16 and 32 unit ratios. The
-shunt is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail and ground
-run on split Metal4 spines. The 8 pF MIM capacitor lies above the shunt. doc/layout_plot.py draws the
-picture from the built GDS. signoff/clamp_core.toml signs the core off by itself (the kit's DRC, LVS
-and the rail at 5 mA on Magic's full extracted netlist).
+Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk in 277.2 by 271.8 um, and it
+reads every size from cells/clamp_core.spice, so a change of the schematic reaches the layout without
+an edit. The shunt is ten rows of 120 fingers on the right, each row with a substrate tie row under
+it, and its rail and ground run on split Metal4 spines. R3 stands on the left as one row of 134 equal
+rppd pieces of a quarter unit (0.5 by 201.9 um, about 105 kohm), all in one orientation, with two
+dummies at each end. Each part of R3 is split into two equal halves mirrored about the middle of the
+row, the fixed part in the middle and the segments nested outward from the smallest, so every part has
+its centroid at the middle and a linear gradient along the row changes no ratio. The five trim
+switches sit in a row under R3, inside its substrate ring. Each string pMOS sits in its own n-well
+with an n+ ring to its source, and the three are placed in one p+ guard ring above the shunt, beside
+the 2 pF MIM capacitor (36.5 by 36.5 um). The shunt gate comes out on Metal2 as the GATE pin, left of
+the shunt, for the limiter's sense. doc/layout_plot.py draws the picture from the built GDS.
+signoff/clamp_core.toml signs the core off by itself (the kit's DRC, LVS and the rail at 5 mA on
+Magic's full extracted netlist), and `make extracted` reduces the extraction for the whole-macro
+benches.
 
 ## Curves
 

@@ -78,7 +78,98 @@ The 10 nF itself takes 18 nC to reach 1.8 V, so at ff_hot the clamp wastes twice
 
 No arrangement inside the clamp's topology separates the pulses from the power-up. A shorter time constant needs a DC path at the gate, which moves the turn-on, the trim law and the leakage, and a capacitor to a tap of R3 reaches the gate only through megohms. The cost is therefore kept, and the clamp_ramp figures record it at every corner.
 
+With the limiter carrying the field's surplus, the capacitor is 2 pF, and the new law's R3 at code 0 is
+14.1 Mohm. The same ramp now gives these figures on the extracted core (`signoff sim signoff/cerap.toml
+clamp_ramp --corner CORNER --samples 0` on commit fc97aa4, 2026-12-25):
+
+| Corner | Peak current on the ramp | Charge shunted on the ramp | Current with 1.8 V held |
+|---|---|---|---|
+| tt | 1.96 uA (0.82 mA before) | 0.056 nC (14.2 nC) | 17.6 nA (81 nA) |
+| ss_cold | 0.26 uA (0.42 mA) | 0.018 nC (5.7 nC) | 4.7 nA (25 nA) |
+| ff_hot | 18.9 uA (1.58 mA) | 0.51 nC (36.7 nC) | 428 nA (911 nA) |
+
+The held current at ff_hot is the clamp's own conduction at code 0 and 60 C, where the turn-on lies near
+2.05 V, and not the capacitor.
+
 ## Shunt loop margin
 
 The shunt, the string and R3 close a loop on the 10 nF rail. The clamp_loop bench cuts that loop at the shunt gates of a copy of the clamp core and measures it with a voltage and a current injection (Middlebrook's general formula), with the rail fed through 1 MH so that it is forced at DC and free in AC. At 10 uA, 1 mA and 5 mA and at codes 0 and 31 the smallest margin is 82.6 deg at ss_cold, 82.7 deg at tt and 83.7 deg at ff_hot, always at 10 uA, where the crossover lies near 2 kHz. At 5 mA the crossover moves to 0.36 to 0.60 MHz with 108 to 113 deg.
 
+
+## Full-field crest above 3.6 V: the surplus now leaves on the coil side
+
+On the second-order benches the full-field crest still passed 3.6 V at ff_hot and at 0 C (3.761 V on
+the rail and 3.798 V between LA and LB at ff and 0 C, code 30). In steady full field the rail rippled
+from 3.278 to 3.746 V every half-cycle. The rectifier delivered about 15 nC in a pulse of about 1 us, and
+the shunt gate followed only 0.38 of the rail's swing through the 8 pF, so the shunt carried each pulse
+only after the rail had risen. None of the attempts inside the clamp (above) could remove the cause,
+because the whole surplus of the field passed through the rail.
+
+A limiter (cells/limiter.spice) now takes the surplus from the coil before the rectifier. A 1/100 copy
+of the shunt on the shunt gate feeds a pMOS mirror of gain 4 and a diode, which drives a 1200 um nMOS from
+each coil input to VSS at 600 times the diode's current. Each sink draws current for nearly the whole
+half-cycle in which its input is positive, so the tank's amplitude falls until the rectifier's pulses
+carry only the load and the shunt's share. The loop settles with the sinks carrying about 16 times the
+shunt's current (2.15 mA each on average against 0.29 mA in the shunt, ff, 0 C). RUN opens the sense and
+grounds the sinks' gate in test mode, so the trim still reads the clamp core alone.
+
+With the limiter the speed-up capacitor is no longer needed for the pulses, and it was cut from 8 to
+2 pF, which also shortens the power-up. Without any capacitor the rail overshot to 3.523 V once during
+the power-up at ff and 0 C, before the limiter's loop caught the first crests, against 3.460 V with
+2 pF and 3.453 V with 4 pF. With 4 pF the full-field release took 97 us, and with 2 pF 70 us.
+
+These runs used the rendered full-field decks of the CI run of 461cb9c, with the limiter added and the
+extracted core's capacitor resized (scratch runs on 2026-12-25, code as that run's trim chose it).
+
+| Corner | Rail peak before | With limiter | LA - LB before | With limiter | Release before | With limiter |
+|---|---|---|---|---|---|---|
+| tt (code 25) | 3.565 V | 3.260 V | 3.610 V | 3.272 V | 172 us | 81 us |
+| tt, 0 C | 3.639 V | 3.364 V | 3.682 V | 3.376 V | | 84 us |
+| ss_cold (code 12) | 3.527 V | 3.316 V | 3.581 V | 3.329 V | 177 us | 106 us |
+| ff_hot (code 30) | 3.615 V | 3.230 V | 3.656 V | 3.246 V | 169 us | 76 us |
+| ff, 0 C (code 30) | 3.761 V | 3.460 V | 3.798 V | 3.474 V | 146 us | 69 us |
+
+The weak field gained too, because the smaller capacitor pumps the gate less at code 0: the rail
+minimum at ff_hot rose from 2.277 to 2.315 V and the weak-field start-up at ff_hot released after 112 us
+instead of 189 us.
+
+A first draft with a 1:1 mirror and a 1 um diode (gain 12, 8 pF kept) stopped at 161 us with a timestep
+too small at LA (ff, 0 C). The draft that was kept ran 15 perturbed full-field runs (field current
+scaled by 1 + k x 1e-4, k = 1 to 6 at tt and at ff and 0 C, 1 to 3 at ss_cold) with no stop, all within
+0.2 mV of each other.
+
+## Trim steps near 100 mV at the fast corner
+
+With a fixed part of 3.5 units of 250 kohm and a 1/3.8 um string, the steps grew from 6 mV at code 0 to
+about 100 mV at code 31, and ff trimmed at code 30, where a step was 94 mV. One mismatch sample
+trimmed to 2.7658 V, outside 2.80 V ± 30 mV. The turn-on follows ln R3, so the step at a code is about
+k ln((F + 32 - code) / (F + 31 - code)), with k the string's log slope (0.2 to 0.4 V) and F the fixed
+part in units. Small steps at the top need a large F, and covering the 0.44 V between ss and ff at one
+code needs a large ratio (F + 31) / F. These three attempts were swept with design/size_clamp.py
+(schematic core, 27 C, Ru fitted so that ss at code 0 reads 2.72 V unless given):
+
+| Law | ss code 0 | ff code 31 | ff step at its trim code | 5 mA rail, ff and 0 C | Leakage, ff and 60 C | Miss |
+|---|---|---|---|---|---|---|
+| F 6, 250 kohm, string 1/3.8 | 2.673 V | 2.697 V | | 3.407 V | 172 nA | ff cannot reach 2.74 V |
+| F 4, 313 kohm, string 2/10 | 2.720 V | 2.911 V | 66 mV | 3.480 V | 125 nA | ss_bcs code 0 at 2.764 V, ff_wcs code 31 at 2.832 V |
+| F 7, 543 kohm, string 1/10 | 2.720 V | 2.744 V | 47 mV | 3.452 V | 101 nA | ff code 31 short of 2.88 V by 136 mV |
+
+About 190 laws were swept (F from 2 to 8, W from 0.35 to 10 um, L from 0.5 to 20 um). Once ss at code
+0 is placed, ff at code 0 sits 0.435 to 0.44 V lower for every string size, so W and L only move Ru.
+A law whose ff steps stay under 50 mV between 2.70 and 2.90 V (F about 7) leaves ff at code 31 far
+below the window, and every law that covers ff has steps of 64 to 98 mV there. A tap between the string
+and the gate would make the law linear, but it multiplies the gate's 0.45 V rise from 1 uA to 5 mA by
+1 + Ra/Rb, which at the ratio of about 0.9 that a fast part needs puts the 5 mA rail near 3.6 V at
+ff_hot and 3.8 V at ff and 0 C, and its switches would sit 0.5 to 2.5 V above VSS, where a 1.2 V TRIM
+cannot turn them on without a level shift in the VRECT domain.
+
+The law kept has 420 kohm units, a fixed part of 2.5 units and a 1/6 um string, and the trim target is
+2.80 V. It is the one of the sweep that covers the resistor crossings as well: at 27 C code 0 reads
+2.688 V at ss and 2.731 V at ss_bcs, and code 31 reads 3.042 V at ff and 2.953 V at ff_wcs. The trim
+reads 2.784 V at tt (code 24), 2.798 V at ss (code 13), 2.798 V at ff (code 29), 2.803 V at ss_bcs and
+2.817 V at ff_wcs, all inside 2.80 V ± 30 mV, with steps of 30 to 34 mV at tt, 11 to 12 mV at ss and 73
+to 98 mV at ff next to the trimmed code. At ff the window is met because code 29 falls near 2.80 V, not
+because a step is small, so a shift of the fast corner's curve by more than about 25 mV can put ff
+outside 2.80 V ± 30 mV while it stays inside 2.74 to 2.86 V. The sigma of the turn-on at tt over 8
+mismatch samples is 2.0 mV. The 5 mA rail at the trimmed code is at most 3.533 V (ff, 0 C) and 3.561 V
+(ff_wcs, 0 C), and leakage at ff and 60 C is about 114 nA, against 143.6 nA before.

@@ -1,0 +1,35 @@
+# limiter design failures
+
+## Gain of 12 with 8 pF stopped a full-field run
+
+The first draft mirrored the sense 1:1 into a 1 um diode (gain 12) and kept the 8 pF speed-up
+capacitor. Its full-field run at ff and 0 C stopped at 161 us with a timestep too small at LA. The
+draft that was kept has a mirror of gain 4 into a 2 um diode (gain 24) and 2 pF. It ran 15 perturbed
+full-field runs (field current scaled by 1 + k x 1e-4) at tt, ss_cold and ff at 0 C with no stop
+(doc/failures/clamp.md).
+
+## Sinks drew the shunt's subthreshold current from a weak field
+
+With the sinks' gate on the diode alone, the sinks multiplied the shunt's subthreshold current by 24
+and drew it from the coil: 0.68 uA a side near a 2.2 V rail at ff_hot, and 9.4 uA at a 2.4 to 2.5 V
+rail, which lowered the weak-field rail minimum by 17 mV (scratch runs with a coil driven at 2.7 and
+3 mA). A 650 kohm rhigh bleed from the sinks' gate to VSS now takes about 1 uA of the mirror's output,
+so the sinks stay off until the shunt carries about 25 uA.
+
+## A behavioural source lost its expression in the trim drive
+
+The shared trim drive (benches/common/trim_drive.sp) first wrote each bit as a brace expression at the
+start of a behavioural source's expression. ngspice then replaced the whole expression with the bit's
+value, so TRIM was driven to 1 V from time zero instead of from 10 us after release. The full-field runs
+of the new law at ff and 0 C therefore ran the power-up at the trimmed code, and their rail sat at 3.75 V
+before release. The bits are now parameters of the subcircuit, and a run at ff and 0 C reads 3.457 V.
+
+## Stop at the slow, cold crossing with a 3.4 V rail
+
+In `make crossings` (doc/crossings.rst) the reset_cases bench at ss_cold with the rail forced at 3.4 V
+through 10 ohm stopped at 15.7 us with a timestep too small at VRECT, at code 0. There the rail lies about
+0.6 V above the cold turn-on, the clamp carries tens of milliamps, and the sinks' gate is driven hard while
+LA and LB sit at VSS. The same deck with the rail's source resistance scaled by 1 + k x 1e-4 (k = 1 to 3) ran
+through 60 us without a stop, so the stop is the step control's, at one operating point, and not a state
+that the circuit cannot leave. It stays listed here and in doc/crossings.rst. CI runs the reset cases at each
+corner's own rail (2.0 V at ss_cold), where the clamp is off.
