@@ -20,7 +20,9 @@ xgate_off lg RUNB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd
 * Bleed about 1 uA from the limiter gate, so the sinks stay off until the shunt carries about
 * 25 uA. Without it the sinks multiplied the shunt's subthreshold current by 24 and drew it from
 * the coil in a weak field.
-xgate_bleed lg VSS VSS rhigh w=0.5u l=240u b=0 ; 650 kohm, 1 uA at the sinks' threshold
+* Use rppd here. With an rhigh of the same value the tt runs of four benches stopped with a
+* timestep too small, and the same decks ran through with rppd.
+xgate_bleed lg VSS VSS rppd w=0.5u l=1250u b=0 ; 650 kohm, 1 uA at the sinks' threshold
 
 * coil-side sinks
 * Each sink draws from its coil input while that side is positive, nearly the whole half-cycle,

@@ -33,3 +33,14 @@ LA and LB sit at VSS. The same deck with the rail's source resistance scaled by 
 through 60 us without a stop, so the stop is the step control's, at one operating point, and not a state
 that the circuit cannot leave. It stays listed here and in doc/crossings.rst. CI runs the reset cases at each
 corner's own rail (2.0 V at ss_cold), where the clamp is off.
+
+## An rhigh bleed stopped four benches at tt
+
+The bleed was first an rhigh resistor of 650 kohm (0.5 by 240 um). In the first clean-clone CI run of the
+limiter (commit 18767ad), the tt runs of rect (and its first mismatch sample), reset_cases, nofield at a
+2.0 V rail and iq stopped with a timestep too small, at 65 to 238 us, while every ss_cold and ff_hot run
+went through. The iq deck of that run, rerun with the bleed as rppd of the same value or as an ideal
+resistor, ran through with identical figures (12.718 uA), and with rhigh it stopped again. Only the tt
+corner's rhigh stopped the step control, in the kit's r3_cmc model of it, at a node that carries about a
+microamp. The bleed is now rppd, 0.5 by 1250 um, and the four benches run at tt (`signoff sim
+signoff/cerap.toml rect reset_cases nofield iq --corner tt --samples 0`, every row met).
