@@ -44,3 +44,21 @@ resistor, ran through with identical figures (12.718 uA), and with rhigh it stop
 corner's rhigh stopped the step control, in the kit's r3_cmc model of it, at a node that carries about a
 microamp. The bleed is now rppd, 0.5 by 1250 um, and the four benches run at tt (`signoff sim
 signoff/cerap.toml rect reset_cases nofield iq --corner tt --samples 0`, every row met).
+
+## Runs stopped at quiet time points
+
+The second clean-clone CI run of the limiter (commit 1fba06b, bleed in rppd) stopped four runs with a
+timestep too small: por at tt with mismatch samples 7 (2.0 V rail) and 6 (3.4 V), rect at tt sample 7
+and reset_cases at ss_cold, each at a moment when nothing in the bench switched (for example 239.175 us
+into the por run, rail, VCORE, VREF and REF_OK steady). The por deck of sample 7 stops there every time,
+also with 40 Newton iterations a time point in place of 10, so the Newton iteration cannot meet its
+tolerances at that point at any step. Twelve runs of that deck and of the rect deck, each with the shunt
+gate's 15 fF wire load scaled by 1 + k x 1e-3, ran through, so the stop is a rare event, about one run in
+twenty in the CI's mix.
+
+With the current tolerance abstol at 10 pA instead of the default 1 pA, the por deck of sample 7 ran
+through with every figure, and so did the iq deck of the first CI run that had stopped every time with
+the rhigh bleed (12.718 uA, the figure of the rppd and ideal-resistor runs). The macro's configuration
+now sets abstol=1e-11. Every current that a row reads is a nanoamp or more, the leakage rows included, so
+10 pA moves no figure by more than 0.2 %. This is a change of the simulator's tolerance backed by these
+runs, not a proof that no run can stop.
