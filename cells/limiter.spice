@@ -4,10 +4,13 @@
 * shunt copy
 * The sense sits on the shunt gate, so its current is a fixed fraction of the shunt's at any code,
 * corner and temperature, and the limiter starts exactly where the trimmed clamp starts.
-xsense sense GATE sense_src VSS sg13_hv_nmos w=120u l=0.6u ng=12 as=23.8p ad=23.8p ps=144.8u pd=144.8u ; 1/100 of the 12 mm shunt, same L and finger
-xenable sense_src RUN VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; opens the sense in test mode, 20 um so it drops under 10 mV
+xsense sense GATE VSS VSS sg13_hv_nmos w=120u l=0.6u ng=12 as=23.8p ad=23.8p ps=144.8u pd=144.8u ; 1/100 of the 12 mm shunt, same L and finger
 
 * mirror to the limiter gate, gain 4
+* Turn the mirror off in test mode at its input, not by a switch under the sense. A switch there left
+* a node of about 30 fF between two devices, and a Newton iterate on it ran past 30 V and stopped
+* quiet runs with a timestep too small. The sense still draws 1/100 of the shunt's current in test mode.
+xdisable sense RUN VRECT VRECT sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the mirror input to VRECT while RUN is low
 xmirror_in sense sense VRECT VRECT sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; L of 1 um for matching
 xmirror_out1 lg sense VRECT VRECT sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; equal to xmirror_in
 xmirror_out2 lg sense VRECT VRECT sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; equal to xmirror_in
@@ -20,8 +23,6 @@ xgate_off lg RUNB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd
 * Bleed about 1 uA from the limiter gate, so the sinks stay off until the shunt carries about
 * 25 uA. Without it the sinks multiplied the shunt's subthreshold current by 24 and drew it from
 * the coil in a weak field.
-* Use rppd here. With an rhigh of the same value the tt runs of four benches stopped with a
-* timestep too small, and the same decks ran through with rppd.
 xgate_bleed lg VSS VSS rppd w=0.5u l=1250u b=0 ; 650 kohm, 1 uA at the sinks' threshold
 
 * coil-side sinks

@@ -34,31 +34,28 @@ through 60 us without a stop, so the stop is the step control's, at one operatin
 that the circuit cannot leave. It stays listed here and in doc/crossings.rst. CI runs the reset cases at each
 corner's own rail (2.0 V at ss_cold), where the clamp is off.
 
-## An rhigh bleed stopped four benches at tt
-
-The bleed was first an rhigh resistor of 650 kohm (0.5 by 240 um). In the first clean-clone CI run of the
-limiter (commit 18767ad), the tt runs of rect (and its first mismatch sample), reset_cases, nofield at a
-2.0 V rail and iq stopped with a timestep too small, at 65 to 238 us, while every ss_cold and ff_hot run
-went through. The iq deck of that run, rerun with the bleed as rppd of the same value or as an ideal
-resistor, ran through with identical figures (12.718 uA), and with rhigh it stopped again. Only the tt
-corner's rhigh stopped the step control, in the kit's r3_cmc model of it, at a node that carries about a
-microamp. The bleed is now rppd, 0.5 by 1250 um, and the four benches run at tt (`signoff sim
-signoff/cerap.toml rect reset_cases nofield iq --corner tt --samples 0`, every row met).
-
 ## Runs stopped at quiet time points
 
-The second clean-clone CI run of the limiter (commit 1fba06b, bleed in rppd) stopped four runs with a
-timestep too small: por at tt with mismatch samples 7 (2.0 V rail) and 6 (3.4 V), rect at tt sample 7
-and reset_cases at ss_cold, each at a moment when nothing in the bench switched (for example 239.175 us
-into the por run, rail, VCORE, VREF and REF_OK steady). The por deck of sample 7 stops there every time,
-also with 40 Newton iterations a time point in place of 10, so the Newton iteration cannot meet its
-tolerances at that point at any step. Twelve runs of that deck and of the rect deck, each with the shunt
-gate's 15 fF wire load scaled by 1 + k x 1e-3, ran through, so the stop is a rare event, about one run in
-twenty in the CI's mix.
+Three clean-clone CI runs of the limiter stopped runs with a timestep too small, mostly at tt and in tt
+mismatch samples: rect, startup, reset_cases, nofield at a 2.0 V rail, iq and por samples, four or five
+runs in each CI run of about 120, at moments when nothing in the bench switched (239.175 us into a por
+run, for example, with the rail, VCORE, VREF and REF_OK steady). These changes were tried first, and
+neither is the cause:
 
-With the current tolerance abstol at 10 pA instead of the default 1 pA, the por deck of sample 7 ran
-through with every figure, and so did the iq deck of the first CI run that had stopped every time with
-the rhigh bleed (12.718 uA, the figure of the rppd and ideal-resistor runs). The macro's configuration
-now sets abstol=1e-11. Every current that a row reads is a nanoamp or more, the leakage rows included, so
-10 pA moves no figure by more than 0.2 %. This is a change of the simulator's tolerance backed by these
-runs, not a proof that no run can stop.
+- The bleed was first an rhigh resistor. With it all four tt runs of the first CI run (commit 18767ad)
+  stopped, and the iq deck ran through once the bleed was rppd or an ideal resistor. The next CI run
+  (commit 1fba06b, bleed in rppd) stopped four other runs, because any change of the deck, even a wire
+  load scaled by 1 + 1e-3, moves the stop.
+- With the current tolerance abstol at 10 pA (commit 6b14c59) the third CI run stopped five runs. The
+  option was taken out again.
+
+With `set ngdebug` ngspice reported VRECT as NaN in every attempt of the stopped iq run of the third CI
+run. A current source that carries nothing between -30 and +30 V and 10 S beyond was then put on one
+node at a time, which leaves the run bit-identical until an iterate leaves that band. On sense_src, the
+node between the sense and the enable switch under it, it let the run through (12.718 uA), and on the
+mirror's input, the sinks' gate, the shunt gate or the string it did not. That node had only about
+30 fF of junctions, so a Newton iterate on it could run past 30 V within one step, and the PSP model,
+which limits no voltage, then returned NaN. The enable switch under the sense is gone: the sense's source
+is on VSS, and in test mode a pMOS shorts the mirror's input to VRECT, so the mirror and the sinks are
+off and the sense draws 1/100 of the shunt's current from VRECT, which the test-mode error row covers.
+The stopped iq deck runs through with that limiter.
