@@ -36,7 +36,9 @@ set num_threads=1
 
 * Stop at 340 us. The rail minimum still climbs slowly there, because at code 0 the clamp
 * conducts at the weak-field rail and its gate settles over 69 us, so the window reads low.
-tran 10n 340u 0 50n
+* Cap the step at 20 ns. With 50 ns, about one tt run in ten stepped into a comparator's turn-on
+* on a full step and stopped with a timestep too small (doc/failures/limiter.md).
+tran 10n 340u 0 20n
 
 * check the run reached its end
 let tend = time[length(time) - 1]

@@ -38,7 +38,8 @@ rstep sw_drive SW 1k
 .control
 set num_threads=1
 save v(POR_N) v(VCORE) v(SW) v(VRECT)
-tran 100n 650u 0 50n
+* Cap the step at 20 ns, as in the rect bench, so a comparator's turn-on is not entered on a full step.
+tran 100n 650u 0 20n
 
 * write the start-up for the datasheet on a 0.5 us grid
 set wr_singlescale

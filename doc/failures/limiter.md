@@ -59,3 +59,13 @@ which limits no voltage, then returned NaN. The enable switch under the sense is
 is on VSS, and in test mode a pMOS shorts the mirror's input to VRECT, so the mirror and the sinks are
 off and the sense draws 1/100 of the shunt's current from VRECT, which the test-mode error row covers.
 The stopped iq deck runs through with that limiter.
+
+That limiter ran the fourth clean-clone CI run (commit 627f8d0) with every row measured but one: two of
+the eight tt mismatch samples of the weak-field rect bench stopped, at 58 and 66 us, while the limiter was
+turning on in the weak field. With a sentinel on the limiter's nodes the first of them still stopped. Both
+decks ran through with the largest step cut from 50 to 20 ns (2.64313 V and 2.61595 V of rail minimum,
+within 0.1 mV of perturbed runs at 50 ns, in 71 and 87 s). The stops of the earlier rectifier were found
+to start on a full 50 ns step into a comparator's turn-on (doc/failures/rect.md), so the weak-field rect
+and startup benches now cap the step at 20 ns. Twelve further tt samples of the rect bench (seeds 11 to 22)
+at 50 ns had run through before the change, so the rate at 50 ns was about one run in ten, and this is a
+measure against a rare event, not a proof.
