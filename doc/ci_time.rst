@@ -11,9 +11,9 @@ system), and no single simulation may take over 20 minutes.
 Clean-clone run
 ---------------
 
-``bash .ci/run`` in a fresh clone of commit 461cb9c with an empty HOME, started on 2026-12-25 on
-8 cores under ``/usr/bin/time -v``, ended in SIGNOFF OPEN for signoff/cerap.toml (the four full-field
-rows of signoff/pending failed, nothing else) and SIGNOFF PASS for signoff/clamp_core.toml, with exit 0.
+``bash .ci/run`` in a fresh clone of commit 685dcff with an empty HOME, started on 2026-12-25 on
+8 cores under ``/usr/bin/time -v``, ended in SIGNOFF PASS for signoff/cerap.toml (the blocks not drawn
+yet stand in signoff/pending) and SIGNOFF PASS for signoff/clamp_core.toml, with exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -21,19 +21,19 @@ rows of signoff/pending failed, nothing else) and SIGNOFF PASS for signoff/clamp
    * - Measure
      - Value
    * - CPU time, user plus system
-     - 4877 s (81.3 min), against the limit of 170 min
+     - 6172 s (102.9 min), against the limit of 170 min
    * - Wall time on 8 cores
-     - 11 min 59 s
+     - 14 min 41 s
    * - Wall time expected on 2 cores
-     - about 41 min, the CPU time over two
+     - about 52 min, the CPU time over two
    * - Longest single simulation
-     - 143 s (startup at one corner), against the limit of 20 min
+     - 230 s (startup at one corner), against the limit of 20 min
 
 By bench, each run's time is the wall time from its command file to the last write of its log in
 build/signoff/cerap/spec. Every run is a single-thread ngspice job, and no more jobs than cores ran
 at once, so this is close to its CPU time. The table was written by ``python3 doc/ci_bench_time.py
-build/signoff/cerap/spec`` from that run. The faults took 74 s more, the drawn core's sign-off 158 s
-of its own bench, and the setup, the 154 tests, the layout and the extraction the rest.
+build/signoff/cerap/spec`` from that run. The faults took 83 s more, the drawn core's sign-off about
+170 s of its own bench, and the setup, the 188 tests, the layout and the extraction the rest.
 
 .. list-table::
    :header-rows: 1
@@ -44,64 +44,97 @@ of its own bench, and the setup, the 154 tests, the layout and the extraction th
      - Total (s)
    * - clamp
      - 25
-     - 40 to 94
-     - 1678
+     - 47 to 164
+     - 1791
    * - rect
      - 11
-     - 59 to 86
-     - 742
-   * - por
-     - 22
-     - 16 to 25
-     - 417
+     - 73 to 99
+     - 920
    * - startup
      - 3
-     - 125 to 143
-     - 394
+     - 161 to 230
+     - 581
+   * - por
+     - 22
+     - 21 to 32
+     - 505
+   * - limiter_step
+     - 5
+     - 84 to 90
+     - 441
    * - top
      - 5
-     - 74 to 78
-     - 382
-   * - nofield
-     - 6
-     - 25 to 45
-     - 196
+     - 81 to 90
+     - 433
    * - reset_cases
      - 3
-     - 61 to 70
-     - 191
-   * - field_sag
-     - 3
-     - 58 to 63
-     - 182
+     - 80 to 90
+     - 251
+   * - nofield
+     - 6
+     - 29 to 51
+     - 225
    * - stress
      - 3
-     - 50 to 53
-     - 155
+     - 61 to 65
+     - 189
+   * - field_sag
+     - 3
+     - 59 to 61
+     - 182
+   * - model
+     - 3
+     - 49 to 74
+     - 177
    * - ldo
      - 26
      - 5 to 6
-     - 146
-   * - model
-     - 3
-     - 19 to 71
-     - 119
+     - 144
    * - iq
      - 1
-     - 21 to 21
-     - 21
+     - 22 to 22
+     - 22
    * - relations
      - 3
-     - 5 to 6
-     - 16
+     - 6 to 7
+     - 20
    * - clamp_loop
      - 3
-     - 3 to 4
-     - 10
+     - 4 to 5
+     - 13
    * - all benches
-     - 117
+     - 122
      -
-     - 4648
+     - 5893
+
+Against the run of 461cb9c (4877 s of CPU), the limiter_step bench adds 441 s, and the weak-field rect
+and startup benches take 920 and 581 s instead of 742 and 394 s, with their largest step now 20 ns
+(doc/failures/limiter.md) and the limiter in the circuit. Their share of each cause was not measured.
+
+Runs of the limiter change that failed
+--------------------------------------
+
+Four clean-clone runs before 685dcff, each on 8 cores with an empty HOME on 2026-12-25, exited 2 because
+runs stopped with a timestep too small. doc/failures/limiter.md gives the cause found and the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Runs that stopped
+     - Time
+   * - 18767ad (bleed in rhigh)
+     - four tt runs (rect and its first sample, reset_cases, nofield at 2.0 V, iq)
+     - 14 min 31 s, 101 min of CPU
+   * - 1fba06b (bleed in rppd)
+     - por tt samples 7 and 6, rect tt sample 7, reset_cases ss_cold
+     - not recorded
+   * - 6b14c59 (abstol 10 pA)
+     - iq tt, rect tt samples 2 and 7, reset_cases tt, startup tt
+     - not recorded
+   * - 627f8d0 (no switch under the sense)
+     - rect tt samples 1 and 4, 75 of 76 items passed
+     - 17 min 59 s, 119 min of user CPU
 
 The previous clean-clone run (commit 2080abe, 2026-12-24) took 231 minutes of CPU with first-order
 Gear. Second-order Gear cuts each full-field run from about 500 s to about 75 s and each weak-field run

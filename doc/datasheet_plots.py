@@ -23,7 +23,7 @@ TRIM_CODES = 32
 EXTRACTED_MARK = "* clamp_core, extracted by the project"
 FOLDER = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)?)(?:_vdd_(?P<vdd>[\d.]+))?(?:_temp_(?P<temp>-?[\d.]+))?"
                     r"(?:_sample_(?P<sample>\d+))?$")
-IV_HEADER = re.compile(r"^# clamp core, code (\d+), (-?[\d.]+) C: rail V, rail A$")
+IV_HEADER = re.compile(r"^# clamp core, code (\d+), (-?[\d.]+) C: rail V, rail A(, gate V)?$")
 FIT_HEADER = "# code, rail A, transistors V, fitted law V"
 CURVES = ("clamp_iv", "trim_law", "core_rail_load", "core_rail_step", "startup", "rail_rejection")
 BENCH_OF = {"clamp_iv": "model", "trim_law": "clamp", "core_rail_load": "ldo", "core_rail_step": "ldo",
@@ -112,12 +112,14 @@ def read_trim_sweep(path):
 
 
 def read_iv_sweep(path):
-    """The model bench's sweep of the clamp core: a header with code and temperature, then rail V and A"""
+    """The model bench's sweep of the clamp core: a header with code and temperature, then rail V and A, and gate V in newer runs"""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     match = IV_HEADER.match(lines[0].strip())
     if not match:
         raise DataError(f"{path}: unparsed header '{lines[0].strip()}'")
-    rows = [parse_floats(path, number, line.split(), 2) for number, line in enumerate(lines[1:], start=2)]
+    # Newer runs add the gate's voltage as a third column
+    columns = 3 if match.group(3) else 2
+    rows = [parse_floats(path, number, line.split(), columns) for number, line in enumerate(lines[1:], start=2)]
     if len(rows) < 10:
         raise DataError(f"{path}: {len(rows)} rows, expected at least 10")
     data = np.array(rows)

@@ -163,11 +163,12 @@ every row named here was met except those in signoff/pending.
      - The 8 pF speed-up capacitor with R3 of 8.6 Mohm holds the shunt gate up while the rail
        rises, so the clamp shunts milliamps through every power-up.
      - Costs release time and field range
-     - No gate arrangement inside the clamp's topology separates the pulses from the power-up, and
-       a larger capacitor failed the weak field. The cost is kept and measured.
-     - ``clamp_ramp`` bench, run at tt, ss_cold and ff_hot by ``signoff sim`` on 2026-12-24 (peak
-       0.42 to 1.58 mA, 5.7 to 36.7 nC on a 10 mV/us ramp to 1.8 V). No row uses it, so CI does not
-       run it. Full-field release is printed by ``top`` in CI.
+     - No gate arrangement inside the clamp's topology separates the pulses from the power-up. Once
+       the limiter carried the field's surplus (RV13), the capacitor went to 2 pF.
+     - ``clamp_ramp`` bench, run at tt, ss_cold and ff_hot by ``signoff sim`` on 2026-12-24 with 8 pF
+       (peak 0.42 to 1.58 mA, 5.7 to 36.7 nC on a 10 mV/us ramp to 1.8 V) and on commit fc97aa4 with
+       2 pF (0.26 to 18.9 uA, 0.018 to 0.51 nC). No row uses it, so CI does not run it. Full-field
+       release is printed by ``top`` in CI.
    * - RV5
      - The loop of the shunt, string and R3 on the 10 nF rail had no stability figure.
      - Stability not shown

@@ -9,7 +9,7 @@ from pathlib import Path
 
 # Benches that instantiate the whole macro, so they simulate the extracted core, and the one that
 # simulates the core alone
-WITH_CORE = {"clamp", "field_sag", "iq", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
+WITH_CORE = {"clamp", "field_sag", "iq", "limiter_step", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
 CORE_ALONE = {"clamp_loop", "relations"}
 # Benches of blocks without the clamp core, which run on schematics alone
 SCHEMATIC_ONLY = {"ldo"}

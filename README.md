@@ -3,70 +3,73 @@
 Cerap is a power-entry hard macro on IHP SG13G2 for a battery-free sensor tag. A 125 kHz coil of up
 to 12 V open-circuit swing feeds a full-wave active rectifier (rect) that charges the rail VRECT on an
 external 10 nF capacitor. A trimmed diode-string-triggered shunt clamp (clamp_core) holds VRECT below
-3.6 V, a low-dropout regulator (ldo) makes the 1.2 V core rail VCORE from the tag's reference VREF,
-and a hysteretic comparator (por) holds the tag in reset until VCORE is in regulation.
+3.6 V, and in a strong field a limiter driven from the clamp's shunt gate takes the surplus from the
+coil before the rectifier. A low-dropout regulator (ldo) makes the 1.2 V core rail VCORE from the tag's
+reference VREF, and a hysteretic comparator (por) holds the tag in reset until VCORE is in regulation.
 
 ```
- LA ──►┌──────┐ VRECT
-       │ rect ├────┬─────────────┬────────────┬────────────┬────────────┬────────────┐
- LB ──►└──────┘    │             │            │            │            │            │
-                 ──┴── 10 nF ┌───┴────┐   ┌───┴───┐    ┌───┴───┐    ┌───┴───┐    ┌───┴───┐
-                 ──┬── ext.  │ clamp_ │   │  ctl  │    │ bias  │    │  ldo  ├─┬─►│  por  ├──► POR_N
-                  VSS        │ core   │   └─▲───▲─┘    └───▲───┘    └───▲───┘ │  └───▲───┘
-                             └───▲────┘     │   │            │            │     │      │
-                                 │        TEST REF_OK        │            │     │      │
-                             TRIM[4:0]                       │            │     │      │
- VREF ───────────────────────────────────────────────────────┴────────────┴─────│──────┘
-                                                                                │
-                                                                          VCORE ├────► tag core
-                                                                              ──┴── 100 pF
-                                                                              ──┬── (the tag's)
-                                                                               VSS
+ LA ──┬──►┌──────┐ VRECT
+ LB ──│─┬►│ rect ├────┬─────────────┬────────────┬────────────┬────────────┬────────────┐
+      │ │ └──────┘    │             │            │            │            │            │
+      ▼ ▼           ──┴── 10 nF ┌───┴────┐   ┌───┴───┐    ┌───┴───┐    ┌───┴───┐    ┌───┴───┐
+  ┌─────────┐       ──┬── ext.  │ clamp_ │   │  ctl  │    │ bias  │    │  ldo  ├─┬─►│  por  ├──► POR_N
+  │ limiter │◄─────┐ VSS        │ core   │   └─▲───▲─┘    └───▲───┘    └───▲───┘ │  └───▲───┘
+  └─────────┘      └────────────┤ GATE   │     │   │            │            │     │      │
+                                └───▲────┘   TEST REF_OK        │            │     │      │
+                                    │                           │            │     │      │
+                                TRIM[4:0]                       │            │     │      │
+ VREF ──────────────────────────────────────────────────────────┴────────────┴─────│──────┘
+                                                                                   │
+                                                                             VCORE ├────► tag core
+                                                                                 ──┴── 100 pF
+                                                                                 ──┬── (the tag's)
+                                                                                  VSS
 ```
 
-The control block (ctl) runs the rectifier's comparators while TEST is low, and enables the bias, the
-regulator and the reset only while TEST is low and REF_OK is high. The bias block feeds the regulator
-and the reset their currents. VREF reaches the bias, the regulator and the reset. The 100 pF on VCORE
-is placed by the tag and is not part of the macro.
+The control block (ctl) runs the rectifier's comparators and the limiter while TEST is low, and
+enables the bias, the regulator and the reset only while TEST is low and REF_OK is high. The bias block
+feeds the regulator and the reset their currents. VREF reaches the bias, the regulator and the reset.
+The 100 pF on VCORE is placed by the tag and is not part of the macro.
 
 ## Results
 
-The figures come from `bash .ci/run` in a fresh clone of commit 461cb9c, started on 2026-12-25 with
-an empty HOME, whose macro sign-off ended in SIGNOFF OPEN (see Open rows below). The Netlist column
-says what each row simulated, and Range spans every corner and sample of the row. Every field bench
-integrates with second-order Gear and carries an unloaded copy of its coil, which swung 11.96 to
-11.99 V against the stated 12 V (the `*_coil_ref` rows below).
+The figures come from `bash .ci/run` in a fresh clone of commit 685dcff, started on 2026-12-25 with
+an empty HOME, whose macro sign-off ended in SIGNOFF PASS, with the blocks not drawn yet listed in
+signoff/pending (see Open rows below). The Netlist column says what each row simulated, and Range
+spans every corner and sample of the row. Every field bench integrates with second-order Gear and
+carries an unloaded copy of its coil, which swung 11.96 to 11.99 V against the stated 12 V (the
+`*_coil_ref` rows below).
 
 <!-- results_table.py spec begin -->
 The table of the specification's rows is generated by doc/results_table.py from that run's spec/table.md.
 
 | Row | Limit | Worst | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 V | 3.3955 V | ff_hot | 3.3392 to 3.3955 V | extracted clamp core, other blocks schematic | met |
-| 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.74 to 2.86 V | 2.7813 V | ss_cold | 2.7813 to 2.7961 V | extracted clamp core, other blocks schematic | met |
-| 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.74 to 2.86 V | 2.7814 V | tt sample 17 | 2.7814 to 2.7938 V | extracted clamp core, other blocks schematic | met |
-| turn-on at 1 uA within 2.80 V +- 30 mV after trim | 2.77 to 2.83 V | 2.7813 V | ss_cold | 2.7813 to 2.7961 V | extracted clamp core, other blocks schematic | met (stretch, gates nothing) |
-| every corner: clamp leakage at a 2.2 V rail, at the trimmed code | at most 250 nA | 143.59 nA | ff_hot | 8.908 to 143.59 nA | extracted clamp core, other blocks schematic | met |
-| clamp leakage below 100 nA at a 2.2 V rail | at most 100 nA | 143.59 nA | ff_hot | 8.908 to 143.59 nA | extracted clamp core, other blocks schematic | missed (stretch, gates nothing) |
+| every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 V | 3.3769 V | ff_hot | 3.363 to 3.3769 V | extracted clamp core, other blocks schematic | met |
+| 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.74 to 2.86 V | 2.8169 V | tt | 2.7966 to 2.8169 V | extracted clamp core, other blocks schematic | met |
+| 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.74 to 2.86 V | 2.7834 V | tt sample 19 | 2.7834 to 2.8161 V | extracted clamp core, other blocks schematic | met |
+| turn-on at 1 uA within 2.80 V +- 30 mV after trim | 2.77 to 2.83 V | 2.8169 V | tt | 2.7966 to 2.8169 V | extracted clamp core, other blocks schematic | met (stretch, gates nothing) |
+| every corner: clamp leakage at a 2.2 V rail, at the trimmed code | at most 250 nA | 108.48 nA | ff_hot | 5.534 to 108.48 nA | extracted clamp core, other blocks schematic | met |
+| clamp leakage below 100 nA at a 2.2 V rail | at most 100 nA | 108.48 nA | ff_hot | 5.534 to 108.48 nA | extracted clamp core, other blocks schematic | missed (stretch, gates nothing) |
 | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | at least 1.164 V | 1.1712 V | ss_cold vdd=2.0 | 1.1712 to 1.1761 V | schematic | met |
 | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | at most 1.236 V | 1.2169 V | ss_cold vdd=2.0 | 1.2089 to 1.2169 V | schematic | met |
 | typical process with mismatch: lowest core rail over 0 to 200 uA loads | at least 1.164 V | 1.1705 V | tt vdd=2.0 sample 3 | 1.1705 to 1.1783 V | schematic | met |
 | typical process with mismatch: highest core rail over 0 to 200 uA loads | at most 1.236 V | 1.2162 V | tt vdd=2.0 sample 7 | 1.2092 to 1.2162 V | schematic | met |
 | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | at least 45 deg | 101.17 deg | ff_hot vdd=3.4 | 101.17 to 102.51 deg | schematic | met |
-| every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | at least 2.2 V | 2.2767 V | ff_hot | 2.2767 to 2.6403 V | extracted clamp core, other blocks schematic | met |
-| every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | at most 500 us | 212.4 us | ss_cold | 188.82 to 212.4 us | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at reset release, lower bound of regulation | at least 1.164 V | 1.1882 V | ff_hot | 1.1882 to 1.1916 V | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at reset release, upper bound of regulation | at most 1.236 V | 1.1916 V | ss_cold | 1.1882 to 1.1916 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | at least 0.6 V | 1.1763 V | tt | 1.1763 to 1.1778 V | extracted clamp core, other blocks schematic | met |
-| every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | at most 500 us | 253.4 us | ss_cold vdd=2.0 | 162.26 to 253.4 us | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at least 1.164 V | 1.1914 V | ff_hot vdd=2.0 | 1.1914 to 1.1945 V | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at most 1.236 V | 1.1945 V | ss_cold vdd=3.4 | 1.1914 to 1.1945 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N after release through the 200 uA load step, rail forced at 2.0 and 3.4 V | at least 0.6 V | 1.1764 V | ss_cold vdd=2.0 | 1.1764 to 1.1782 V | extracted clamp core, other blocks schematic | met |
-| typical process with mismatch: core rail at reset release | at least 1.164 V | 1.1909 V | tt vdd=2.0 sample 1 | 1.1909 to 1.1956 V | extracted clamp core, other blocks schematic | met |
-| typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | at most 15 uA | 12.747 uA | tt vdd=2.5 | 12.747 to 12.747 uA | extracted clamp core, other blocks schematic | met |
-| typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 % | 2.0168 % | tt | 2.0168 to 2.0168 % | extracted clamp core, other blocks schematic | met |
-| every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 % | 2.3865 % | ss_cold | 1.6355 to 2.3865 % | extracted clamp core, other blocks schematic | met |
-| Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 mV | 5.591 mV | tt | 1.097 to 5.591 mV | model against the extracted clamp core alone | met |
+| every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | at least 2.2 V | 2.3155 V | ff_hot | 2.3155 to 2.6833 V | extracted clamp core, other blocks schematic | met |
+| every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | at most 500 us | 139.77 us | ss_cold | 115.57 to 139.77 us | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, lower bound of regulation | at least 1.164 V | 1.1908 V | ff_hot | 1.1908 to 1.194 V | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, upper bound of regulation | at most 1.236 V | 1.194 V | ss_cold | 1.1908 to 1.194 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | at least 0.6 V | 1.176 V | ff_hot | 1.176 to 1.178 V | extracted clamp core, other blocks schematic | met |
+| every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | at most 500 us | 253.14 us | ss_cold vdd=2.0 | 161.11 to 253.14 us | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at least 1.164 V | 1.1913 V | ff_hot vdd=2.0 | 1.1913 to 1.1936 V | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | at most 1.236 V | 1.1936 V | tt vdd=3.4 | 1.1913 to 1.1936 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release through the 200 uA load step, rail forced at 2.0 and 3.4 V | at least 0.6 V | 1.1764 V | ss_cold vdd=2.0 | 1.1764 to 1.1783 V | extracted clamp core, other blocks schematic | met |
+| typical process with mismatch: core rail at reset release | at least 1.164 V | 1.1908 V | tt vdd=2.0 sample 8 | 1.1908 to 1.1946 V | extracted clamp core, other blocks schematic | met |
+| typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | at most 15 uA | 12.714 uA | tt vdd=2.5 | 12.714 to 12.714 uA | extracted clamp core, other blocks schematic | met |
+| typical: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 % | 1.2125 % | tt | 1.2125 to 1.2125 % | extracted clamp core, other blocks schematic | met |
+| every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | at most 3 % | 1.5422 % | ss_cold | 0.90108 to 1.5422 % | extracted clamp core, other blocks schematic | met |
+| Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | at most 25 mV | 11.542 mV | ff_hot | 1.366 to 11.542 mV | model against the extracted clamp core alone | met |
 <!-- results_table.py spec end -->
 
 ## Quick start
@@ -76,20 +79,20 @@ Python 3 with venv, and `signoff`, the sign-off tool that judges every row. Only
 run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
-The time of `make` was measured in a fresh clone of commit 461cb9c held to two cores (`taskset -c 0,1`,
-2026-12-25). The CI time is the CPU time of the clean-clone run in doc/ci_time.rst over two cores,
+The time of `make` was measured in a fresh clone of commit 685dcff held to two cores (`taskset -c 0,1`,
+2026-12-25), where it ended in `make: verdict MET` with exit 0. The CI time is the CPU time of the clean-clone run in doc/ci_time.rst over two cores,
 because that run had eight.
 
 | Command | What it does | Time on two cores |
 |---|---|---|
-| `make` | Builds the Python environment, the model, the clamp core's GDS and its extraction, then runs the whole macro under full field from zero to regulation (bench `top`) at tt and 27 C, and ends with the verdict of `signoff sim` on that run | 1 min 47 s |
-| `bash .ci/run` or `make check` | What CI runs: installs what is missing, then the project's tests, the GDS and its rule check, the extraction, the model, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list | about 41 min (81 min of CPU) |
+| `make` | Builds the Python environment, the model, the clamp core's GDS and its extraction, then runs the whole macro under full field from zero to regulation (bench `top`) at tt and 27 C, and ends with the verdict of `signoff sim` on that run | 1 min 48 s |
+| `bash .ci/run` or `make check` | What CI runs: installs what is missing, then the project's tests, the GDS and its rule check, the extraction, the model, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list | about 52 min (103 min of CPU) |
 
 `make` prints each step as it starts, then the progress lines of bench `top` (the trim, then full
 field), and ends with signoff's rows and a line `make: verdict MET` or `make: verdict NOT MET`. It
 exits 0 only when every row is met. signoff's table is left in build/main/spec/table.md. `signoff
-sim` judges every row and does not read signoff/pending, so while a row of bench `top` is open at tt
-(top_device_voltage), `make` ends with NOT MET and a nonzero exit. The `--at temp=27` that `make` passes replaces the 0 C point of
+sim` judges every row and does not read signoff/pending, so a row of bench `top` that fails at tt ends
+`make` with NOT MET and a nonzero exit. The `--at temp=27` that `make` passes replaces the 0 C point of
 the cold rows of bench `top`, so those rows are printed with the 27 C figures. Their 0 C figures
 come from `make sim BENCH=top AT=temp=0` and from `make check`.
 
@@ -113,43 +116,52 @@ Note that `AT` applies to every row of the bench, so a row written for 0 C is ju
 temperature you give. The Where column of each figure names its temperature. The runs land in
 build/signoff/cerap.sim.BENCH, with signoff's table in spec/table.md.
 
-The wall times of `make sim BENCH=x CORNER=tt` on two cores below include about 10 s to draw and
-extract the clamp core. They were measured on 2026-12-25 in a fresh clone of commit f17c2e6 that
-carried this Makefile. The benches with the coil or the weak-field drive give the time of each run in
-the CI run of 461cb9c (doc/ci_time.rst), without the extraction. Two runs at tt take about as long as
-one on two cores.
+The table gives the time of each run of the bench in the clean-clone CI run of 685dcff (doc/ci_time.rst),
+on eight cores with one single-thread ngspice job a core. `make sim` adds about 10 s to draw and extract
+the clamp core. The command benches (clamp, top, limiter_step) include the production trim. clamp_ramp
+runs in no CI row, and its time was measured with `make sim` in a fresh clone of commit f17c2e6.
 
-| Bench | Runs at tt | Wall time |
+| Bench | Runs at tt | Time of one run |
 |---|---|---|
-| clamp | 1 | 50 s |
-| ldo | 2 (rail at 2.0 and 3.4 V) | 12 s |
-| iq | 1 | 30 s |
-| clamp_loop | 1 | 13 s |
+| clamp | 1 | 47 to 164 s |
+| ldo | 2 (rail at 2.0 and 3.4 V) | 5 to 6 s each |
+| iq | 1 | 22 s |
+| clamp_loop | 1 | 4 to 5 s |
 | clamp_ramp | 1 | 14 s |
-| relations | 1 | 16 s |
-| model | 1 | 30 s |
-| top | 1 | 74 to 78 s |
-| stress | 1 | 50 to 53 s |
-| rect | 1 | 59 to 86 s |
-| startup | 1 | 125 to 143 s |
-| field_sag | 1 | 58 to 63 s |
-| reset_cases | 1 | 61 to 70 s |
-| por | 2 (rail at 2.0 and 3.4 V) | 16 to 25 s each |
-| nofield | 2 (rail at 2.0 and 3.4 V) | 25 to 45 s each |
+| relations | 1 | 6 to 7 s |
+| model | 1 | 49 to 74 s |
+| top | 1 | 81 to 90 s |
+| limiter_step | 1 | 84 to 90 s |
+| stress | 1 | 61 to 65 s |
+| rect | 1 | 73 to 99 s |
+| startup | 1 | 161 to 230 s |
+| field_sag | 1 | 59 to 61 s |
+| reset_cases | 1 | 80 to 90 s |
+| por | 2 (rail at 2.0 and 3.4 V) | 21 to 32 s each |
+| nofield | 2 (rail at 2.0 and 3.4 V) | 29 to 51 s each |
 
 ## Design
 
-The clamp is the part that sets Cerap apart. Three diode-connected sg13_hv pMOS, each in its own n-well
-with its body tied to its source, feed the tapped rppd resistor R3 to VSS. The gate of a 12 mm sg13_hv
-nMOS shunt sits on top of R3, so the shunt stays off until the rail passes the string's voltage. No
-junction is forward-biased into the substrate, so the string has none of the vertical pnp leakage of a
-junction-diode string ("On-Chip ESD Protection Design by Using Polysilicon Diodes in CMOS Process",
-Section III and the Appendix). Five switches short binary-weighted segments at the foot of R3. The
-turn-on voltage follows the logarithm of R3, so the steps grow from about 6 mV at code 0 to about
-100 mV at code 31, and code 0 is the lowest turn-on. An 8 pF MIM capacitor from the rail to the shunt
-gate lets the gate follow the rectifier's pulses in full field, which the string's fraction of a
-microamp cannot do. It passes no DC, so the string and R3 alone set the turn-on, the trim and the
-leakage.
+The clamp is the part that sets Cerap apart. Three diode-connected sg13_hv pMOS (1 by 6 um), each in
+its own n-well with its body tied to its source, feed the tapped rppd resistor R3 to VSS. The gate of a
+12 mm sg13_hv nMOS shunt sits on top of R3, so the shunt stays off until the rail passes the string's
+voltage. No junction is forward-biased into the substrate, so the string has none of the vertical pnp
+leakage of a junction-diode string ("On-Chip ESD Protection Design by Using Polysilicon Diodes in CMOS
+Process", Section III and the Appendix). Five switches short binary-weighted segments of 420 kohm units
+at the foot of R3, above a fixed part of 2.5 units. The turn-on voltage follows the logarithm of R3, so
+code 0 is the lowest turn-on and the steps grow from about 6 mV at code 0 to about 150 mV at code 31.
+The production trim aims at 2.80 V. A 2 pF MIM capacitor from the rail to the shunt gate catches the
+first crests of a power-up. It passes no DC, so the string and R3 alone set the turn-on, the trim and
+the leakage.
+
+In full field the rectifier would deliver each half-cycle's surplus, about 15 nC, in a pulse of about
+1 us that the 10 nF cannot absorb. The limiter takes it from the coil instead. A 1/100 copy of the shunt
+on the shunt gate feeds a pMOS mirror of gain 4 into a diode, which drives a 1200 um nMOS from each coil
+input to VSS at 600 times the diode's current. Each sink draws current for nearly the whole half-cycle
+in which its input is positive, so the tank's swing falls until the rectifier's pulses carry only the
+load and about a sixteenth of the surplus, and the rail stays near the clamp's curve at a few hundred
+microamps. A 650 kohm bleed keeps the sinks off until the shunt carries about 25 uA, so a weak field
+loses nothing to them, and RUN turns the limiter off in test mode, so the trim reads the clamp alone.
 
 The rest of the macro is plain. The rectifier's pass devices (3.6 mm a side) conduct only while
 their common-gate comparators see the coil input above VRECT, and an nMOS floor device holds each coil
@@ -163,41 +175,50 @@ project has no logic testbench, no OpenROAD flow and no logic fault.
 
 ## Layout
 
-Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk (212 by 324 um, doc/clamp_core_layout.png).
-Each string pMOS sits in its own n-well with an n+ ring to its source, and the three are placed in one p+
-guard ring. R3 is 69 equal rppd units of 125 kohm (0.5 by 240.4 um), all in one orientation, with two
-dummies at each end, so the fixed part and the five segments keep their 7, 2, 4, 8, 16 and 32 unit
-ratios. The shunt is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail
-and ground run on split Metal4 spines. The 8 pF cap_cmim lies above the shunt.
+Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk (277 by 272 um, doc/clamp_core_layout.png).
+It reads every device size from cells/clamp_core.spice and stops with an error when the schematic's
+ports, sizes or trim wiring differ from what it draws. Each string pMOS sits in its own n-well with an
+n+ ring to its source, and the three are placed in one p+ guard ring. R3 is 134 equal rppd pieces of a
+quarter unit (0.5 by 201.925 um, about 105 kohm), all in one orientation, with two dummies at each end.
+Each part of R3 is split into two equal halves mirrored about the middle of the row, with the fixed
+part in the middle and the 16-unit segment at the ends. Every part then has its centroid at the middle,
+so a linear gradient along the row leaves the 2.5, 16, 8, 4, 2 and 1 unit ratios as drawn. The nodes
+and the links between halves run on Metal3 tracks under the row, down to the trim switches. The shunt
+is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail and ground run on
+split Metal4 spines. The 2 pF cap_cmim lies above the shunt. The GATE pin is on the Metal2 gate spine
+between R3 and the shunt.
 
 signoff/clamp_core.toml signs the core off alone: the kit's DRC, an LVS match, and the `core` bench, which
 trims Magic's extracted netlist at 27 C and reads the rail at 5 mA. layout/rules.py measures LU.b and
 the wide-metal spacing rules on the same GDS (`make rules`). Magic extracts the shunt as 1200 single
 fingers, which would make a full-field run take over 25 minutes, so the whole-macro benches simulate
 build/gds/clamp_core.macro.spice instead. layout/macro_netlist.py writes it from Magic's netlist with
-the fingers merged into the schematic's ten instances and the rppd body nets dropped, keeping 4115 of the
-6081 fF. On the core bench the merged netlist reads the 5 mA rail 3 to 4 mV below Magic's own.
+the fingers merged into the schematic's ten instances and the rppd body nets dropped, keeping 4098 of the
+7182 fF. On the core bench the merged netlist reads the 5 mA rail 3 to 5 mV below Magic's own.
 
 ## Relations and model
 
 model/relations.py holds the two relations of the clamp: the turn-on at 1 uA from the code (three
 equal source-gate drops of the string at the current that leaves the shunt its share of 1 uA across
-R3) and the leakage at a 2.2 V rail from the subthreshold currents of the string and the shunt
-(doc/relations.rst). The `relations` bench fits them at each corner to single-device ngspice sweeps
-of the string pMOS, one shunt part, one trim switch and one rppd unit, and checks them on the
-extracted core over the 32 codes. In the CI run of 461cb9c the turn-on relation is within 1.9 to 3.9 mV
-and the leakage relation within 0.9 to 5.8 %.
+R3 = Ru (F + 31 - code), with F and Ru read from the core's netlist) and the leakage at a 2.2 V rail
+from the subthreshold currents of the string and the shunt (doc/relations.rst). The `relations` bench
+fits them at each corner to single-device ngspice sweeps of the core's own devices, and checks them on
+the extracted core over the 32 codes. In the CI run of 685dcff the turn-on relation is within
+2.6 to 5.2 mV and the leakage relation within 0.5 to 6.7 %.
 
 model/cerap.va is a Verilog-A model of the macro for system simulation, compiled by OpenVAF
 (doc/model.rst). Its clamp is the same law, fitted by the `model` bench at each corner to the
-extracted core from 1 uA to 10 mA at codes 0 and 31. At the code that the production trim then
-chooses, with 5 mA shunted, the model's rail lies within 5.6 mV of the transistors' (3.3321 against
-3.3376 V at tt, 3.3459 against 3.3448 V at ss_cold, 3.3883 against 3.3939 V at ff_hot, in the CI run
-of 461cb9c). The model runs the first 320 us of full field in 0.2 s, where the transistors take 454 s
-(single runs at tt that doc/model.rst names), and `make envelope` runs it through a 10 ms power-up with a 1 ms dropout (doc/envelope.png, not in CI).
+extracted core from 1 uA to 10 mA at codes 0 and 31, and the bench reads the gate's capacitances,
+the limiter's gain and knee and the rectifier's on-resistances from short runs of the blocks at the
+same corner. At the code that the production trim then chooses, with 5 mA shunted, the model's rail
+lies within 11.5 mV of the transistors' (3.3146 against 3.3197 V at tt, 3.3609
+against 3.3623 V at ss_cold, 3.3647 against 3.3763 V at ff_hot, in the CI run of
+685dcff). `make envelope` runs the model through a 10 ms power-up with a 1 ms dropout
+(doc/envelope.png, not in CI), and doc/model.rst compares it with one transistor run through the
+first 0.97 ms.
 
 doc/datasheet.md is the user guide for integrating Cerap, with its electrical characteristics and
-curves from the CI run of 461cb9c.
+curves from the CI run of 685dcff.
 
 ## The project's own rows
 
@@ -210,50 +231,59 @@ The table of the project's own rows is generated by doc/results_table.py from th
 
 | Row | Limit | Worst | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 V | 2.5403 V | tt sample 3 | 2.5403 to 2.5537 V | extracted clamp core, other blocks schematic | met |
-| tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 V | 3.761 V | ff_hot temp=0 | 3.6381 to 3.761 V | extracted clamp core, other blocks schematic | missed |
-| tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 V | 3.7978 V | ff_hot temp=0 | 3.6812 to 3.7978 V | extracted clamp core, other blocks schematic | missed |
-| Coil copy in the top deck, tt and ff at 0 C: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.97 V | ff_hot temp=0 | 11.97 to 11.972 V | extracted clamp core, other blocks schematic | met |
-| 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | at least 1 mV | 5.474 mV | ff_hot | 5.474 to 6.086 mV | extracted clamp core, other blocks schematic | met |
-| 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | at most 2 mV | 0.764 mV | ff_hot | 0.051 to 0.764 mV | extracted clamp core, other blocks schematic | met |
-| every corner: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 V | 3.6147 V | ff_hot | 3.5267 to 3.6147 V | extracted clamp core, other blocks schematic | missed |
-| every corner: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 V | 3.6557 V | ff_hot | 3.5805 to 3.6557 V | extracted clamp core, other blocks schematic | missed |
-| every corner: largest of the rail, LA, LB and LA - LB under full field with REF_OK held low | at most 3.6 V | 3.3777 V | ss_cold | 2.8684 to 3.3777 V | extracted clamp core, other blocks schematic | met |
+| typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | at least 2.2 V | 2.616 V | tt sample 4 | 2.616 to 2.6431 V | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 V | 3.4566 V | ff_hot temp=0 | 3.4014 to 3.4566 V | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 V | 3.4705 V | ff_hot temp=0 | 3.4133 to 3.4705 V | extracted clamp core, other blocks schematic | met |
+| Coil copy in the top deck, tt and ff at 0 C: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.971 V | ff_hot temp=0 | 11.971 to 11.972 V | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: turn-on at 1 uA after the production trim within 2.80 V +- 30 mV, the specification's stretch window, held as a project row | 2.77 to 2.83 V | 2.8169 V | tt | 2.7966 to 2.8169 V | extracted clamp core, other blocks schematic | met |
+| 27 C, typical process with mismatch: turn-on at 1 uA after the production trim within 2.80 V +- 30 mV | 2.77 to 2.83 V | 2.7834 V | tt sample 19 | 2.7834 to 2.8161 V | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: turn-on at code 0 at or below the window's low end, so the trim range covers the slow part | at most 2.74 V | 2.6871 V | ss_cold | 2.2527 to 2.6871 V | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: turn-on at code 31 at or above the window's high end, so the trim range covers the fast part | at least 2.86 V | 3.0396 V | ff_hot | 3.0396 to 3.5493 V | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | at least 1 mV | 5.9 mV | ff_hot | 5.9 to 6.251 mV | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | at most 2 mV | 1.418 mV | ff_hot | 0.646 to 1.418 mV | extracted clamp core, other blocks schematic | met |
+| every corner: highest rail under full field from zero, trimmed code loaded after release | at most 3.6 V | 3.3397 V | ss_cold | 3.2278 to 3.3397 V | extracted clamp core, other blocks schematic | met |
+| every corner: largest of the rail, LA, LB and LA - LB under full field from zero | at most 3.6 V | 3.3534 V | ss_cold | 3.2438 to 3.3534 V | extracted clamp core, other blocks schematic | met |
+| every corner: largest of the rail, LA, LB and LA - LB under full field with REF_OK held low | at most 3.6 V | 3.2157 V | ss_cold | 2.5165 to 3.2157 V | extracted clamp core, other blocks schematic | met |
 | every corner: time from EN rising to 0.35 uA out of the bias block, rail at 2.0 and 3.4 V | at most 5 us | 0.04697 us | ss_cold vdd=3.4 | 0.01264 to 0.04697 us | schematic | met |
-| every corner: lowest POR_N over the start-up from zero field, release included | at least -0.1 V | -0.00056249 V | ss_cold | -0.00056249 to -0.00045692 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest POR_N from zero field until 1 us before release | at most 0.3 V | 0.0034244 V | ss_cold | 0.0022677 to 0.0034244 V | extracted clamp core, other blocks schematic | met |
-| every corner: time from a 10 us rail ramp to vdd to reset release | at most 500 us | 87.876 us | ss_cold | 60.745 to 87.876 us | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at release after a 10 us rail ramp, lower bound of regulation | at least 1.164 V | 1.1916 V | ff_hot | 1.1916 to 1.1937 V | extracted clamp core, other blocks schematic | met |
-| every corner: core rail at release after a 10 us rail ramp, upper bound of regulation | at most 1.236 V | 1.1937 V | ss_cold | 1.1916 to 1.1937 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N after release, 10 us rail ramp | at least 0.6 V | 1.1919 V | ff_hot | 1.1919 to 1.1942 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N over the run, 10 us rail ramp | at least -0.1 V | -0.00062211 V | ss_cold | -0.00062211 to -0.00017176 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N over the start-up from zero field, release included | at least -0.1 V | -0.00057076 V | ss_cold | -0.00057076 to -0.00049543 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest POR_N from zero field until 1 us before release | at most 0.3 V | 0.0034597 V | ss_cold | 0.0022707 to 0.0034597 V | extracted clamp core, other blocks schematic | met |
+| every corner: time from a 10 us rail ramp to vdd to reset release | at most 500 us | 83.303 us | ss_cold | 63.002 to 83.303 us | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release after a 10 us rail ramp, lower bound of regulation | at least 1.164 V | 1.1912 V | ff_hot | 1.1912 to 1.1936 V | extracted clamp core, other blocks schematic | met |
+| every corner: core rail at release after a 10 us rail ramp, upper bound of regulation | at most 1.236 V | 1.1936 V | ss_cold | 1.1912 to 1.1936 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release, 10 us rail ramp | at least 0.6 V | 1.1918 V | ff_hot | 1.1918 to 1.1942 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N over the run, 10 us rail ramp | at least -0.1 V | -0.00062432 V | ss_cold | -0.00062432 to -0.00044206 V | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at release during a 1 ms rail ramp, lower bound of regulation | at least 1.164 V | 1.1916 V | ff_hot | 1.1916 to 1.1938 V | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at release during a 1 ms rail ramp, upper bound of regulation | at most 1.236 V | 1.1938 V | ss_cold | 1.1916 to 1.1938 V | extracted clamp core, other blocks schematic | met |
 | every corner: lowest POR_N after release, 1 ms rail ramp | at least 0.6 V | 1.1918 V | ff_hot | 1.1918 to 1.1942 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N over the run, 1 ms rail ramp | at least -0.1 V | -0.00055393 V | ss_cold | -0.00055393 to -0.00045368 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest POR_N while the rail stops at 1.7 V | at most 0.3 V | 0.003003 V | ss_cold | 0.0018833 to 0.003003 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N over the run, 1 ms rail ramp | at least -0.1 V | -0.00065384 V | ss_cold | -0.00065384 to -0.0004579 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest POR_N while the rail stops at 1.7 V | at most 0.3 V | 0.0030034 V | ss_cold | 0.0018827 to 0.0030034 V | extracted clamp core, other blocks schematic | met |
 | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | at least 1.164 V | 1.1822 V | ff_hot | 1.1822 to 1.1841 V | extracted clamp core, other blocks schematic | met |
-| every corner: time from a 200 us rail ramp to reset release, REF_OK 20 us behind the reference | at most 500 us | 263.89 us | ss_cold | 174.22 to 263.89 us | extracted clamp core, other blocks schematic | met |
+| every corner: time from a 200 us rail ramp to reset release, REF_OK 20 us behind the reference | at most 500 us | 263.63 us | ss_cold | 173.2 to 263.63 us | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at release with REF_OK 20 us behind the reference, lower bound | at least 1.164 V | 1.192 V | ff_hot | 1.192 to 1.1936 V | extracted clamp core, other blocks schematic | met |
 | every corner: core rail at release with REF_OK 20 us behind the reference, upper bound | at most 1.236 V | 1.1936 V | ss_cold | 1.192 to 1.1936 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N after release with REF_OK 20 us behind the reference | at least 0.6 V | 1.1919 V | ff_hot | 1.1919 to 1.1942 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest core rail over the run that sags from 2.4 to 1.2 V in 60 us at 200 uA | at most 1.236 V | 1.1949 V | ss_cold | 1.1925 to 1.1949 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest core rail while reset is released, rail source falling from 3.4 to 1.5 V and back at 25 mV/us with 200 uA, code 31 | at most 1.236 V | 1.1981 V | ss_cold | 1.195 to 1.1981 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after release with REF_OK 20 us behind the reference | at least 0.6 V | 1.1916 V | ff_hot | 1.1916 to 1.1942 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest core rail over the run that sags from 2.4 to 1.2 V in 60 us at 200 uA | at most 1.236 V | 1.1946 V | ss_cold | 1.1923 to 1.1946 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest core rail while reset is released, rail source falling from 3.4 to 1.5 V and back at 25 mV/us with 200 uA, code 31 | at most 1.236 V | 1.1961 V | ss_cold | 1.1947 to 1.1961 V | extracted clamp core, other blocks schematic | met |
 | every corner: lowest core rail while reset is released, rail source falling from 3.4 to 1.5 V and back at 25 mV/us with 200 uA, code 31 | at least 1.164 V | 1.1819 V | ff_hot | 1.1819 to 1.1827 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest core rail at any time, rail source falling from 3.4 to 1.5 V and back at 25 mV/us with 200 uA, code 31 | at most 1.236 V | 1.1981 V | ss_cold | 1.195 to 1.1981 V | extracted clamp core, other blocks schematic | met |
-| Coil copy in the reset_cases deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 to 450 us of the falling-rail run, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.99 V | ff_hot | 11.99 to 11.991 V | extracted clamp core, other blocks schematic | met |
-| every corner: highest core rail at any time under full field from zero, cut at 200 us until the rail sags to 2.25 V with 200 uA, then restored, code 25 | at most 1.236 V | 1.2296 V | ss_cold | 1.2184 to 1.2296 V | extracted clamp core, other blocks schematic | met |
-| every corner: lowest POR_N after the first release, through the field's cut and return | at least 0.6 V | 1.1884 V | ff_hot | 1.1884 to 1.19 V | extracted clamp core, other blocks schematic | met |
-| Coil copy in the field_sag deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.976 V | ff_hot | 11.976 to 11.977 V | extracted clamp core, other blocks schematic | met |
-| every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | at most 300 mV | 1.4541 mV | ff_hot vdd=3.4 | 0.0064509 to 1.4541 mV | extracted clamp core, other blocks schematic | met |
-| Coil copy in the top deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.971 V | ss_cold | 11.971 to 11.972 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest core rail at any time, rail source falling from 3.4 to 1.5 V and back at 25 mV/us with 200 uA, code 31 | at most 1.236 V | 1.1966 V | ss_cold | 1.1947 to 1.1966 V | extracted clamp core, other blocks schematic | met |
+| Coil copy in the reset_cases deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 to 450 us of the falling-rail run, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.99 V | tt | 11.99 to 11.991 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest rail crest after the field returns from half to full, at the code that the production trim chose | at most 3.6 V | 3.3986 V | ss_cold | 3.2917 to 3.3986 V | extracted clamp core, other blocks schematic | met |
+| every corner: spread of the rail's half-cycle crests from 60 to 100 us after the field returns, so the limiter's loop through the tank has settled and does not ring | at most 10 mV | 2.262 mV | ss_cold | 0.063 to 2.262 mV | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: highest rail crest after the field returns from half to full, at the code that the production trim chose | at most 3.6 V | 3.5077 V | ff_hot temp=0 | 3.4598 to 3.5077 V | extracted clamp core, other blocks schematic | met |
+| tt and ff at 0 C: spread of the rail's half-cycle crests from 60 to 100 us after the field returns | at most 10 mV | 0.403 mV | tt temp=0 | 0.194 to 0.403 mV | extracted clamp core, other blocks schematic | met |
+| Coil copy in the limiter_step deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.984 V | ff_hot | 11.984 to 11.985 V | extracted clamp core, other blocks schematic | met |
+| every corner: highest core rail at any time under full field from zero, cut at 200 us until the rail sags to 2.25 V with 200 uA, then restored, code 24 | at most 1.236 V | 1.2304 V | ss_cold | 1.218 to 1.2304 V | extracted clamp core, other blocks schematic | met |
+| every corner: lowest POR_N after the first release, through the field's cut and return | at least 0.6 V | 1.1895 V | ff_hot | 1.1895 to 1.1913 V | extracted clamp core, other blocks schematic | met |
+| Coil copy in the field_sag deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.976 V | ss_cold | 11.976 to 11.976 V | extracted clamp core, other blocks schematic | met |
+| every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | at most 300 mV | 0.66821 mV | ff_hot vdd=2.0 | 2.9215e-06 to 0.66821 mV | extracted clamp core, other blocks schematic | met |
+| Coil copy in the top deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.971 V | ff_hot | 11.971 to 11.972 V | extracted clamp core, other blocks schematic | met |
 | Coil copy in the stress deck, every corner: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.96 V | tt | 11.96 to 11.96 V | extracted clamp core, other blocks schematic | met |
-| Coil copy in the no-field deck, every corner, rail at 2.0 and 3.4 V: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.986 V | tt vdd=3.4 | 11.986 to 11.988 V | extracted clamp core, other blocks schematic | met |
-| Coil copy in the forced-rail reset deck, every corner, rail at 2.0 and 3.4 V: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.992 V | ff_hot vdd=3.4 | 11.992 to 11.993 V | extracted clamp core, other blocks schematic | met |
-| every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 deg | 81.86 deg | ss_cold | 81.86 to 83.19 deg | extracted clamp core alone | met |
-| tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 V | 3.5505 V | ff_hot temp=0 | 3.4159 to 3.5505 V | extracted clamp core, other blocks schematic | met |
-| 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | at most 8 mV | 3.924 mV | ff_hot | 1.94 to 3.924 mV | extracted clamp core alone | met |
-| every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | at most 15 % | 5.794 % | ff_hot | 0.909 to 5.794 % | extracted clamp core alone | met |
+| Coil copy in the no-field deck, every corner, rail at 2.0 and 3.4 V: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.986 V | ss_cold vdd=2.0 | 11.986 to 11.988 V | extracted clamp core, other blocks schematic | met |
+| Coil copy in the forced-rail reset deck, every corner, rail at 2.0 and 3.4 V: half the peak-to-peak LA - LB of an unloaded copy of the full-field coil from 250 us to the end, against its 12 V open-circuit swing | 11.76 to 12.24 V | 11.992 V | ss_cold vdd=3.4 | 11.992 to 11.993 V | extracted clamp core, other blocks schematic | met |
+| every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | at least 45 deg | 67.08 deg | ss_cold | 67.08 to 69.54 deg | extracted clamp core alone | met |
+| tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | at most 3.6 V | 3.5338 V | ff_hot temp=0 | 3.4421 to 3.5338 V | extracted clamp core, other blocks schematic | met |
+| 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | at most 8 mV | 5.181 mV | ff_hot | 2.592 to 5.181 mV | extracted clamp core alone | met |
+| every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | at most 15 % | 6.726 % | ff_hot | 0.517 to 6.726 % | extracted clamp core alone | met |
 <!-- results_table.py own end -->
 
 After a full sign-off run you can write both tables again with
@@ -268,59 +298,65 @@ which fails, and leaves the README alone, if the run lacks any row of signoff/ce
 
 The drawn core alone (signoff/clamp_core.toml, Magic's full netlist) ends in SIGNOFF PASS in the same
 run: DRC clean, LVS matched, the layout fault (a trim segment's via left out) caught, and the `core`
-bench reads the rail at 5 mA, at the code trimmed at 27 C, as 3.3407 V at tt, 3.3485 V at ss_cold
-and 3.3973 V at ff_hot (at most 3.6 V).
+bench reads the rail at 5 mA, at the code trimmed at 27 C, below 3.6 V at every corner
+(signoff/clamp_core.toml's report in that run).
 
-The untrimmed turn-on at code 0 (`von_untrim_v` of the clamp bench, same run) spans 2.4632 to
-2.4761 V over the 20 mismatch samples at tt (mean 2.4688 V, standard deviation 3.8 mV). Over the
-process corners it is 2.2503 V at ff_hot, 2.4705 V at tt and 2.6867 V at ss_cold. The trim chose
-code 25 at tt and in every sample, 12 at ss_cold and 30 at ff_hot.
+The untrimmed turn-on at code 0 (`von_untrim_v` of the clamp bench, same run) spans 2.4677 to
+2.4785 V over the 20 mismatch samples at tt (mean 2.4719 V, standard deviation 3.4 mV).
+Over the process corners it is 2.2527 V at ff_hot, 2.4718 V at tt and 2.6871 V at ss_cold.
+After the production trim the samples read 2.7834 to 2.8161 V (mean 2.7998 V, standard
+deviation 14.7 mV) at codes 24 and 25, and the corners 2.8169 V at tt (code 25),
+2.7969 V at ss_cold (code 13) and 2.7966 V at ff_hot (code 29). The trim's spread is
+set by the step at the trimmed code, not by mismatch: the steps there are about 30 to 40 mV at tt,
+11 to 13 mV at ss_cold and 65 to 100 mV at ff_hot, and the largest step over the 32 codes is
+162 mV (ss_cold, code 30 to 31).
 
 doc/trim_law.png and doc/clamp_iv.png show the trim law and the clamp's I-V; doc/plots.py draws them
 from its own ngspice runs of the schematic clamp core (`make plots`). doc/clamp_core_layout.png, drawn
 by doc/layout_plot.py from the built GDS, shows the drawn core.
 
 The release bars (`make release`, which runs `signoff run --release` on both configurations) were
-not run on commit 461cb9c. Because a release allows nothing open and four rows of signoff/pending fail,
-signoff/cerap.toml cannot pass them, and the macro is not signed off for release.
+not run on commit 685dcff. A release allows nothing open, and the blocks that are not drawn yet stand
+in signoff/pending, so signoff/cerap.toml cannot pass them, and the macro is not signed off for release.
 
 ## Open rows
 
 These items are still open and listed in signoff/pending:
 
-- Under full field the rail crest and the largest device voltage pass 3.6 V at ff_hot (3.615 and
-  3.656 V) and the device voltage at tt (3.610 V), and at 0 C both pass at tt and ff (up to 3.761 and
-  3.798 V). These figures come from second-order benches whose coil copy swings 11.97 V. The first-order
-  benches before them damped the coil to 6.74 V and read the crest about 20 mV lower. The rectifier's
-  pass device turns on late, and the shunt gate follows only part of each pulse, so the crest sits above
-  the clamp's DC curve. The attempts inside the present clamp are in doc/failures/clamp.md. The next step
-  is a redesign of the clamp with these rows as its targets.
-- Only the clamp core is drawn. The rectifier, regulator, reset, bias and control blocks, the
-  assembled macro with its LEF abstract, and the macro's symbol and digital stub are not built yet.
+- Only the clamp core is drawn. The rectifier, limiter, regulator, reset, bias and control blocks, the
+  assembled macro with its LEF abstract, and the macro's symbol and digital stub are not built yet,
+  and the whole-macro benches simulate those blocks' schematics with estimated wire loads.
 
 ## Known costs
 
 - The weak-field rows run the part at code 0, the lowest turn-on, where the untrimmed clamp already
-  conducts at the weak-field rail. The rail minimum at ff_hot (2.2795 V over 300 to 340 us, 2.3156 V
-  over 400 to 440 us in the run of 4839f30) is set by the clamp there, and it bounds every trimmed
-  code from below.
-- The 8 pF speed-up capacitor lifts the shunt gate while the rail rises. On a 10 mV/us ramp to 1.8 V
-  at code 0 the clamp shunts 0.42 mA (ss_cold) to 1.58 mA (ff_hot) at its peak (`clamp_ramp` bench,
-  `signoff sim` runs of 2026-12-24; not in CI, because no row uses it). Full-field release took
-  172.0 us at tt, 177.0 us at ss_cold and 169.0 us at ff_hot in the CI run of 461cb9c (`top`), against
-  84 us before the capacitor was added (doc/failures/clamp.md).
+  conducts at the weak-field rail. The rail minimum at ff_hot (2.3155 V in the CI run of
+  685dcff) is set by the clamp there, and it bounds every trimmed code from below.
+- The trim holds 2.80 V ± 30 mV at every corner and sample of the CI run, but at ff it does so because
+  code 29 falls near 2.80 V, not because a step is small. The log law's steps near the fast corner's
+  trimmed code are 65 to 100 mV, and no law of this kind covers the spread with smaller ones
+  (doc/failures/clamp.md). A shift of the fast corner's curve by more than about 25 mV can put ff
+  outside 2.80 V ± 30 mV while it stays inside the specification's 2.74 to 2.86 V.
+- The limiter's sinks draw from the coil whenever the shunt carries more than about 25 uA, including in
+  a weak field at code 0, where the clamp conducts. With the bench's stiff 2.8 V source they take a few
+  milliamps at ff_hot, which a real coil supplies by a lower swing.
+- The 2 pF speed-up capacitor still lifts the shunt gate while the rail rises. On a 10 mV/us ramp to
+  1.8 V at code 0 the bare core shunts at most 0.26 uA (ss_cold) to 18.9 uA (ff_hot), against 0.42 to
+  1.58 mA with the earlier 8 pF (`clamp_ramp` bench, doc/failures/clamp.md; not in CI, because no row
+  uses it). Full-field release took 77.6 us at tt, 101.4 us at ss_cold and 81.4 us at
+  ff_hot in the CI run of 685dcff (`top`), against 172.0, 177.0 and 169.0 us before the limiter.
 - The regulator's inner loop is lightly damped near 9 MHz. With the 150 kohm damping resistor the
   closed-loop rail-to-VCORE gain at 200 uA peaks at -11.4 dB there at tt, and a load step rings at that
-  frequency (doc/failures/ldo.md). The faster cascode-gate filter that holds VCORE on a falling rail
-  passes more of the rail's ripple: at the rectifier's 250 kHz the CI run of 461cb9c gives a rejection
-  of 27.8 to 29.0 dB with the loop closed, against 30.4 to 34.3 dB before.
-- At the crossings (doc/crossings.rst, `make crossings`, not in CI) the untrimmed turn-on at code 0
-  spans 2.47 V at tt to 2.73 V with ss MOS and bcs passives, and every code that the trim chose read
-  2.78 to 2.80 V. With the rail forced at 3.4 V at ss and 0 C the quiescent bench reads 5.2 mA, because
-  the rail then lies above the clamp's cold turn-on and the clamp does its job; the quiescent row is
-  specified at 2.5 V.
-- The stretch row on leakage, which gates nothing, misses at ff_hot (143.6 nA against 100 nA); the
-  leakage row itself (at most 250 nA) is met.
+  frequency (doc/failures/ldo.md).
+- At the crossings (doc/crossings.rst, `make crossings` at commits 283546b and fc97aa4, before the
+  limiter's last two changes; not in CI) code 0 reads 2.731 V with ss MOS and
+  bcs passives and code 31 reads 2.952 V with ff MOS and wcs passives, and the trim chose codes that
+  read 2.783 to 2.816 V. The reset_cases bench at ss_cold with the rail forced at 3.4 V stopped there
+  with a timestep too small, and it ran through when perturbed (doc/failures/limiter.md). With the rail
+  forced at 3.4 V at ss and 0 C the quiescent bench reads 4.5 mA, because the rail then lies above the
+  clamp's cold turn-on and the clamp does its job; the quiescent row is specified at 2.5 V.
+- The stretch row on leakage, which gates nothing, misses at ff_hot (108.5 nA against 100 nA,
+  143.6 nA before the new law); the leakage row itself (at most 250 nA) is met.
 
 ## Targets
 
@@ -359,7 +395,7 @@ and model benches stop at their first import and their rows give no value.
 | REF_OK | digital in | VRECT | High while VREF is within 1 % of its value |
 | POR_N | digital out | VCORE | Reset, low while asserted and whenever VCORE is absent |
 | TRIM[4:0] | digital in | 1.2 V | Clamp trim code, 0 while the tag's logic is in reset |
-| TEST | digital in | VRECT | Tied to VRECT by the tester: regulator, reset, bias and rectifier comparators off |
+| TEST | digital in | VRECT | Tied to VRECT by the tester: regulator, reset, bias, limiter and rectifier comparators off |
 | VSS | ground | | Substrate and ground |
 
 TRIM, TEST and REF_OK must be driven, because none has a pull resistor whose current would flow in
@@ -371,8 +407,8 @@ At 27 C, in test mode with the coil inputs open and VREF at 0 V, the tester forc
 reads the rail. `trim/cerap_trim.py` asks for readings as `read CODE` on its output and takes
 `CODE VOLTS` lines on its input (`cerap_trim.py --help` prints the protocol). It repeats each reading
 until two agree within 1 mV and keeps each bit from the MSB down while the rail stays at or below
-2.78 V. It then compares that code with the next one up. A reading inside 2.74 to 2.86 V is preferred,
-then the one nearer 2.78 V, and the lower code wins a tie. A part that reads 2.735 V at code 30 and
+2.80 V. It then compares that code with the next one up. A reading inside 2.74 to 2.86 V is preferred,
+then the one nearer 2.80 V, and the lower code wins a tie. A part that reads 2.735 V at code 30 and
 2.829 V at code 31 therefore passes at code 31. The program reads the chosen code again, and a part
 whose final reading lies outside 2.74 to 2.86 V fails with its own result (`FAIL code N volts V`,
 exit 1). A missing, repeated, non-numeric or out-of-range reading, a reading that does not settle, or

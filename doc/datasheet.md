@@ -78,46 +78,46 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | Parameter | Condition | Min | Typical | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
 | **Clamp** | | | | | | | |
-| Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7813 | 2.7881 | 2.7961 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
-| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7814 |  | 2.7938 | 2.74 to 2.86 | V | extracted |
-| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.474 | 5.712 | 6.086 | at least 1 | mV | extracted |
-| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.051 | 0.105 | 0.764 | at most 2 | mV | extracted |
-| VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.3392 | 3.3392 | 3.3955 | at most 3.6 | V | extracted |
-| VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4159 |  | 3.5505 | at most 3.6 | V | extracted |
-| Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 8.908 | 35.52 | 143.59 | at most 250 (stretch at most 100) | nA | extracted |
-| Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 81.86 | 82.05 | 83.19 | at least 45 | deg | extracted (core alone) |
-| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.5267 | 3.5645 | 3.6147 | at most 3.6 | V | extracted |
-| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.6381 |  | 3.761 | at most 3.6 | V | extracted |
-| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.5805 | 3.61 | 3.6557 | at most 3.6 | V | extracted |
-| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.6812 |  | 3.7978 | at most 3.6 | V | extracted |
+| Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7966 | 2.8169 | 2.8169 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
+| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7834 |  | 2.8161 | 2.74 to 2.86 | V | extracted |
+| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.9 | 6.063 | 6.251 | at least 1 | mV | extracted |
+| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.646 | 0.812 | 1.418 | at most 2 | mV | extracted |
+| VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.363 | 3.3685 | 3.3769 | at most 3.6 | V | extracted |
+| VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4421 |  | 3.5338 | at most 3.6 | V | extracted |
+| Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 5.534 | 22.441 | 108.48 | at most 250 (stretch at most 100) | nA | extracted |
+| Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 67.08 | 67.87 | 69.54 | at least 45 | deg | extracted (core alone) |
+| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.2278 | 3.2993 | 3.3397 | at most 3.6 | V | extracted |
+| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.4014 |  | 3.4566 | at most 3.6 | V | extracted |
+| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.2438 | 3.3116 | 3.3534 | at most 3.6 | V | extracted |
+| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.4133 |  | 3.4705 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
-| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.2767 | 2.5535 | 2.6403 | at least 2.2 | V | extracted |
-| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.5403 |  | 2.5537 | at least 2.2 | V | extracted |
-| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0064509 | 0.015897 (VRECT 2.0 V), 0.065986 (VRECT 3.4 V) | 1.4541 | at most 300 | mV | extracted |
+| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.3155 | 2.6408 | 2.6833 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.616 |  | 2.6431 | at least 2.2 | V | extracted |
+| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 2.9215e-06 | 0.015355 (VRECT 2.0 V), 2.9215e-06 (VRECT 3.4 V) | 0.66821 | at most 300 | mV | extracted |
 | **Regulator** | | | | | | | |
 | VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1712 | 1.1729 (VRECT 2.0 V), 1.1753 (VRECT 3.4 V) | 1.1761 | at least 1.164 | V | schematic |
 | VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2089 | 1.2136 (VRECT 2.0 V), 1.2117 (VRECT 3.4 V) | 1.2169 | at most 1.236 | V | schematic |
 | VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1705 |  | 1.1783 | at least 1.164 | V | schematic |
 | VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2092 |  | 1.2162 | at most 1.236 | V | schematic |
 | Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 101.17 | 102.13 (VRECT 2.0 V), 101.92 (VRECT 3.4 V) | 102.51 | at least 45 | deg | schematic |
-| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 1.6355 | 2.0168 | 2.3865 | at most 3 | % | extracted |
+| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 0.90108 | 1.2125 | 1.5422 | at most 3 | % | extracted |
 | **Reset** | | | | | | | |
-| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 188.82 | 196.03 | 212.4 | at most 500 | us | extracted |
-| VCORE at release | every corner: core rail at reset release | 1.1882 | 1.1904 | 1.1916 | 1.164 to 1.236 | V | extracted |
-| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.1763 | 1.1763 | 1.1778 | at least 0.6 | V | extracted |
-| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0022677 | 0.0031467 | 0.0034244 | at most 0.3 | V | extracted |
-| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 162.26 | 238.72 (VRECT 2.0 V), 178.39 (VRECT 3.4 V) | 253.4 | at most 500 | us | extracted |
-| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1914 | 1.1926 (VRECT 2.0 V), 1.1935 (VRECT 3.4 V) | 1.1945 | 1.164 to 1.236 | V | extracted |
-| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018833 | 0.0026195 | 0.003003 | at most 0.3 | V | extracted |
+| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 115.57 | 124.07 | 139.77 | at most 500 | us | extracted |
+| VCORE at release | every corner: core rail at reset release | 1.1908 | 1.1923 | 1.194 | 1.164 to 1.236 | V | extracted |
+| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.176 | 1.1775 | 1.178 | at least 0.6 | V | extracted |
+| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0022707 | 0.0031706 | 0.0034597 | at most 0.3 | V | extracted |
+| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 161.11 | 238.16 (VRECT 2.0 V), 180.59 (VRECT 3.4 V) | 253.14 | at most 500 | us | extracted |
+| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1913 | 1.1926 (VRECT 2.0 V), 1.1936 (VRECT 3.4 V) | 1.1936 | 1.164 to 1.236 | V | extracted |
+| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018827 | 0.0026197 | 0.0030034 | at most 0.3 | V | extracted |
 | VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.1822 | 1.1841 | 1.1841 | at least 1.164 | V | extracted |
 | **Quiescent current** | | | | | | | |
-| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.747 | 12.747 | 12.747 | at most 15 | uA | extracted |
+| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.714 | 12.714 | 12.714 | at most 15 | uA | extracted |
 | **Model and relations** | | | | | | | |
-| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.097 | 5.591 | 5.591 | at most 25 | mV | model against extracted core |
-| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 1.94 | 2.768 | 3.924 | at most 8 | mV | extracted (core alone) |
-| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.909 | 0.951 | 5.794 | at most 15 | % | extracted (core alone) |
+| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.366 | 5.017 | 11.542 | at most 25 | mV | model against extracted core |
+| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 2.592 | 3.536 | 5.181 | at most 8 | mV | extracted (core alone) |
+| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.517 | 1.196 | 6.726 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit 461cb9c with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit 685dcff with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
 The untrimmed turn-on at 1 uA and code 0 is `von_untrim_v` of the clamp bench. On the extracted core
@@ -130,35 +130,24 @@ doc/relations.rst.
 When the field stops, your 200 uA load drains the 10 nF at about 24 mV/us, and the core rail must stay
 in regulation for as long as POR_N is released. The reset_cases bench ramps the rail from 3.4 V down
 through the bottom of the range and back at 25 mV/us with 200 uA, and the field_sag bench cuts the full
-field until the rail has sagged to about 2.1 V and then restores it. In the 461cb9c run VCORE stayed
-within 1.1819 to 1.1981 V while released on the ramp at every corner, and reached at most 1.2296 V
-(ss_cold) in the field case, with POR_N never below 1.188 V after release. On the ramp VCORE never
-rose above 1.1981 V at any time, released or not.
+field until the rail has sagged to about 2.1 V and then restores it. In the 685dcff run VCORE stayed
+within 1.1819 to 1.1961 V while released on the ramp at every corner, and reached at most 1.2304 V
+(ss_cold) in the field case, with POR_N never below 1.1895 V after release. On the ramp VCORE never
+rose above 1.1966 V at any time, released or not.
 
 ## What is not met
 
-These rows of the sign-off miss the specification's 3.6 V in the 461cb9c run and stand open in
-signoff/pending. The full-field benches integrate with second-order Gear, and an unloaded copy of the
-coil in each deck swings 11.97 V against the stated 12 V.
+Every row of the specification is met in the 685dcff run. The stretch goal on leakage (below 100 nA
+at 2.2 V) is missed at ff_hot with 108.48 nA. It gates nothing, and the specification's 250 nA is met.
+Only the clamp core is drawn, so the other blocks' figures come from their schematics with estimated
+wire loads.
 
-- Under full field at ff_hot, VRECT peaks at 3.6147 V and the largest of VRECT, LA, LB and LA - LB
-  at 3.6557 V. At tt the largest device voltage is 3.6100 V.
-- Under full field at 0 C, VRECT peaks at 3.6381 V (tt) and 3.7610 V (ff), and the largest device
-  voltage reaches 3.6812 V (tt) and 3.7978 V (ff).
-
-The rectifier delivers each half-cycle of full field as a pulse of about 20 mA, which the 10 nF cannot
-absorb, so the peak follows the clamp's DC curve near 20 mA rather than at 5 mA. The clamp's turn-on
-also rises as the temperature falls, so the cold end binds. A larger speed-up capacitor, more shunt
-instances and a wider rectifier were tried, and doc/failures/clamp.md gives each attempt and its cost.
-Closing these rows needs a change of architecture, such as a shunt on the coil side.
-
-The stretch goal on leakage (below 100 nA at 2.2 V) is missed at ff_hot with 143.59 nA. It gates
-nothing, and the specification's 250 nA is met.
-
-Note two costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
+Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
-(2.2767 V over 300 to 340 us in the table, still climbing). The 8 pF speed-up capacitor also lifts the shunt gate while the rail rises, so the clamp
-draws current during every power-up (see the start-up curve below).
+(2.3155 V in the table). The limiter's sinks then draw from the coil as well, whenever the shunt
+carries more than about 25 uA. The trim holds 2.80 V ± 30 mV at every corner of the run, but the log
+law's steps near the fast corner's trimmed code are 65 to 100 mV, so a fast part lands in that window
+only where its codes fall, while it always lands within the specification's 2.74 to 2.86 V.
 
 ## Production trim
 
@@ -234,7 +223,7 @@ benches.
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 461cb9c
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 685dcff
 run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)

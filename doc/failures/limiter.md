@@ -67,5 +67,6 @@ decks ran through with the largest step cut from 50 to 20 ns (2.64313 V and 2.61
 within 0.1 mV of perturbed runs at 50 ns, in 71 and 87 s). The stops of the earlier rectifier were found
 to start on a full 50 ns step into a comparator's turn-on (doc/failures/rect.md), so the weak-field rect
 and startup benches now cap the step at 20 ns. Twelve further tt samples of the rect bench (seeds 11 to 22)
-at 50 ns had run through before the change, so the rate at 50 ns was about one run in ten, and this is a
-measure against a rare event, not a proof.
+at 50 ns had run through before the change. Over the three CI runs and those twelve, 5 of 39 tt runs of
+the rect bench stopped at 50 ns, about one in eight. The clean-clone CI run of 685dcff, with the 20 ns
+step, ran every run through. This is a measure against a rare event, not a proof.
