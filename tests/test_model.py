@@ -20,15 +20,8 @@ CODES = (0, 7, 25, 31)
 CURRENTS_A = (1e-6, 1e-4, 1e-3, 5e-3, 1e-2)
 VLOGIC = 1.2
 
-DECK = """* model against the relations
-.model cerap_check cerap {card}
-.temp {temp}
-nmacro la lb vrect vcore vref ref_ok porn trim0 trim1 trim2 trim3 trim4 test 0 cerap_check
-iforce 0 vrect dc 1u
-rtest vrect test 1k
-rla la 0 10g
-rlb lb 0 10g
-rvref vref 0 10k
+# Loads and trim sources that both decks give the macro
+LOADS = """rvref vref 0 10k
 rref_ok ref_ok 0 1k
 rcore vcore 0 120k
 rporn porn 0 1meg
@@ -40,7 +33,17 @@ vbit4 trim4 0 dc 0
 .control
 pre_osdi {osdi}
 set num_threads=1
-{steps}
+"""
+
+DECK = """* model against the relations
+.model cerap_check cerap {card}
+.temp {temp}
+nmacro la lb vrect vcore vref ref_ok porn trim0 trim1 trim2 trim3 trim4 test 0 cerap_check
+iforce 0 vrect dc 1u
+rtest vrect test 1k
+rla la 0 10g
+rlb lb 0 10g
+""" + LOADS + """{steps}
 .endc
 .end
 """
@@ -127,19 +130,7 @@ vforce vrect 0 dc {rail}
 vla la 0 dc {la}
 vlb lb 0 dc {lb}
 vtest test 0 dc 0
-rvref vref 0 10k
-rref_ok ref_ok 0 1k
-rcore vcore 0 120k
-rporn porn 0 1meg
-vbit0 trim0 0 dc 0
-vbit1 trim1 0 dc 0
-vbit2 trim2 0 dc 0
-vbit3 trim3 0 dc 0
-vbit4 trim4 0 dc 0
-.control
-pre_osdi {osdi}
-set num_threads=1
-op
+""" + LOADS + """op
 print i(vla) i(vlb) i(vforce)
 alter vtest dc={rail}
 op
