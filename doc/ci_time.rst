@@ -111,6 +111,11 @@ Against the run of 461cb9c (4877 s of CPU), the limiter_step bench adds 441 s, a
 and startup benches take 920 and 581 s instead of 742 and 394 s, with their largest step now 20 ns
 (doc/failures/limiter.md) and the limiter in the circuit. Their share of each cause was not measured.
 
+A second clean-clone run, of commit 9392697 (the README, the docs, two of their generators and a test
+after 685dcff, no circuit or bench), ended the same way with exit 0 and SIGNOFF PASS for both
+configurations, in 15 min 20 s on 8 cores with 6529 s (108.8 min) of CPU. The figures compared (top at ff
+and 0 C, rect at ff_hot, clamp at tt, model at ff_hot, startup at tt) are identical to the run above.
+
 Runs of the limiter change that failed
 --------------------------------------
 
