@@ -69,7 +69,7 @@ while index < 25
   let index = index + 1
 end
 
-* overshoot after the return, and the crests' spread over the last 40 us against the field's steady crest
+* highest crest after the return, and the crests' spread over the last 40 us
 let step_rail_peak_v = vecmax(crests)
 let late_high = crests[15]
 let late_low = crests[15]
@@ -80,9 +80,6 @@ while index < 25
   let index = index + 1
 end
 let step_settle_mv = (late_high - late_low) * 1000
-meas tran steady_crest max v(VRECT) from=180u to=200u
-let step_overshoot_mv = (step_rail_peak_v - steady_crest) * 1000
-meas tran step_rail_min min v(VRECT) from=200u to=360u
 let diff = v(LA) - v(LB)
 meas tran step_diff_max max diff from=200u to=360u
 meas tran step_diff_min min diff from=200u to=360u
@@ -95,9 +92,7 @@ meas tran ref_low min ref_diff from=250u to=360u
 let coil_ref_v = (ref_high - ref_low) / 2
 
 echo "step_rail_peak_v = $&step_rail_peak_v"
-echo "step_overshoot_mv = $&step_overshoot_mv"
 echo "step_settle_mv = $&step_settle_mv"
-echo "step_rail_min_v = $&step_rail_min"
 echo "step_dev_max_v = $&step_dev_max_v"
 echo "coil_ref_v = $&coil_ref_v"
 .endc
