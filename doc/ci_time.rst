@@ -116,6 +116,11 @@ after 685dcff, no circuit or bench), ended the same way with exit 0 and SIGNOFF 
 configurations, in 15 min 20 s on 8 cores with 6529 s (108.8 min) of CPU. The figures compared (top at ff
 and 0 C, rect at ff_hot, clamp at tt, model at ff_hot, startup at tt) are identical to the run above.
 
+The run of commit 15b0e9c, which gave the limiter_step bench its device-voltage rows and took out the
+two figures that no row read, also ended with exit 0 and SIGNOFF PASS for both configurations, in
+15 min 54 s on 8 cores with 6650 s (110.8 min) of CPU. It made the README's results tables and the
+datasheet's table and curves, and its figures for the benches named above are the same as those of 685dcff.
+
 Runs of the limiter change that failed
 --------------------------------------
 

@@ -65,7 +65,7 @@ class Clamp:
     switch_ohm: tuple = (0.0,) * len(SEGMENT_UNITS)  # on-resistance of each trim switch, TRIM0 first
 
     def r3_ohm(self, code):
-        # R3 = Ru (F + 31 - code), and each set bit adds its switch, about 2.5 % of R3 at code 31
+        # R3 = Ru (F + 31 - code), and each set bit adds its switch, about 2 % of R3 at code 31
         if not 0 <= code <= FULL_CODE:
             raise ValueError(f"code {code} is outside 0 to {FULL_CODE}")
         switches = sum(ohm for bit, ohm in enumerate(self.switch_ohm) if (code >> bit) & 1)

@@ -117,7 +117,7 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 2.592 | 3.536 | 5.181 | at most 8 | mV | extracted (core alone) |
 | Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.517 | 1.196 | 6.726 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit 685dcff with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit 15b0e9c with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
 The untrimmed turn-on at 1 uA and code 0 is `von_untrim_v` of the clamp bench. On the extracted core
@@ -130,14 +130,14 @@ doc/relations.rst.
 When the field stops, your 200 uA load drains the 10 nF at about 24 mV/us, and the core rail must stay
 in regulation for as long as POR_N is released. The reset_cases bench ramps the rail from 3.4 V down
 through the bottom of the range and back at 25 mV/us with 200 uA, and the field_sag bench cuts the full
-field until the rail has sagged to about 2.1 V and then restores it. In the 685dcff run VCORE stayed
+field until the rail has sagged to about 2.1 V and then restores it. In the 15b0e9c run VCORE stayed
 within 1.1819 to 1.1961 V while released on the ramp at every corner, and reached at most 1.2304 V
 (ss_cold) in the field case, with POR_N never below 1.1895 V after release. On the ramp VCORE never
 rose above 1.1966 V at any time, released or not.
 
 ## What is not met
 
-Every row of the specification is met in the 685dcff run. The stretch goal on leakage (below 100 nA
+Every row of the specification is met in the 15b0e9c run. The stretch goal on leakage (below 100 nA
 at 2.2 V) is missed at ff_hot with 108.48 nA. It gates nothing, and the specification's 250 nA is met.
 Only the clamp core is drawn, so the other blocks' figures come from their schematics with estimated
 wire loads.
@@ -223,7 +223,7 @@ benches.
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 685dcff
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 15b0e9c
 run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)
