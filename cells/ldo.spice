@@ -31,7 +31,7 @@ xpcascode_out pass_gate pcascode_gate mirror_out mirror_out sg13_hv_pmos w=8u l=
 * and in the ripple's troughs, and VCORE rose with the rail.
 xpcascode_diode pcascode_diode pcascode_diode VRECT VRECT sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dense diode, 0.2 V more than a cascode's Vsg
 xpcascode_sink pcascode_diode unit_gate VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two units, 1 uA, well above the filter's current on a falling rail
-xpcascode_filter pcascode_diode pcascode_gate VSS rppd w=0.5u l=1925u ; about 1 Mohm
+xpcascode_filter pcascode_diode pcascode_gate VSS rppd w=0.5u l=1925u b=0 ; about 1 Mohm
 xpcascode_cap pcascode_gate VSS cap_cmim w=26u l=26u ; about 1 pF, 1 us with xpcascode_filter
 
 * compensation, split between the two cascode sources
@@ -39,7 +39,13 @@ xpcascode_cap pcascode_gate VSS cap_cmim w=26u l=26u ; about 1 pF, 1 us with xpc
 * through xpcascode_out, so neither edge waits for the tail current. Keep the rising side
 * small. Mirror_out must follow every move of the rail, and with 22 pF each side a field that
 * returned after a sag lifted VCORE to 1.28 V through it.
-xcomp_ref VCORE ref_drain cap_cmim w={comp_side*1.36} l={comp_side*1.36} ; about 41 pF
+* The kit allows at most 5625 um2 in one MIM, so the 41 pF is six equal squares in parallel.
+xcomp_ref1 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
+xcomp_ref2 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
+xcomp_ref3 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
+xcomp_ref4 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
+xcomp_ref5 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
+xcomp_ref6 VCORE ref_drain cap_cmim w={comp_side*1.36/sqrt(6)} l={comp_side*1.36/sqrt(6)} ; a sixth of about 41 pF
 xcomp_mirror VCORE mirror_out cap_cmim w={comp_side*0.35} l={comp_side*0.35} ; about 2.7 pF
 
 * pass gate damping
@@ -47,7 +53,7 @@ xcomp_mirror VCORE mirror_out cap_cmim w={comp_side*0.35} l={comp_side*0.35} ; a
 * node is resistive there. A small Cd keeps the charge that a load step must move off the gate.
 * With 420 kohm the rail-to-VCORE gain peaked at -2 dB near 9 MHz, and each rectifier edge
 * kicked VCORE by up to 50 mV. 150 kohm lowers the peak to -11 dB.
-xdamping_res pass_gate damping VSS rppd w=1u l={damping_length} ; about 150 kohm
+xdamping_res pass_gate damping VSS rppd w=1u l={damping_length} b=0 ; about 150 kohm
 xdamping_cap damping VRECT cap_cmim w={damping_side} l={damping_side} ; about 0.7 pF
 
 * pass device

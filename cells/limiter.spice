@@ -4,7 +4,7 @@
 * shunt copy
 * The sense sits on the shunt gate, so its current is a fixed fraction of the shunt's at any code,
 * corner and temperature, and the limiter starts exactly where the trimmed clamp starts.
-xsense sense GATE VSS VSS sg13_hv_nmos w=120u l=0.6u ng=12 as=23.8p ad=23.8p ps=144.8u pd=144.8u ; 1/100 of the 12 mm shunt, same L and finger
+xsense sense GATE VSS VSS sg13_hv_nmos w=120u l=0.6u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u ; 1/100 of the 12 mm shunt, same L and finger
 
 * mirror to the limiter gate, gain 4
 * Turn the mirror off in test mode at its input, not by a switch under the sense. A switch there left
@@ -28,6 +28,6 @@ xgate_bleed lg VSS VSS rppd w=0.5u l=1250u b=0 ; 650 kohm, 1 uA at the sinks' th
 * coil-side sinks
 * Each sink draws from its coil input while that side is positive, nearly the whole half-cycle,
 * so the field's surplus leaves the tank before the rectifier and the rail's pulses carry only the load.
-xsink_a LA lg VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; 2.2 mA average, 13 mA peak at ff and 0 C, L rated for the full rail
-xsink_b LB lg VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xsink_a
+xsink_a LA lg VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; 2.2 mA average, 13 mA peak at ff and 0 C, L rated for the full rail
+xsink_b LB lg VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xsink_a
 .ends limiter

@@ -2,13 +2,13 @@
 .subckt rect LA LB VRECT RUN RUNB VSS
 
 * side A pass device and its well switch
-* Give a device of ng fingers the ng/2 + 1 outer diffusions, 0.34 um long, on both terminals,
-* because source and drain swap every half-cycle.
+* Junction areas are the drawn ones (layout/rect.py): 61 strips on the source, the two outer
+* ones 0.34 um and the rest 0.38 um long, and 60 inner strips on the drain.
 * Three instances of 1200 um hold LA within 25 mV of VRECT at the full-field peak. One
 * instance left 60 mV, and LA - LB then reached 3.65 V at tt.
-xpass_a1 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; a third of 3.6 mm, 120 fingers
-xpass_a2 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; a third of 3.6 mm, 120 fingers
-xpass_a3 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; a third of 3.6 mm, 120 fingers
+xpass_a1 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; a third of 3.6 mm, 120 fingers
+xpass_a2 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; a third of 3.6 mm, 120 fingers
+xpass_a3 VRECT gate_a LA well_a sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; a third of 3.6 mm, 120 fingers
 xwell_a1 well_a VRECT LA well_a sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum practical, only charges the well
 xwell_a2 well_a LA VRECT well_a sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum practical, only charges the well
 * Hold the well with 0.6 pF of MIM while both switches are off near the crossover. Without it
@@ -17,8 +17,8 @@ xwcap_a well_a VSS cap_cmim w=20u l=20u ; 0.6 pF, ten times the well's own junct
 
 * side A ground switch
 * 2.4 mm keeps LA within 15 mV of VSS at the peak, L rated for the full rail
-xgnd_a1 LA LB VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; half of 2.4 mm, 120 fingers
-xgnd_a2 LA LB VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; half of 2.4 mm, 120 fingers
+xgnd_a1 LA LB VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; half of 2.4 mm, 120 fingers
+xgnd_a2 LA LB VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; half of 2.4 mm, 120 fingers
 
 * side A common-gate comparator
 * Give the input device its own well on LA. On the pass well it saw forward body bias
@@ -58,16 +58,16 @@ xon_an on_a gate_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u p
 xon_ap on_a gate_a VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size
 
 * side B pass device and its well switch (as side A)
-xpass_b1 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xpass_a1
-xpass_b2 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xpass_a2
-xpass_b3 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xpass_a3
+xpass_b1 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xpass_a1
+xpass_b2 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xpass_a2
+xpass_b3 VRECT gate_b LB well_b sg13_hv_pmos w=1200u l=0.5u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xpass_a3
 xwell_b1 well_b VRECT LB well_b sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xwell_a1
 xwell_b2 well_b LB VRECT well_b sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xwell_a2
 xwcap_b well_b VSS cap_cmim w=20u l=20u ; as xwcap_a
 
 * side B ground switch (as side A)
-xgnd_b1 LB LA VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xgnd_a1
-xgnd_b2 LB LA VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=207.4p ad=207.4p ps=1261u pd=1261u ; as xgnd_a2
+xgnd_b1 LB LA VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xgnd_a1
+xgnd_b2 LB LA VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120 as=231p ad=228p ps=1266.2u pd=1245.6u ; as xgnd_a2
 
 * side B comparator (as side A)
 xin_b sense_b sense_b LB LB sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xin_a

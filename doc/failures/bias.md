@@ -38,3 +38,11 @@ The bias block has no self-biased loop, because its current comes from VREF thro
 cannot rest in a zero-current state while enabled. Its start-up is shown by the ldo bench's
 `bias_start_us`, the time from EN rising to 0.35 uA out of IB_POR, which the project row `bias_startup`
 holds under 5 us. It is 0.01 to 0.05 us at every corner and both rails (schematic, 2026-12-24).
+
+## Layout
+
+The block is drawn by layout/bias.py and signed off by `signoff run signoff/bias.toml`. The reference
+resistor is drawn as 40 equal rppd pieces of 62 um (ten for each 620 um part) in one row, chained
+bottom to top, with two dummies tied to the substrate ring at each end. LVS merges the pieces back
+into the four parts. The mirror (xo_ldo, xref, xo_por) stands in one row between two shorted dummies.
+The first drawing passed DRC and LVS, and no failure was met.

@@ -179,3 +179,23 @@ figure had been about 1 dB low, so the regulator's rows and budgets were not aff
 - The pass oxide reaches 3.41 V at a 3.4 V rail while the gate is held at VRECT and VCORE is at 0.
 - The bench's 100 pF is an ideal capacitor, and the pass device has as and ad from a 10-finger guess.
 - Area: MIM capacitors of about 41, 2.7, 1 and 0.7 pF, and about 4400 squares of rppd.
+
+## Layout
+
+The regulator is drawn by layout/ldo.py and signed off on its own by `signoff run signoff/ldo.toml`.
+
+### One MIM of 163 um was refused
+
+The kit's DRC allows at most 5625 um2 in one MIM (MIM.g), and the 41 pF capacitor on ref_drain was one
+square of 163.2 um. Parallel MIMs cannot match one square in LVS, because netgen adds both the area and
+the perimeter of parallel capacitors. The schematic now holds the capacitor as six equal squares of
+66.63 um in parallel (xcomp_ref1 to xcomp_ref6), with the same total area. Their extra edge adds
+a few tens of fF to the 41 pF.
+
+### Floating resistor dummies stopped the operating point
+
+The first extracted netlist gave the load bench a singular matrix and a core rail of up to 2.1 V at
+ff_hot. The two dummy pieces between the filter and the damping resistor were shorted to each other
+but tied to nothing. The link was also drawn at the height of the filter's upper heads, which lie
+1.25 um above the damping resistor's. The inner dummies are now joined at their lower heads, which
+share a height, and tied to VSS on Metal2.

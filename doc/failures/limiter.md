@@ -70,3 +70,38 @@ and startup benches now cap the step at 20 ns. Twelve further tt samples of the 
 at 50 ns had run through before the change. Over the three CI runs and those twelve, 5 of 39 tt runs of
 the rect bench stopped at 50 ns, about one in eight. The clean-clone CI run of 685dcff, with the 20 ns
 step, ran every run through. This is a measure against a rare event, not a proof.
+
+## Layout
+
+The limiter is drawn by layout/limiter.py and signed off by `signoff run signoff/limiter.toml`. Each
+failure below was reported by `signoff run signoff/limiter.toml --only drc,lvs` on 2026-12-25.
+
+### Gate columns of the sinks had no Metal2 endcap
+
+The Metal2 column from each sink's gate bar ended flush with the bar, 0.035 um past its Via1, and the
+kit's DRC reported M2.c1 twice. The column now runs 0.02 um further, which gives 0.055 um.
+
+### Columns of one net landed their Via2 on top of each other
+
+A pMOS gate of the mirror and a drain strip of the sense, both on net sense, came down to the same
+track 0.05 um apart, and an output drain of the mirror and the column up to sink A's gate, both on lg,
+0.37 um apart. The two Via2s merged into one cut of the wrong size (V2.a), or stood 0.18 um apart
+(V2.b), with a Metal2 notch between the columns (M2.b). The columns are now drawn by one routine in
+layout/subckt.py that bridges two columns of a net closer than 0.42 um and lands one Via2 for them.
+
+### One Via2 too few split the limiter gate
+
+The first version of that routine left out a Via2 within 0.5 um of another on the same net, while it
+bridged columns only up to 0.42 um. The gate column of xgate_diode, 0.47 um from another lg column,
+lost its Via2, and LVS found lg in two parts (xgate_diode's gate alone). The routine now skips a Via2
+only where it bridges, so both limits are 0.42 um.
+
+## Gain testbench
+
+The first testbench set GATE with a diode-connected copy of the sense fed 5 uA. The sense itself sits
+about a source-gate drop under VRECT, while the copy sat at 0.5 to 0.65 V, and at 5 uA in weak
+inversion the drain voltage moves the current a lot. The sink current per unit of shunt current came
+out 17.7, 24.6 and 36.7 at ss_cold, tt and ff_hot, which says more about the copy than the limiter.
+The testbench now ramps GATE through 10 kohm and reads the sinks where a 1/100 copy of the shunt, with
+its drain on VRECT as in the clamp, carries 5 uA. The figure is then 9.86, 11.7 and 13.45 on the
+schematic.

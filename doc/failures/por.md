@@ -105,3 +105,14 @@ decision (xcdecision) sets its edge to about 0.5 us, well inside the 2 us filter
 delay of a release. With both capacitors the same 48 runs ran to their end (2026-12-25), with the
 lowest VCORE at release 1.1891 V, and the deck that had stopped in CI released at 238.7 us, against
 238.5 us with the trip capacitor alone.
+
+## Layout
+
+The reset is drawn by layout/por.py and signed off on its own by `signoff run signoff/por.toml`.
+
+### Pads of the smallest capacitors overlapped
+
+The first drawing stopped in the script's own check of its wiring (VSS and decision met on Metal4).
+Each capacitor brings its bottom plate out below its left corner and its top plate below its right
+corner, and on the 5.8 um decision capacitor the two 3 um pads overlapped. A plate under 12 um now
+brings its bottom pad out to the left of the plate, and the capacitors are spaced for it.

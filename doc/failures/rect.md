@@ -67,3 +67,23 @@ The campaign on 2026-12-25 used the top deck at 0 C with the field current scale
 | ff, k = 0 (stopped at 193.444 us before) | 0 of 1 | 3.7610 | 3.7978 |
 
 The weak-field rect bench at ff_hot gave a rail minimum of 2.2767 V against 2.2769 V before, and the iq bench at tt gave 12.747 uA, as before. Note that with the ±30 V sources left on the six loop nodes for the whole run, the new rectifier at ff and 0 C still stopped once, at 145.2 us on a 50 ns step, with LA 0.1 V below VRECT and well_a floating 84 mV above both. That source is not part of any bench, but the case shows that a second-order run can still meet a NaN outside this loop.
+
+## Layout: rail bar too narrow for the crest current
+
+The first drawing collected VRECT from the pass arrays on a 6 um Metal4 bar that ran to a port at the middle of the block. The script's estimate of the strap drop at the 17 mA crest of a side was 26.6 mV, most of it along 155 um of that bar, against about 10 mV. VRECT and VSS are now each one Metal4 bar of 14 um and 8 um across the whole block, from the left edge to the right, so that the via stacks of the macro can land over the arrays. The estimate is now 7.5 mV.
+
+## Layout: first DRC and latch-up findings
+
+The first run of `signoff run signoff/rect.toml --only drc` reported four rules, and layout/rules.py one more. Each was fixed in layout/rect.py.
+
+| Rule | Cause | Fix |
+|---|---|---|
+| TGO.a | The thick oxide ended on the outer edge of each guard ring. | Thick oxide now extends 0.3 um past every ring. |
+| V3.c1 | The Via3 arrays of the last strap stripe ran past the end of the Metal3 bus under it. | Via arrays are clipped to the bus. |
+| LU.a | The middle pass row lay 22 to 23 um from the n+ ring of its well. | An n+ tap row runs between each pair of pass rows. |
+| M2.b | The second ground switch instance had its source and drain strips swapped, so its source straps onto the top ring stopped 0.05 um short of its drain straps. | Both instances put the source on the even strips. |
+| M3.f (rules.py) | The Metal3 crossings that carry LA under the VSS bar stood 0.5 um from the wide VSS bus. | They now start 1.0 um away. |
+
+## Rail bench too slow on the extracted block
+
+The block extracts as 1319 devices (1200 of them the single fingers of the pass devices and ground switches). The first bench ran 120 us and at tt had used over 4 minutes of CPU when it was stopped, against a minute a run. With KLU a run costs about 2 s of CPU per microsecond. The rail recharges to the crest every half-cycle, so a scratch run of 32 us at tt, extracted, read cycle minima of 2.6595, 2.6632, 2.6635 and 2.6635 V. The bench now runs 20 us from a rail started at 2.7 V and reads the minimum from 8 us on, in about 44 s of CPU a corner.
