@@ -9,6 +9,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 AT ?=
 JOBS ?= 2
+BLOCKS := clamp_core rect ldo por bias ctl limiter
 MAIN_OUT := build/main
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -50,26 +51,30 @@ tables: venv
 test: venv
 	$(VENV_PY) -m pytest -v tests
 
-# The drawn core's sign-off (about 3 minutes) runs beside the macro's, in the cores that the
-# macro's last long runs leave idle; its output follows the macro's. Either failing fails.
+# The drawn blocks' and the assembled macro's sign-offs (about 12 minutes of CPU) run one after
+# the other beside the macro's, in the cores that its last long runs leave idle; their output
+# follows the macro's. Any one failing fails.
+DRAWN_CONFIGS := $(BLOCKS) cerap_macro
+
 signoff: rules extracted model
-	@echo "make: signoff run signoff/clamp_core.toml, beside the macro's"
-	@signoff run signoff/clamp_core.toml > build/clamp_core.signoff.log 2>&1 & core=$$!; \
+	@echo "make: signoff run on $(DRAWN_CONFIGS:%=signoff/%.toml), beside the macro's"
+	@( status=0; for config in $(DRAWN_CONFIGS); do \
+	    signoff run signoff/$$config.toml -j 1 > build/$$config.signoff.log 2>&1 || status=1; \
+	  done; exit $$status ) & drawn=$$!; \
 	echo "make: signoff run signoff/cerap.toml"; \
 	signoff run signoff/cerap.toml; macro=$$?; \
-	wait $$core; drawn=$$?; \
-	echo "make: signoff run signoff/clamp_core.toml (exit $$drawn)"; \
-	cat build/clamp_core.signoff.log; \
-	test $$macro -eq 0 -a $$drawn -eq 0
+	wait $$drawn; blocks=$$?; \
+	for config in $(DRAWN_CONFIGS); do \
+	  echo "make: signoff run signoff/$$config.toml"; cat build/$$config.signoff.log; \
+	done; \
+	test $$macro -eq 0 -a $$blocks -eq 0
 
 # The release bars (nothing may be open), one configuration after the other, each verdict printed
 release: rules extracted model
-	@echo "make: signoff run signoff/clamp_core.toml --release"
-	@signoff run signoff/clamp_core.toml --release --out build/release/clamp_core; core=$$?; \
-	echo "make: signoff run signoff/cerap.toml --release"; \
-	signoff run signoff/cerap.toml --release --out build/release/cerap; macro=$$?; \
-	echo "make: release exits: clamp_core $$core, cerap $$macro"; \
-	test $$macro -eq 0 -a $$core -eq 0
+	@status=0; for config in $(DRAWN_CONFIGS) cerap; do \
+	  echo "make: signoff run signoff/$$config.toml --release"; \
+	  signoff run signoff/$$config.toml --release --out build/release/$$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "make: signoff/pending, every item not met yet"
@@ -96,19 +101,35 @@ datasheet: venv
 crossings: venv
 	$(VENV_PY) design/crossings.py -j 4
 
-gds: venv
-	@echo "make: drawing the clamp core"
-	$(VENV_PY) layout/clamp_core.py --out build/gds/clamp_core.gds
+# Draw every block, each from its own script, then the macro and its abstract
+gds: venv $(BLOCKS:%=build/gds/%.gds) build/gds/cerap.gds
 
+build/gds/%.gds: layout/%.py layout/clamp_core.py cells/%.spice | venv
+	@echo "make: drawing $*"
+	$(VENV_PY) layout/$*.py --out $@
+
+build/gds/cerap.gds: layout/cerap.py $(BLOCKS:%=build/gds/%.gds) | venv
+	@echo "make: assembling the macro and its LEF abstract"
+	$(VENV_PY) layout/cerap.py --out $@ --lef build/lef/cerap.lef
+
+# The project's own LU.b and wide-metal measures on every block and the macro
 rules: gds
-	$(VENV_PY) layout/rules.py build/gds/clamp_core.gds
+	@for cell in $(BLOCKS) cerap; do $(VENV_PY) layout/rules.py build/gds/$$cell.gds || exit 1; done
 
-# Reduce the extracted core for the whole-macro benches
-# Magic's netlist has one device a shunt finger, which makes every full-field run too slow.
-extracted: gds
-	@echo "make: extracting the clamp core and merging its shunt fingers for the macro benches"
-	signoff extract signoff/clamp_core.toml
-	$(VENV_PY) layout/macro_netlist.py build/extracted/clamp_core.spice build/gds/clamp_core.macro.spice
+# The macro's netlist for LVS: cells/cerap.spice with its strap loads taken out
+build/lvs/cerap.spice: layout/lvs_netlist.py $(wildcard cells/*.spice) | venv
+	$(VENV_PY) layout/lvs_netlist.py $@
+
+# Reduce the extracted blocks and the macro for the whole-macro benches
+# Magic's netlists have one device a finger, which makes every full-field run too slow.
+extracted: gds build/lvs/cerap.spice
+	@echo "make: extracting every block and the macro, and merging their fingers for the benches"
+	@for cell in $(BLOCKS); do \
+	  signoff extract signoff/$$cell.toml > build/extract.$$cell.log 2>&1 || { cat build/extract.$$cell.log; exit 1; }; \
+	  $(VENV_PY) layout/macro_netlist.py build/extracted/$$cell.spice build/gds/$$cell.macro.spice || exit 1; \
+	done
+	@signoff extract signoff/cerap_macro.toml -D merged= > build/extract.cerap.log 2>&1 || { cat build/extract.cerap.log; exit 1; }
+	$(VENV_PY) layout/macro_netlist.py build/extracted/cerap.spice build/gds/cerap.macro.spice --schematic build/lvs/cerap.spice
 
 # Compile the Verilog-A macro for ngspice
 model: build/model/cerap.osdi

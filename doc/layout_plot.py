@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Clamp core layout plot"""
+"""Layout plots of the clamp core and the macro"""
 
 import argparse
 import sys
@@ -28,12 +28,57 @@ LAYERS = [
     ((36, 0), "MIM", "#bcbd22", 0.5),
 ]
 
+# Layers of the macro's straps over its blocks
+MACRO_LAYERS = [
+    ((30, 0), "Metal3", "#8c564b", 0.6),
+    ((50, 0), "Metal4", "#7f7f7f", 0.5),
+    ((67, 0), "Metal5", "#17becf", 0.6),
+    ((126, 0), "TopMetal1", "#ff7f0e", 0.45),
+    ((134, 0), "TopMetal2", "#2ca02c", 0.35),
+]
+
+
+def plot_macro(gds, out):
+    """Floorplan: each block's outline and name, the straps drawn in the top cell, the pins."""
+    library = gdstk.read_gds(gds)
+    top = library.top_level()[0]
+    figure, axes = plt.subplots(figsize=(8.0, 8.5))
+    for reference in top.references:
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        axes.add_patch(plt.Rectangle((x0, y0), x1 - x0, y1 - y0, facecolor="#dddddd", edgecolor="black", lw=0.8))
+        axes.text((x0 + x1) / 2, (y0 + y1) / 2, reference.cell.name, ha="center", va="center", fontsize=10)
+    handles = []
+    for key, name, colour, alpha in MACRO_LAYERS:
+        shapes = [polygon.points for polygon in top.polygons if (polygon.layer, polygon.datatype) == key]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+            handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
+    for label in top.labels:
+        x, y = label.origin
+        axes.annotate(label.text, (x, y), fontsize=6, ha="center", va="center",
+                      bbox={"boxstyle": "round,pad=0.2", "facecolor": "white", "alpha": 0.8})
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0 - 10, x1 + 10)
+    axes.set_ylim(y0 - 10, y1 + 10)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"cerap, {x1 - x0:.0f} um x {y1 - y0:.0f} um")
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    print(f"layout_plot: wrote {out}", flush=True)
+
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the clamp core layout")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "clamp_core.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "clamp_core_layout.png"))
+    parser.add_argument("--macro", action="store_true", help="plot the macro's floorplan")
     args = parser.parse_args()
+    if args.macro:
+        plot_macro(args.gds, args.out)
+        return 0
 
     # Read and flatten
     library = gdstk.read_gds(args.gds)

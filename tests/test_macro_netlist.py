@@ -67,7 +67,7 @@ def test_wrong_finger_count_fails(tmp_path):
     write_extracted(tmp_path / "magic.spice", fingers=1199)
     done = run(tmp_path / "magic.spice", tmp_path / "macro.spice")
     assert done.returncode == 1
-    assert "found 1199 shunt fingers, expected 1200" in done.stdout
+    assert "found 1199 fingers of xshunt0" in done.stdout and "expected 1200" in done.stdout
     assert not (tmp_path / "macro.spice").exists()
 
 
@@ -75,7 +75,7 @@ def test_fingers_on_another_gate_are_not_merged(tmp_path):
     write_extracted(tmp_path / "magic.spice", gate="string2")
     done = run(tmp_path / "magic.spice", tmp_path / "macro.spice")
     assert done.returncode == 1
-    assert "found 0 shunt fingers, expected 1200" in done.stdout
+    assert "found 0 fingers of xshunt0" in done.stdout
 
 
 def test_unreadable_schematic_fails(tmp_path):
@@ -92,3 +92,28 @@ def test_missing_netlist_fails(tmp_path):
     done = run(tmp_path / "absent.spice", tmp_path / "macro.spice")
     assert done.returncode != 0
     assert not (tmp_path / "macro.spice").exists()
+
+
+def test_parameter_sizes_and_two_groups(tmp_path):
+    # A pass device sized by .param and a pair of sinks on two nets, each merged on its own
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(
+        "* pair\n.subckt pair A B G VDD VSS\n.param width=40u\n"
+        "xpass A G VDD VDD sg13_hv_pmos w={width} l=0.5u ng={width/10u} ; four fingers\n"
+        "xsink_a A G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2\n"
+        "xsink_b B G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2\n"
+        "xsmall B G VSS VSS sg13_hv_nmos w=1u l=0.6u\n.ends pair\n")
+    lines = ["* pair, extracted by Magic\n", ".subckt pair A B G VDD VSS\n"]
+    for index in range(4):
+        lines.append(f"X{index} A G VDD VDD sg13_hv_pmos ad=2p pd=10.4u as=2p ps=10.4u w=10u l=0.5u\n")
+    for index, net in enumerate("AABB"):
+        lines.append(f"X{4 + index} VSS G {net} VSS sg13_hv_nmos ad=1p pd=10.4u as=1p ps=10.4u w=10u l=0.6u\n")
+    lines += ["X9 B G VSS VSS sg13_hv_nmos ad=0.3p pd=2.6u as=0.3p ps=2.6u w=1u l=0.6u\n", ".ends pair\n"]
+    (tmp_path / "magic.spice").write_text("".join(lines))
+    done = run(tmp_path / "magic.spice", tmp_path / "macro.spice", "--schematic", schematic)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = (tmp_path / "macro.spice").read_text()
+    assert "Xpass A G VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ad=8p" in text
+    assert "Xsink_a A G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 ad=2p" in text
+    assert "Xsink_b B G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2" in text
+    assert "X9 B G VSS VSS" in text and "X4 " not in text

@@ -31,7 +31,7 @@ The pins are those of the subcircuit `cerap` in cells/cerap.spice, in this order
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| LA, LB | analog in | coil | Rectifier inputs from the parallel-tuned coil, differential. Each is held at VSS when there is no field |
+| LA, LB | analog inout | coil | Rectifier inputs from the parallel-tuned coil, differential. Each is held at VSS when there is no field |
 | VRECT | supply out | rail | Rectified rail. Connect 10 nF from VRECT to VSS outside the macro |
 | VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA. You must place 100 pF from VCORE to VSS on chip |
 | VREF | analog in | 1.2 V | Reference from your tag's bandgap. It may be 0 V or undriven in test mode |
