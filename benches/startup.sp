@@ -4,6 +4,9 @@
 .include $ROOT/benches/common/weak_field.sp
 .include $ROOT/benches/common/load.sp
 
+* Solve with KLU for speed.
+.options klu
+
 * weak field from zero, rail on the external capacitor
 xfield LA LB weak_field vpk=2.8
 crail VRECT 0 10n

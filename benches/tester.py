@@ -71,7 +71,8 @@ class Tester:
         self.log = open(Path(workdir) / "tester.log", "w")
         # Shunt every node with 1 Tohm, because the blocks turned off in test mode leave
         # nodes that Newton cannot settle at ss; it moves a 1 uA reading by under 0.01 mV.
-        self.command("set num_threads=1\noption rshunt=1e12")
+        # Solve with KLU, which takes about a quarter less time on the extracted macro's sweeps.
+        self.command("set num_threads=1\noption rshunt=1e12\noption klu")
 
     def command(self, text):
         # Send commands, then wait for an echo marker so each answer is complete.

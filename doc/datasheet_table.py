@@ -148,8 +148,8 @@ def netlist_of(bench):
         return "extracted (core alone)"
     if bench in results_table.WITH_CORE:
         return "extracted"
-    if bench in results_table.SCHEMATIC_ONLY:
-        return "schematic"
+    if bench in results_table.REGULATOR_ALONE:
+        return "extracted (regulator alone)"
     raise TableError(f"bench '{bench}' is in no netlist list of doc/results_table.py")
 
 

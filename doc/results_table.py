@@ -7,12 +7,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Benches that instantiate the whole macro, so they simulate the extracted core, and the one that
-# simulates the core alone
+# Benches that instantiate the whole macro, so they simulate every block extracted, and those that
+# simulate the clamp core or the regulator alone
 WITH_CORE = {"clamp", "field_sag", "iq", "limiter_step", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
 CORE_ALONE = {"clamp_loop", "relations"}
-# Benches of blocks without the clamp core, which run on schematics alone
-SCHEMATIC_ONLY = {"ldo"}
+REGULATOR_ALONE = {"ldo"}
 ROOT = Path(__file__).resolve().parent.parent
 # The netlist words that open a row's text, which the Netlist column replaces
 PREFIX = re.compile(r"^(Extracted clamp core alone|Extracted clamp core, other blocks schematic|Schematic|Extracted"
@@ -51,9 +50,9 @@ def netlist_of(bench, row):
     if bench in CORE_ALONE:
         return "extracted clamp core alone"
     if bench in WITH_CORE:
-        return "extracted clamp core, other blocks schematic"
-    if bench in SCHEMATIC_ONLY:
-        return "schematic"
+        return "every block extracted"
+    if bench in REGULATOR_ALONE:
+        return "extracted regulator alone"
     raise TableError(f"bench '{bench}' of row '{row}' is in no netlist list")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-SIZE = re.compile(r"\b(ad|as|pd|ps|w|l)=([0-9.eE+-]+)([pu]?)")
+SIZE = re.compile(r"\b(ad|as|pd|ps|w|l)=([0-9.eE+-]+)(meg|[fpnumk])?(?![A-Za-z])")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 NUMBER = re.compile(r"(?<![A-Za-z_])([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?(?![A-Za-z_0-9])", re.I)
 
@@ -36,7 +36,7 @@ class Fingered:
 
 
 def device_sizes(line):
-    return {key: float(value) * SCALE[unit] for key, value, unit in SIZE.findall(line)}
+    return {key: float(value) * SCALE[unit.lower()] for key, value, unit in SIZE.findall(line)}
 
 
 def evaluate(text, params):
@@ -152,6 +152,80 @@ def merge(lines, devices):
     return kept, summary
 
 
+# The rppd model adds rzspec/w (70 ohm at 0.5 um) at each end of a piece. A chain of pieces joined
+# into one resistor keeps its value by growing by the length that carries both ends of a junction:
+# 0.2757 um at 0.5 um wide, where a piece measured 507.8 ohm/um and 140 ohm more a junction in the
+# kit's model at tt and 27 C (0.988 of 260 ohm/sq over the drawn width plus 6 nm).
+RZSPEC_OHM_M = 35e-6
+SHEET_SCALE_OHM = 0.98822 * 260.0
+
+
+def junction_um(w_um):
+    return 2 * RZSPEC_OHM_M / (w_um * 1e-6) * (w_um + 0.006) / SHEET_SCALE_OHM
+
+
+def join_series(lines, ports):
+    """Join chains of rppd pieces whose inner nodes hold nothing but wiring capacitance."""
+    pieces, users = {}, {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not line.startswith("X") or len(fields) < 5:
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        model = nodes.pop()
+        if model == "rppd" and len(nodes) == 3:
+            sizes = device_sizes(line)
+            if "w" in sizes and "l" in sizes and "b=" not in line.replace("b=0", ""):
+                pieces[index] = {"ends": nodes[:2], "body": nodes[2], "l": sizes["l"] * 1e6, "w": sizes["w"] * 1e6}
+                for node in nodes[:2]:
+                    users.setdefault(node, []).append(index)
+                users.setdefault(nodes[2], []).append(-1)
+                continue
+        for node in nodes:
+            users.setdefault(node, []).append(-1)
+
+    # Join across each inner node of exactly two pieces on one body net
+    removed, moved = set(), {}
+    for node, indices in users.items():
+        if node in ports or len(indices) != 2 or -1 in indices or indices[0] == indices[1]:
+            continue
+        first, second = pieces[indices[0]], pieces[indices[1]]
+        if first["body"] != second["body"] or abs(first["w"] - second["w"]) > 1e-6:
+            continue
+        outer = [end for end in first["ends"] if end != node] + [end for end in second["ends"] if end != node]
+        if len(outer) != 2:
+            continue
+        first["ends"], first["l"] = outer, first["l"] + second["l"] + junction_um(first["w"])
+        removed.add(indices[1])
+        for end in second["ends"]:
+            if end != node:
+                users[end] = [indices[0] if index == indices[1] else index for index in users[end]]
+        moved[node] = outer[0]
+
+    # Rewrite the pieces and move each inner node's capacitors to one end of its chain
+    def final(node):
+        while node in moved:
+            node = moved[node]
+        return node
+
+    out = []
+    for index, line in enumerate(lines):
+        if index in removed:
+            continue
+        if index in pieces:
+            piece = pieces[index]
+            out.append(f"{line.split()[0]} {piece['ends'][0]} {piece['ends'][1]} {piece['body']} rppd "
+                       f"l={piece['l']:.6g}u w={piece['w']:g}u\n")
+        elif line.startswith("C"):
+            fields = line.split()
+            first, second = final(fields[1]), final(fields[2])
+            if first != second:
+                out.append(" ".join([fields[0], first, second, *fields[3:]]) + "\n")
+        else:
+            out.append(line)
+    return out, len(removed)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reduce an extracted block for the whole-macro benches")
     parser.add_argument("extracted", help="Magic's flat netlist from signoff extract")
@@ -183,10 +257,13 @@ def main():
     try:
         devices = read_fingered(schematic, block)
         kept, summary = merge(lines, devices)
+        ports = next(line.split()[2:] for line in kept if line.lower().startswith(".subckt"))
+        kept, joined = join_series(kept, set(ports))
     except SchematicError as error:
         print(f"macro_netlist: {block}: {error}", flush=True)
         return 2 if "subcircuit" in str(error) or "cannot" in str(error) else 1
 
+    summary.append(f"{joined} rppd junctions joined")
     kept.insert(0, f"* {block}: {', '.join(summary) or 'no fingers'} merged, {len(floating)} rppd body nets "
                    f"dropped, by layout/macro_netlist.py\n")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

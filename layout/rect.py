@@ -35,7 +35,6 @@ SIDE_A = {
     "xkeep_a": (("cmp_a", "on_a", "keep_a", "VSS"), "sg13_hv_nmos"),
     "xsink_a3": (("keep_a", "bias", "VSS", "VSS"), "sg13_hv_nmos"),
     "xhold_a": (("cmp_a", "RUN", "VRECT", "VRECT"), "sg13_hv_pmos"),
-    "xcmp_cap_a": (("cmp_a", "VSS"), "cap_cmim"),
     "xinv_an": (("drv_a", "cmp_a", "VSS", "VSS"), "sg13_hv_nmos"),
     "xinv_ap": (("drv_a", "cmp_a", "VRECT", "VRECT"), "sg13_hv_pmos"),
     "xbuf_an": (("gate_a", "drv_a", "VSS", "VSS"), "sg13_hv_nmos"),
@@ -52,17 +51,37 @@ CENTRE = {
     "xbias_off": (("bias", "RUNB", "VSS", "VSS"), "sg13_hv_nmos"),
 }
 
-# Rows of small devices, left to right from the outer edge of side A
-VRECT_WELL = ["xbuf_ap", "xinv_ap", "xon_ap", "xhold_a", "xref_a"]
+# Row of small devices, left to right from the outer edge of side A: the buffer nMOS, the pMOS
+# in their VRECT well, the comparator's nMOS with the sinks, and the coil-side pair in its ring
+OUTER_NMOS = ["xbuf_an", "xon_an"]
+VRECT_WELL = ["xbuf_ap", "xon_ap", "xinv_ap", "xhold_a", "xref_a"]
+SINKS = ["xsink_a2", "xsink_a1", "xsink_a3"]
+INNER_NMOS = ["xinv_an", "xkeep_a"] + SINKS
 COIL_NMOS = ["xfloor_a"]
-SINKS = ["xsink_a1", "xsink_a2", "xsink_a3"]
-LOGIC_NMOS = ["xkeep_a", "xon_an", "xinv_an", "xbuf_an"]
 
-# Channel tracks on Metal3, one a net, above (upper) and below (lower) the row of small devices
-UPPER = ["VRECT", "VSS", "LA", "sense_a", "cmp_a", "keep_a", "drv_a", "gate_a", "on_a", "bias_top", "bias_up"]
-LOWER = ["bias", "RUN", "RUNB", "sense_a", "cmp_a", "drv_a", "gate_a", "on_a"]
-LINKED = ["sense_a", "cmp_a", "drv_a", "gate_a", "on_a"]
+# Channel tracks on Metal3, one a net, above (upper) and below (lower) the row of small devices.
+# The comparator nets take the tracks nearest the row, because most of their capacitance is in
+# the Metal2 risers and drops, and the rails, LA and the centre's tracks lie farther out. The
+# slots of the nets moved into the row stay empty, so the channel keeps its height.
+UPPER = ["cmp_a", "keep_a", "sense_a", "drv_a", "on_a", "gate_a", "bias_top", "bias_up", "LA", "VSS", "VRECT"]
+LOWER = ["RUNB", "bias", "RUN", "gate_a", "on_a", "drv_a", "sense_a", "cmp_a"]
 SHARED = {"VRECT", "VSS", "bias", "RUN"}
+
+# Nets whose upper tracks run inside the row, in the band that the 10 um buffer pMOS leaves above
+# the short devices. Their risers end there instead of climbing to the upper channel. The
+# comparator output stays in the channel, because the node needs its wiring capacitance.
+IN_ROW = ["sense_a", "drv_a", "on_a", "keep_a"]
+
+# Links between the channels on Metal2, in the gaps either side of the pMOS well
+OUTER_LINKS = ["gate_a", "drv_a"]
+INNER_LINKS = ["cmp_a", "sense_a", "on_a"]
+
+# Half-width of a signal track
+SIGNAL_TRACK = 0.15
+
+# Height kept between the upper channel and the resistor row. It holds the resistor, the top
+# ports and the outline where the macro's assembly expects them.
+TOP_ROOM = 7.1
 
 # Bias resistor drawn as this many equal straight pieces in series
 RESISTOR_PIECES = 80
@@ -472,10 +491,14 @@ def draw_side(drawing, parts):
     y_lower = py1 + 1.5
     lower = {net: y_lower + index * 1.0 for index, net in enumerate(LOWER)}
     y_row = y_lower + len(LOWER) + 2.0
-    tallest = max(parts[name].w for name in VRECT_WELL + COIL_NMOS + SINKS + LOGIC_NMOS + ["xin_a"])
+    tallest = max(parts[name].w for name in OUTER_NMOS + VRECT_WELL + INNER_NMOS + COIL_NMOS + ["xin_a"])
     corner_top = y_row + tallest + 2.2 + 0.62 + 1.5 + 1.0
     y_upper = corner_top + 1.5
     upper = {net: y_upper + index * 1.0 for index, net in enumerate(UPPER)}
+
+    # Move the sense, driver and hysteresis nets into the band over the short devices
+    for index, net in enumerate(IN_ROW):
+        upper[net] = y_row + 3.0 + index * 1.0
     terminals = []  # (net, channel, x, y from)
 
     def place(names, x, p_type):
@@ -493,12 +516,31 @@ def draw_side(drawing, parts):
         terminals.append((source, "upper", device["right"], top))
         terminals.append((gate, "lower", device["gate"], device["pad"]))
 
-    pmos, x = place(VRECT_WELL, 9.82, True)
+    def link(net, x):
+        drawing.rect(METAL2, x - 0.2, lower[net] - 0.25, x + 0.2, upper[net] + 0.25)
+        for y in (lower[net], upper[net]):
+            drawing.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        spans.setdefault((net, "lower"), []).append(x)
+        spans.setdefault((net, "upper"), []).append(x)
+
+    # Buffer nMOS at the outer end, next to the pass gate spine
+    outer, x = place(OUTER_NMOS, 9.82, False)
+    for index, net in enumerate(OUTER_LINKS):
+        link(net, x + 1.0 + index * 1.0)
+
+    # Driver and comparator pMOS in their VRECT well
+    well_edge = x + len(OUTER_LINKS) * 1.0 + 1.5
+    pmos, x = place(VRECT_WELL, well_edge + 0.62 + 2.2, True)
     vrect_box, vrect_well = well_group(drawing, pmos, y_row, tallest)
     terminals.append(("VRECT", "ring", vrect_box[0] + 0.5, (vrect_box[3] - 1.0, vrect_box[3])))
+    for index, net in enumerate(INNER_LINKS):
+        link(net, vrect_well[2] + 0.8 + index * 1.0)
+
+    # Inverter, hysteresis switch and the matched sinks in the comparator's corner
+    inner, x = place(INNER_NMOS, vrect_well[2] + 0.8 + len(INNER_LINKS) * 1.0 + 0.6, False)
 
     # Coil-side pair in its own guard ring: input device in a well on LA, floor sink beside
-    coil_x0 = vrect_well[2] + 1.5
+    coil_x0 = x + 2.0
     xin = small(drawing, "xin_a", parts["xin_a"], coil_x0 + 1.0 + 1.5 + 0.62 + 1.0 + 1.2, y_row, True)
     la_box, la_well = well_group(drawing, [xin], y_row, parts["xin_a"].w)
     terminals.append(("LA", "ring", la_box[0] + 0.5, (la_box[3] - 1.0, la_box[3])))
@@ -506,22 +548,9 @@ def draw_side(drawing, parts):
     coil_box = (coil_x0, y_row - 2.6 - 0.62 - 1.5 - 1.0, x + 1.5 + 1.0, la_well[3] + 1.5 + 1.0)
     ring(drawing, *coil_box, 1.0, p_type=True)
     terminals.append(("VSS", "ring", coil_box[0] + 0.5, (coil_box[3] - 1.0, coil_box[3])))
-
-    # Sinks side by side next to the floor sink, then the logic
-    nmos, x = place(SINKS + LOGIC_NMOS, coil_box[2] + 1.5, False)
-    for device in pmos + [xin] + coil_nmos + nmos:
+    for device in outer + pmos + inner + [xin] + coil_nmos:
         connect(device)
-
-    # Links between the channels beyond the logic
-    links = {}
-    for index, net in enumerate(LINKED):
-        links[net] = x + 2.0 + index * 1.0
-        drawing.rect(METAL2, links[net] - 0.2, lower[net] - 0.25, links[net] + 0.2, upper[net] + 0.25)
-        for y in (lower[net], upper[net]):
-            drawing.rect(VIA2, links[net] - 0.095, y - 0.095, links[net] + 0.095, y + 0.095)
-        spans.setdefault((net, "lower"), []).append(links[net])
-        spans.setdefault((net, "upper"), []).append(links[net])
-    corner_end = x + 2.0 + len(LINKED)
+    corner_end = coil_box[2] + 1.0
 
     # Corner ring over the whole row, open at the axis for the mirror image
     corner_box = (0.0, y_row - 7.5, half, corner_top)
@@ -550,31 +579,13 @@ def draw_side(drawing, parts):
     drawing.rect(VIA2, sum(la_riser) / 2 - 0.095, upper["LA"] - 0.095, sum(la_riser) / 2 + 0.095, upper["LA"] + 0.095)
     spans[("LA", "upper")].append(sum(la_riser) / 2)
 
-    # Comparator load capacitor above the upper channel
-    cmp_cap = parts["xcmp_cap_a"]
-    cap_x = pmos[-1]["x"]
-    cap_y = upper[UPPER[-1]] + 2.5
-    mim(drawing, cap_x, cap_y, cmp_cap.w, cmp_cap.l)
-    drawing.rect(METAL5, cap_x - 0.6, upper["VSS"] - 0.5, cap_x + 1.6, cap_y)
-    drawing.rect(METAL4, cap_x - 0.6, upper["VSS"] - 0.5, cap_x + 1.6, upper["VSS"] + 2.0)
-    via_cuts(drawing, VIA3, cap_x - 0.6, upper["VSS"] - 0.25, cap_x + 1.6, upper["VSS"] + 0.25)
-    drawing.cut_array(VIA4, cap_x - 0.6, upper["VSS"] + 1.0, cap_x + 1.6, upper["VSS"] + 2.0, 0.19, 0.31, 0.1)
-    spans[("VSS", "upper")].append(cap_x)
-    top_x = cap_x + cmp_cap.w + 2.4
-    top_island = (top_x, cap_y + 0.6, top_x + 2.4, cap_y + 3.0)
-    drawing.vias(4, *top_island)
-    drawing.rect(TOPMETAL1, cap_x + cmp_cap.w, top_island[1], top_x, top_island[3])
-    drawing.rect(METAL5, top_x, upper["cmp_a"] - 0.5, top_x + 2.4, top_island[3])
-    drawing.rect(METAL4, top_x, upper["cmp_a"] - 0.5, top_x + 2.4, upper["cmp_a"] + 2.0)
-    via_cuts(drawing, VIA3, top_x, upper["cmp_a"] - 0.25, top_x + 2.4, upper["cmp_a"] + 0.25)
-    drawing.cut_array(VIA4, top_x, upper["cmp_a"] + 1.0, top_x + 2.4, upper["cmp_a"] + 2.0, 0.19, 0.31, 0.1)
-    spans[("cmp_a", "upper")] += [top_x, top_x + 2.4]
-
     # Tracks: shared nets run to the axis, the others end at their last drop
     for (net, channel), xs in spans.items():
         y = upper[net] if channel == "upper" else lower[net]
-        x1 = half if net in SHARED else max(xs) + 0.3
-        drawing.rect(METAL3, min(xs) - 0.3, y - 0.25, x1, y + 0.25)
+        if net in SHARED:
+            drawing.rect(METAL3, min(xs) - 0.3, y - 0.25, half, y + 0.25)
+        else:
+            drawing.rect(METAL3, min(xs) - 0.3, y - SIGNAL_TRACK, max(xs) + 0.3, y + SIGNAL_TRACK)
 
     # Centre riser of VSS from the ground spine up to the upper channel, VRECT track onto its spine
     drawing.rect(METAL2, half - 2.0, vss_bar[0], half, upper["VSS"] + 0.25)
@@ -601,7 +612,7 @@ def draw_side(drawing, parts):
     if SIDE_AVERAGE_MA / narrowest > MA_PER_UM:
         raise ValueError("the straps are too narrow for the average current")
 
-    return Frame(half, y_row, upper, lower, upper[UPPER[-1]] + 2.5 + cmp_cap.l + 1.0, vss_bar, bar,
+    return Frame(half, y_row, upper, lower, upper[UPPER[-1]] + TOP_ROOM, vss_bar, bar,
                  spine, la_bar), corner_end
 
 

@@ -117,3 +117,25 @@ def test_parameter_sizes_and_two_groups(tmp_path):
     assert "Xsink_a A G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 ad=2p" in text
     assert "Xsink_b B G VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2" in text
     assert "X9 B G VSS VSS" in text and "X4 " not in text
+
+
+def test_rppd_chains_join_with_their_end_resistance(tmp_path):
+    # Three pieces in series between A and B with capacitance on the inner nodes, one lone piece
+    # on another width, and a piece whose inner node also feeds a gate: only the first chain joins
+    schematic = tmp_path / "chain.spice"
+    schematic.write_text("* chain\n.subckt chain A B C G VSS\n.ends chain\n")
+    lines = ["* chain, extracted by Magic\n", ".subckt chain A B C G VSS\n",
+             "X1 A n1 VSS rppd l=10u w=0.5u\n", "X2 n1 n2 VSS rppd l=10u w=0.5u\n",
+             "X3 n2 B VSS rppd l=0.01m w=0.5u\n", "X4 B C VSS rppd l=5u w=1u\n",
+             "X5 C n3 VSS rppd l=4u w=0.5u\n", "X6 n3 G VSS rppd l=4u w=0.5u\n",
+             "X7 VSS n3 G VSS sg13_hv_nmos ad=0.3p pd=2.6u as=0.3p ps=2.6u w=1u l=0.6u\n",
+             "Cw0 n1 VSS 2e-15\n", "Cw1 n2 G 1e-15\n", "Cw2 n1 n2 1e-16\n", ".ends chain\n"]
+    (tmp_path / "magic.spice").write_text("".join(lines))
+    done = run(tmp_path / "magic.spice", tmp_path / "macro.spice", "--schematic", schematic)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = (tmp_path / "macro.spice").read_text()
+    assert "2 rppd junctions joined" in done.stdout
+    assert "X1 A B VSS rppd l=30.5514u w=0.5u" in text
+    assert "X2 " not in text and "X3 " not in text
+    assert "X4 B C VSS rppd" in text and "X5 C n3" in text and "X6 n3 G" in text
+    assert "Cw0 A VSS 2e-15" in text and "Cw1 A G 1e-15" in text and "Cw2" not in text

@@ -84,9 +84,9 @@ def test_rows_that_read_the_same_follow_the_file_order(capsys):
 
 def test_netlist_follows_the_bench(capsys):
     _, output, _ = run(capsys, TABLE, CONFIG)
-    assert cells_of(output, "every corner: lowest core rail over 0 to 200 uA loads")[5] == "schematic"
+    assert cells_of(output, "every corner: lowest core rail over 0 to 200 uA loads")[5] == "extracted regulator alone"
     assert cells_of(output, "every corner: the rail with 5 mA shunted")[5] == \
-        "extracted clamp core, other blocks schematic"
+        "every block extracted"
     assert cells_of(output, "every corner: smallest phase margin of the clamp's shunt loop")[5] == \
         "extracted clamp core alone"
 

@@ -28,20 +28,20 @@ iload vrect 0 dc 200u
 .control
 set num_threads=1
 
-* Run two and a half cycles with the step capped at 20 ns. The rail recharges to the crest every
+* Run two cycles with the step capped at 20 ns. The rail recharges to the crest every
 * half-cycle, so from the second cycle on each minimum is within 1 mV of the next (2.6632, 2.6635
 * and 2.6635 V over cycles 2 to 4 at tt, extracted), and a run of the extracted block costs about
-* 2 s of CPU a microsecond.
-tran 10n 20u 0 20n
+* 3 s of CPU a microsecond.
+tran 10n 16u 0 20n
 
 * check the run reached its end
 let tend = time[length(time) - 1]
-if tend < 19.9u
+if tend < 15.9u
   echo "transient stopped early"
   quit 1
 end
 
-* minimum over the last one and a half cycles
+* minimum over the second cycle, both half-cycles
 let window = time ge 8u
 let rail_min = vecmin(v(vrect) + 100 * (1 - window))
 let rail_max = vecmax(v(vrect) - 100 * (1 - window))

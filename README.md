@@ -175,26 +175,46 @@ project has no logic testbench, no OpenROAD flow and no logic fault.
 
 ## Layout
 
-Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk (277 by 272 um, doc/clamp_core_layout.png).
-It reads every device size from cells/clamp_core.spice and stops with an error when the schematic's
-ports, sizes or trim wiring differ from what it draws. Each string pMOS sits in its own n-well with an
-n+ ring to its source, and the three are placed in one p+ guard ring. R3 is 134 equal rppd pieces of a
-quarter unit (0.5 by 201.925 um, about 105 kohm), all in one orientation, with two dummies at each end.
-Each part of R3 is split into two equal halves mirrored about the middle of the row, with the fixed
-part in the middle and the 16-unit segment at the ends. Every part then has its centroid at the middle,
-so a linear gradient along the row leaves the 2.5, 16, 8, 4, 2 and 1 unit ratios as drawn. The nodes
-and the links between halves run on Metal3 tracks under the row, down to the trim switches. The shunt
-is ten rows of 120 fingers, each row with a substrate tie row under it, and its rail and ground run on
-split Metal4 spines. The 2 pF cap_cmim lies above the shunt. The GATE pin is on the Metal2 gate spine
-between R3 and the shunt.
+Every block is drawn by its own short gdstk script in layout/, and layout/cerap.py assembles them into
+the macro (doc/cerap_layout.png). Each block script reads its device sizes from its schematic in cells/
+and stops with an error when the schematic's ports, sizes or wiring differ from what it draws. Every
+block has substrate ties and guard rings that meet LU.b, labels every port on Metal4 at its outline,
+and keeps Metal5 and TopMetal1 for its MIM capacitors only, so the macro's straps can run above it.
 
-signoff/clamp_core.toml signs the core off alone: the kit's DRC, an LVS match, and the `core` bench, which
-trims Magic's extracted netlist at 27 C and reads the rail at 5 mA. layout/rules.py measures LU.b and
-the wide-metal spacing rules on the same GDS (`make rules`). Magic extracts the shunt as 1200 single
-fingers, which would make a full-field run take over 25 minutes, so the whole-macro benches simulate
-build/gds/clamp_core.macro.spice instead. layout/macro_netlist.py writes it from Magic's netlist with
-the fingers merged into the schematic's ten instances and the rppd body nets dropped, keeping 4098 of the
-7182 fF. On the core bench the merged netlist reads the 5 mA rail 3 to 5 mV below Magic's own.
+| Block | Script | Size (um) | Matching and layout |
+|---|---|---|---|
+| clamp_core | layout/clamp_core.py | 277.2 x 271.8 | R3 as 134 equal quarter-unit rppd pieces in one row, each part split in halves mirrored about the row's middle; string pMOS each in its own n-well; shunt as ten rows of 120 fingers |
+| rect | layout/rect.py | 325.0 x 211.4 | Side B a mirror copy of side A; pass devices and ground switches as the schematic's ten instances of 120 fingers; every coil-side device in its own guard ring; each comparator's input pair side by side, its sinks matched beside them; rail and ground as full-width Metal4 bars |
+| limiter | layout/limiter.py | 262.0 x 93.4 | Sinks of 120 fingers, each in its own ring on the coil side; sense drawn with the shunt's finger and orientation; mirror as a row of five with the input in the middle and dummies |
+| ldo | layout/ldo.py | 367.4 x 234.3 | Input pair ABBAABBA with dummies; mirror and cascodes ABBA; the 41 pF compensation as six MIMs beside ref_drain |
+| por | layout/por.py | 325.1 x 272.0 | Divider as 100 equal rppd pieces in one orientation with dummies; comparator pair and load pair ABBA |
+| bias | layout/bias.py | 48.8 x 95.6 | Reference resistor as 40 equal pieces with dummies; the three mirror devices side by side |
+| ctl | layout/ctl.py | 38.7 x 23.4 | One nMOS row and one pMOS row in one substrate ring |
+
+layout/cerap.py places the blocks, draws the straps between them by hand, puts every pin on TopMetal2
+at the macro's edge, and writes the LEF abstract (build/lef/cerap.lef). VRECT and VSS run as TopMetal2
+spines of strips at most 28 um wide from their pins over the rectifier's bars, past the limiter, to the
+clamp's Metal4 spines. The coil inputs enter at the bottom edge under the rectifier, far from the
+reference and the reset at the left edge above. The signals between the small blocks run in a channel
+of Metal3 tracks with Metal4 stubs. The script prints each strap's resistance from its squares and
+cuts, and layout/strap_loads.py gives each strap's capacitance from the assembled macro's extraction
+less the blocks' own. cells/cerap.spice carries both as the straps' loads.
+
+Each block and the macro have their own configuration of kind analog (signoff/rect.toml and the
+others, signoff/cerap_macro.toml), which include the locked signoff/blocks.limits.toml and add one
+row of the project's on the block alone. The macro's adds the LEF check and its quiescent current at tt
+on the extracted macro. layout/rules.py measures LU.b and the wide-metal spacing rules on every block
+and the macro (`make rules`). Magic extracts the big devices finger by finger and every rppd resistor
+piece by piece, which would make the full-field runs several times slower, so the whole-macro benches
+simulate build/gds/BLOCK.macro.spice. layout/macro_netlist.py writes it from Magic's netlist with the
+fingers merged into the schematic's instances, each chain of rppd pieces joined into one resistor of the
+same value, and the rppd body nets dropped. The bias block keeps Magic's own netlist, because its
+body nets hold most of its capacitance. layout/lvs_netlist.py writes the macro's netlist for LVS from
+cells/cerap.spice with the strap loads taken out.
+
+xschem/cerap.sym is the macro's symbol and rtl/cerap.sv a SystemVerilog stub with the same ports and
+directions for the tag's RTL. tests/test_views.py checks both against cells/cerap.spice and the pin
+table of doc/datasheet.md.
 
 ## Relations and model
 
@@ -323,11 +343,7 @@ in signoff/pending, so signoff/cerap.toml cannot pass them, and the macro is not
 
 ## Open rows
 
-These items are still open and listed in signoff/pending:
-
-- Only the clamp core is drawn. The rectifier, limiter, regulator, reset, bias and control blocks, the
-  assembled macro with its LEF abstract, and the macro's symbol and digital stub are not built yet,
-  and the whole-macro benches simulate those blocks' schematics with estimated wire loads.
+signoff/pending is empty: every block, the assembled macro, its views and its layout fault are built.
 
 ## Known costs
 
@@ -365,13 +381,13 @@ These items are still open and listed in signoff/pending:
 | Command | What it does |
 |---|---|
 | `make` | Builds what it needs and runs bench `top` at tt and 27 C, ending in the verdict of `signoff sim` (build/main) |
-| `make check` | What CI runs: the project's tests (`pytest`), the GDS and its rule check, the extraction, the model's compile, `signoff run` on signoff/cerap.toml and signoff/clamp_core.toml, and the pending list |
+| `make check` | What CI runs: the project's tests (`pytest`), the GDS of every block and the macro with their rule check, the extractions, the model's compile, `signoff run` on signoff/cerap.toml and, beside it, on every block's configuration and signoff/cerap_macro.toml, and the pending list |
 | `make sim BENCH=clamp CORNER=ss_cold` | One bench at one corner and its own temperature, more with `SAMPLES` and `AT` (build/signoff/cerap.sim.clamp) |
-| `make release` | The release bars, `signoff run --release`, on signoff/clamp_core.toml and then signoff/cerap.toml (nothing may be open), into build/release |
+| `make release` | The release bars, `signoff run --release`, on every configuration (nothing may be open), into build/release |
 | `make tables` | gm/ID tables of the sg13_hv devices into build/gmid |
-| `make gds` | Draws the clamp core into build/gds/clamp_core.gds |
-| `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS |
-| `make extracted` | Extracts the core with `signoff extract` and writes the whole-macro netlist |
+| `make gds` | Draws every block into build/gds/BLOCK.gds, then the macro into build/gds/cerap.gds and its LEF into build/lef/cerap.lef |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on every GDS |
+| `make extracted` | Extracts every block and the macro with `signoff extract` and writes their whole-macro netlists |
 | `make crossings` | Runs each block's shortest bench at the crossings and writes doc/crossings.rst (not in CI, about 20 minutes on 8 cores) |
 | `make plots` | Redraws the PNGs in doc/ |
 | `make model` | Compiles model/cerap.va with OpenVAF into build/model/cerap.osdi |
@@ -390,7 +406,7 @@ and model benches stop at their first import and their rows give no value.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| LA, LB | analog in | coil | Rectifier inputs, differential, up to 12 V peak open circuit |
+| LA, LB | analog inout | coil | Rectifier inputs, differential, up to 12 V peak open circuit |
 | VRECT | supply out | rail | Rectified rail, 10 nF external capacitor to VSS |
 | VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA, 100 pF on chip placed by the tag |
 | VREF | analog in | 1.2 V | Reference from the tag's bandgap, 0 V or undriven in test mode |
@@ -423,12 +439,13 @@ tester.
 
 | Folder | Contents |
 |---|---|
-| cells/ | One hand-written SPICE subcircuit a block, and the top level cerap.spice with estimated wire loads |
+| cells/ | One hand-written SPICE subcircuit a block, and the top level cerap.spice with the straps' loads from the drawn macro |
 | benches/ | ngspice decks, the command benches (clamp, core, iq, top, clamp_loop, relations, model, and the tester they share) and the bench fixtures in benches/common |
 | design/ | gm/ID table generator, sizing scripts, and the crossing runs with their configuration |
 | model/ | The clamp relations (relations.py), the Verilog-A model (cerap.va) and its power-up record |
-| layout/ | The clamp core's layout script, the own rule check and the whole-macro netlist writer |
+| layout/ | A layout script a block, the macro's assembly (cerap.py), the own rule check, and the writers of the whole-macro, LVS and strap-load netlists |
+| xschem/, rtl/ | The macro's xschem symbol and its SystemVerilog stub |
 | trim/ | The production trim program |
 | tests/ | Known-answer tests of the trim program, the results tables, the rule check, the netlist writer, the relations, the model and the plot readers; the planted faults in tests/faults |
-| signoff/ | The two sign-off configurations, their locked limits and the pending list |
+| signoff/ | The macro's sign-off (cerap.toml), a configuration a drawn block and one for the assembled macro, their locked limits and the pending list |
 | doc/ | The datasheet, the model and relations guides, design review, design failures, crossings, the CI time record and the plots |

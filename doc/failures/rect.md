@@ -87,3 +87,27 @@ The first run of `signoff run signoff/rect.toml --only drc` reported four rules,
 ## Rail bench too slow on the extracted block
 
 The block extracts as 1319 devices (1200 of them the single fingers of the pass devices and ground switches). The first bench ran 120 us and at tt had used over 4 minutes of CPU when it was stopped, against a minute a run. With KLU a run costs about 2 s of CPU per microsecond. The rail recharges to the crest every half-cycle, so a scratch run of 32 us at tt, extracted, read cycle minima of 2.6595, 2.6632, 2.6635 and 2.6635 V. The bench now runs 20 us from a rail started at 2.7 V and reads the minimum from 8 us on, in about 44 s of CPU a corner.
+
+## Comparator nodes slowed by their wiring
+
+With every block extracted, the whole-macro full-field bench at tt read a core rail error of 3.1 to 3.6 % against the limit of 3 %. The extracted comparators turned their pass devices on later than the schematic ones, LA and LB overshot further, and the current edges into the 10 nF rail reached 7 V/us instead of 4.5 V/us. The cause was the wiring on the comparator and driver nodes. The small devices sat in one row with the sinks beside the floor sink on the far side of the coil ring, and every net ran in both channels to a set of links beyond the last device. Each comparator net therefore spanned about 60 um twice, on 0.5 um tracks at a 1 um pitch beside each other, and the risers climbed over the 10 um buffer pMOS to channels placed for the rails first.
+
+The row now runs from the outer edge as follows: the buffer nMOS, the pMOS in their VRECT well, the inverter and hysteresis nMOS with the three matched sinks (all L = 4 um, one orientation), and the input pair in its ring. The links sit in the gaps on either side of the pMOS well, next to the devices they join. Signal tracks are 0.3 um wide. Most of the remaining capacitance was in the Metal2 risers, which climbed about 14 um over the 10 um buffer pMOS to the upper channel. The upper tracks of sense_a, drv_a, on_a and keep_a therefore run inside the row, in the band above the short devices, and cmp_a takes the channel track nearest the row. The lower channel runs under the VRECT port bar on Metal4, so the gate tracks there are kept short.
+
+Removing only the two MIM capacitors from the extracted netlist had brought the bench from 3.13 to 2.69 %, so the 20 fF MIM on each comparator output was taken out (schematic and layout). The wiring now gives that node about 15 fF, which the step control can see.
+
+The wiring capacitance is the sum of the C lines on each net in build/extracted/rect.spice (`signoff extract signoff/rect.toml`). Side B reads the same.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| cmp_a | 43.5, and 20 of MIM | 15.4 |
+| sense_a | 28.9 | 12.4 |
+| drv_a | 39.4 | 10.0 |
+| on_a | 22.4 | 7.9 |
+| keep_a | 7.0 | 2.7 |
+
+Most of what is left on cmp_a couples to VRECT (7.0 fF) and VSS (5.1 fF) through its risers and the pMOS well.
+
+With the new drawing, `make extracted` and `signoff sim signoff/cerap.toml top --corner tt --samples 0 --at temp=27` (build/work/rectfast14/top4) read a core rail error of 2.05 %, a core maximum of 1.2246 V and a rail peak of 3.302 V. The other blocks were extracted as they stood in the tree at the same time.
+
+Without the MIM the weak-field rect bench took more steps at each comparator edge, and a corner cost 58 to 65 s of CPU at 20 us (ss_cold the slowest). The bench now runs two cycles (16 us) and reads the minimum over the second, which gives the same figures (2.6949, 2.6990 and 2.6841 V at tt, ss_cold and ff_hot) in 46 s of CPU at ss_cold.
