@@ -93,6 +93,7 @@ sim: venv model extracted
 plots: gds
 	$(VENV_PY) doc/plots.py
 	$(VENV_PY) doc/layout_plot.py
+	$(VENV_PY) doc/layout_plot.py --macro --gds build/gds/cerap.gds --out doc/cerap_layout.png
 
 # Curves of doc/datasheet.md from the run folders of signoff run signoff/cerap.toml
 datasheet: venv
