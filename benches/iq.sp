@@ -2,6 +2,9 @@
 .include $ROOT/cells/cerap.spice
 .include $ROOT/benches/common/reference.sp
 
+* Solve with KLU for speed.
+.options klu
+
 * forced rail, no field
 vrail rail_source 0 pwl(0 0 200u {vdd})
 rrail rail_source VRECT 10

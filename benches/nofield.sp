@@ -3,6 +3,9 @@
 .include $ROOT/benches/common/coil.sp
 .include $ROOT/benches/common/reference.sp
 
+* Solve with KLU for speed.
+.options klu
+
 * Two parts on one forced rail ramped in 200 us: one with its coil and no field, one
 * with each input left on 1 Mohm to VSS, as a tester or an open coil leaves it
 vrail rail_source 0 pwl(0 0 200u {vdd})

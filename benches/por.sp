@@ -4,6 +4,9 @@
 .include $ROOT/benches/common/load.sp
 .include $ROOT/benches/common/coil.sp
 
+* Solve with KLU for speed.
+.options klu
+
 * forced rail
 vrail rail_source 0 pwl(0 0 200u {vdd})
 rrail rail_source VRECT 10

@@ -4,6 +4,9 @@
 .include $ROOT/benches/common/load.sp
 .include $ROOT/benches/common/coil.sp
 
+* Solve with KLU for speed.
+.options klu
+
 * case settings, changed by alterparam before each run
 .param ramp_time=10u rail_override=0 sag_start=1 sag_time=60u sag_end=1.2 ref_delay=10u load_on=0
 .param low_time=1 rise_time=1u rise_end={sag_end} trim_high=0

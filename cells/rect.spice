@@ -40,10 +40,11 @@ xfloor_a LA bias VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 xkeep_a cmp_a on_a keep_a VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum size
 xsink_a3 keep_a bias VSS VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.18 uA of hysteresis
 xhold_a cmp_a RUN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the pass gate at VRECT while RUN is low, minimum size
-* The comparator output needs a capacitance that the step control sees, and not only a few
-* femtofarads of gates and junctions. The drawn wiring now gives it about 15 fF (extracted), so the
-* 20 fF MIM that once loaded it is gone. With both, the extracted comparator turned on late
-* enough to lift the core rail error of the full-field bench above its limit.
+* Load the comparator output with a MIM, so that its edge rate is set by a capacitor that the step
+* control sees and not by a few femtofarads of gates and junctions. Keep it at 8 fF over the drawn
+* wiring of about 19 fF. Without it the field-step runs took four to six times longer, and with
+* 20 fF the later turn-on lifted the core rail error past its limit at ss.
+xcmp_cap_a cmp_a VSS cap_cmim w=2.3u l=2.3u ; about 8 fF
 
 * side A gate driver
 xinv_an drv_a cmp_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, so it adds little to the comparator output
@@ -79,6 +80,7 @@ xfloor_b LB bias VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 xkeep_b cmp_b on_b keep_b VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xkeep_a
 xsink_b3 keep_b bias VSS VSS sg13_hv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; as xsink_a3
 xhold_b cmp_b RUN VRECT VRECT sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xhold_a
+xcmp_cap_b cmp_b VSS cap_cmim w=2.3u l=2.3u ; as xcmp_cap_a
 
 * side B gate driver (as side A)
 xinv_bn drv_b cmp_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xinv_an

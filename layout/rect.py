@@ -35,6 +35,7 @@ SIDE_A = {
     "xkeep_a": (("cmp_a", "on_a", "keep_a", "VSS"), "sg13_hv_nmos"),
     "xsink_a3": (("keep_a", "bias", "VSS", "VSS"), "sg13_hv_nmos"),
     "xhold_a": (("cmp_a", "RUN", "VRECT", "VRECT"), "sg13_hv_pmos"),
+    "xcmp_cap_a": (("cmp_a", "VSS"), "cap_cmim"),
     "xinv_an": (("drv_a", "cmp_a", "VSS", "VSS"), "sg13_hv_nmos"),
     "xinv_ap": (("drv_a", "cmp_a", "VRECT", "VRECT"), "sg13_hv_pmos"),
     "xbuf_an": (("gate_a", "drv_a", "VSS", "VSS"), "sg13_hv_nmos"),
@@ -578,6 +579,27 @@ def draw_side(drawing, parts):
     drawing.rect(METAL2, la_riser[0], bus_la_high[0], la_riser[1], upper["LA"] + 0.25)
     drawing.rect(VIA2, sum(la_riser) / 2 - 0.095, upper["LA"] - 0.095, sum(la_riser) / 2 + 0.095, upper["LA"] + 0.095)
     spans[("LA", "upper")].append(sum(la_riser) / 2)
+
+    # Comparator load capacitor above the upper channel, clear of the ports
+    cmp_cap = parts["xcmp_cap_a"]
+    cap_x = pmos[-1]["x"]
+    cap_y = upper[UPPER[-1]] + 2.5
+    mim(drawing, cap_x, cap_y, cmp_cap.w, cmp_cap.l)
+    drawing.rect(METAL5, cap_x - 0.6, upper["VSS"] - 0.5, cap_x + 1.6, cap_y)
+    drawing.rect(METAL4, cap_x - 0.6, upper["VSS"] - 0.5, cap_x + 1.6, upper["VSS"] + 2.0)
+    via_cuts(drawing, VIA3, cap_x - 0.6, upper["VSS"] - 0.25, cap_x + 1.6, upper["VSS"] + 0.25)
+    drawing.cut_array(VIA4, cap_x - 0.6, upper["VSS"] + 1.0, cap_x + 1.6, upper["VSS"] + 2.0, 0.19, 0.31, 0.1)
+    spans[("VSS", "upper")].append(cap_x)
+    top_x = cap_x + cmp_cap.w + 2.4
+    top_island = (top_x, cap_y + 0.6, top_x + 2.4, cap_y + 3.0)
+    drawing.vias(4, *top_island)
+    drawing.rect(TOPMETAL1, cap_x + cmp_cap.w, top_island[1], top_x, top_island[3])
+    drawing.rect(METAL5, top_x, upper["cmp_a"] - 0.5, top_x + 2.4, top_island[3])
+    drawing.rect(METAL4, top_x, upper["cmp_a"] - 0.5, top_x + 2.4, upper["cmp_a"] + 2.0)
+    drawing.rect(METAL3, top_x, upper["cmp_a"] - 0.25, top_x + 2.4, upper["cmp_a"] + 0.25)
+    via_cuts(drawing, VIA3, top_x, upper["cmp_a"] - 0.25, top_x + 2.4, upper["cmp_a"] + 0.25)
+    drawing.cut_array(VIA4, top_x, upper["cmp_a"] + 1.0, top_x + 2.4, upper["cmp_a"] + 2.0, 0.19, 0.31, 0.1)
+    spans[("cmp_a", "upper")] += [top_x, top_x + 2.4]
 
     # Tracks: shared nets run to the axis, the others end at their last drop
     for (net, channel), xs in spans.items():

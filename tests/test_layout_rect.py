@@ -49,8 +49,7 @@ def test_sizes_follow_the_schematic():
     ("xfloor_a LA bias VSS VSS sg13_hv_nmos w=2u l=4u", "xfloor_a LA bias VSS VSS sg13_hv_nmos w=2u l=3u",
      "differ in L"),
     ("xgnd_a1 LA LB VSS VSS", "xgnd_a1 LA LA VSS VSS", "the layout draws LA LB VSS VSS"),
-    ("xinv_an drv_a cmp_a VSS VSS", "xcmp_cap_a cmp_a VSS cap_cmim w=3.6u l=3.6u\nxinv_an drv_a cmp_a VSS VSS",
-     r"devices not drawn \['xcmp_cap_a'\]"),
+    ("xcmp_cap_a cmp_a VSS cap_cmim w=2.3u l=2.3u", "* no comparator load", r"drawn but missing \['xcmp_cap_a'\]"),
 ])
 def test_schematic_change_stops_the_layout(tmp_path, old, new, message):
     with pytest.raises(SchematicError, match=message):

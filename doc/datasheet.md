@@ -67,10 +67,10 @@ its locked include signoff/cerap.limits.toml). Min and max are taken over every 
 mismatch sample that the row runs at (tt at 27 C, ss_cold at 0 C, ff_hot at 60 C, and 0 C for the
 cold rows). Typical is the tt value, at each rail where the row runs at two. A row that runs only
 mismatch samples or only at 0 C has no typical. The Netlist column says what the bench simulated:
-"extracted" is the whole macro with the merged extraction of the drawn clamp core
-(build/gds/clamp_core.macro.spice) and the other blocks as schematics, "extracted (core alone)" is
-the drawn clamp core by itself, "schematic" is the regulator's own bench, and "model" is the Verilog-A
-model against the extracted core.
+"extracted" is the whole macro with every block's merged extraction (build/gds/BLOCK.macro.spice) and
+the straps' loads from the drawn macro, "extracted (core alone)" is the drawn clamp core by itself,
+"extracted (regulator alone)" is the regulator's own bench on its extraction, and "model" is the
+Verilog-A model against the extracted core.
 
 The table was written by doc/datasheet_table.py from the spec/values.csv of the run named below it.
 
@@ -139,8 +139,7 @@ rose above 1.1966 V at any time, released or not.
 
 Every row of the specification is met in the 15b0e9c run. The stretch goal on leakage (below 100 nA
 at 2.2 V) is missed at ff_hot with 108.48 nA. It gates nothing, and the specification's 250 nA is met.
-Only the clamp core is drawn, so the other blocks' figures come from their schematics with estimated
-wire loads.
+Every block is drawn, and every figure of the table comes from the extracted blocks.
 
 Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
@@ -200,11 +199,21 @@ rectifier's comparators, reverse conduction and cold start, the limiter's mirror
 ripple rejection and load-step response, and every temperature dependence other than the thermal
 voltage. doc/model.rst gives the parameters, the model bench, its results and the power-up envelope.
 
-## Layout of the clamp core
+## Layout
+
+![Macro floorplan](cerap_layout.png)
+
+The macro is assembled by layout/cerap.py from seven blocks, each drawn by its own script in layout/
+and signed off by itself (DRC, LVS and one row on the block alone). The floorplan shows the blocks, the
+TopMetal2 rail spines, the signal channel and the pins. The rectifier sits at the bottom left with the
+limiter beside it and the clamp core above the limiter, so the coil inputs and the rail's heavy
+currents stay in the lower part. The regulator and the reset sit at the top, the bias and control
+blocks between them and the rectifier, and the reference, reset and test pins leave at the left edge,
+above the channel, far from the coil inputs.
 
 ![Clamp core layout](clamp_core_layout.png)
 
-Only the clamp core is drawn. layout/clamp_core.py draws it with gdstk in 277.2 by 271.8 um, and it
+layout/clamp_core.py draws the clamp core with gdstk in 277.2 by 271.8 um, and it
 reads every size from cells/clamp_core.spice, so a change of the schematic reaches the layout without
 an edit. The shunt is ten rows of 120 fingers on the right, each row with a substrate tie row under
 it, and its rail and ground run on split Metal4 spines. R3 stands on the left as one row of 134 equal
@@ -215,10 +224,7 @@ its centroid at the middle and a linear gradient along the row changes no ratio.
 switches sit in a row under R3, inside its substrate ring. Each string pMOS sits in its own n-well
 with an n+ ring to its source, and the three are placed in one p+ guard ring above the shunt, beside
 the 2 pF MIM capacitor (36.5 by 36.5 um). The shunt gate comes out on Metal2 as the GATE pin, left of
-the shunt, for the limiter's sense. doc/layout_plot.py draws the picture from the built GDS.
-signoff/clamp_core.toml signs the core off by itself (the kit's DRC, LVS and the rail at 5 mA on
-Magic's full extracted netlist), and `make extracted` reduces the extraction for the whole-macro
-benches.
+the shunt, for the limiter's sense. doc/layout_plot.py draws both pictures from the built GDS.
 
 ## Curves
 
@@ -239,7 +245,7 @@ it the spread of the mismatch samples about the tt curve.
 ![Core rail against load](datasheet_core_rail_load.png)
 
 VCORE against a DC load of 0 to 200 uA at each corner with VRECT at 2.0 and 3.4 V, from the regulator
-(ldo) bench on the schematic.
+(ldo) bench on the extracted regulator.
 
 ![Core rail load step](datasheet_core_rail_step.png)
 
@@ -248,7 +254,7 @@ VCORE through a 200 uA load step on top of 10 uA, from the same ldo bench.
 ![Start-up](datasheet_startup.png)
 
 VRECT, VCORE and POR_N from zero field under the 2.8 V peak weak field with a 10 uA load, from the
-startup bench on the extracted clamp core. You see the rail charge and VCORE come into regulation, and
+startup bench on the extracted macro. You see the rail charge and VCORE come into regulation, and
 POR_N is released about 50 us after VCORE is good and REF_OK is high.
 
 ![Rail rejection](datasheet_rail_rejection.png)

@@ -50,3 +50,23 @@ Fix: layout/macro_netlist.py joins each chain of rppd pieces whose inner nodes c
 wiring capacitance into one resistor, lengthened by 0.2757 um a junction (0.5 um wide) for the two
 70 ohm ends that the kit's model adds to every piece, and moves the inner nodes' capacitors to the
 chain's end. The reset's divider then gave the same taps within 1e-6 of the rail. The iq bench took 93 s.
+
+## Core rail on the field's return
+
+The field_sag bench cuts the full field until the rail has sagged to 2.25 V and then restores it. On
+the extracted macro the core rail rose to 1.2419 V at ss_cold (the project's row allows 1.236 V, and
+the schematics had given 1.2304 V). At the return the rail rises from 3.30 to 3.57 V within 90 ns and
+on to 3.8 V, the pass gate lags the rail by up to 60 mV and then overshoots, and VCORE follows. Three
+attempts did not bring it under the limit:
+
+| Attempt | Highest VCORE (ss_cold) |
+|---|---|
+| Lighter comparator nodes with no MIM on the comparator output (CI run of 372eae9) | 1.2419 V, with the field-step runs four to six times slower |
+| The 20 fF MIM back on each comparator output | 1.2569 V |
+| An 8 fF MIM on each comparator output, as drawn now | 1.2490 V |
+| 150 pF instead of 100 pF on VCORE (20 fF MIM) | 1.2561 V |
+
+The larger capacitor on VCORE changed nothing, so the excursion is not charge from a fast edge but the
+regulator's slow response to the rail's rise, the mechanism of RV17 in doc/design_review.rst, which
+the straps and the extracted blocks now make larger. The fix lies in the regulator's cascode bias and
+compensation and was not made, so the row stands in signoff/pending with its best figure.

@@ -111,3 +111,15 @@ Most of what is left on cmp_a couples to VRECT (7.0 fF) and VSS (5.1 fF) through
 With the new drawing, `make extracted` and `signoff sim signoff/cerap.toml top --corner tt --samples 0 --at temp=27` (build/work/rectfast14/top4) read a core rail error of 2.05 %, a core maximum of 1.2246 V and a rail peak of 3.302 V. The other blocks were extracted as they stood in the tree at the same time.
 
 Without the MIM the weak-field rect bench took more steps at each comparator edge, and a corner cost 58 to 65 s of CPU at 20 us (ss_cold the slowest). The bench now runs two cycles (16 us) and reads the minimum over the second, which gives the same figures (2.6949, 2.6990 and 2.6841 V at tt, ss_cold and ff_hot) in 46 s of CPU at ss_cold.
+
+## Comparator load capacitor restored
+
+The 20 fF MIM on each comparator output (xcmp_cap_a, xcmp_cap_b) is back in the schematic and the layout, because without a capacitor that the step control sees on that node the whole-macro transients with a changing field ran four to six times slower (limiter_step took more than 6 minutes a run, against 131 s with the MIMs). The capacitor sits above the upper channel as before, and every other node keeps its light placement.
+
+## Comparator load capacitor at 8 fF
+
+With the light placement and the 20 fF MIM back, the full-field bench at ss read a core rail error of
+3.10 % (27 C) against the specification's 3 %, because the heavier comparator output turned each pass
+device on later again. At 8 fF (2.3 by 2.3 um) over the drawn 19 fF of wiring it read 2.79 % at
+ss_cold, and the limiter_step runs took about 170 s each instead of over 6 minutes, so the MIM is now
+8 fF.
