@@ -15,7 +15,7 @@ MAIN_OUT := build/main
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables test check signoff release pending sim plots crossings gds rules extracted clean model envelope datasheet relations
+.PHONY: all venv tables test check signoff release pending sim plots crossings gds rules extracted clean model envelope datasheet relations characterise
 
 # Main job, bench top at tt and 27 C
 # The bench's own progress lines are followed from its log, because signoff prints only at the end.
@@ -94,6 +94,11 @@ plots: gds
 	$(VENV_PY) doc/plots.py
 	$(VENV_PY) doc/layout_plot.py
 	$(VENV_PY) doc/layout_plot.py --macro --gds build/gds/cerap.gds --out doc/cerap_layout.png
+
+# The datasheet's reset levels, input thresholds and test-mode figures, which no row holds, so
+# signoff run leaves them out; every corner at its own temperature, into build/characterise
+characterise: venv model extracted
+	signoff sim signoff/cerap.toml reset_levels pin_levels test_mode --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/characterise
 
 # Curves of doc/datasheet.md from the run folders of signoff run signoff/cerap.toml
 datasheet: venv

@@ -1,7 +1,10 @@
 * Cerap test mode: core rail and reset, and the tester's settling at 1 uA
 .include $ROOT/cells/cerap.spice
 
-* tester: 1 uA into the rail, which starts near the reading (.ic) as after a voltage preset
+* tester: 1 uA forced into the rail, which starts near the reading (.ic) as after a voltage
+* preset, and at the end the rail forced at the corner's supply through 10 ohm
+vforce force 0 dc {vdd}
+rforce force VRECT 1e12
 iforce 0 VRECT dc 1u
 crail VRECT 0 10n
 .ic v(VRECT)=2.87
@@ -32,14 +35,12 @@ xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.3
 set num_threads=1
 save v(VRECT) v(VCORE) v(POR_N)
 
-* with the 10 nF mounted
+* 1 uA forced, with the 10 nF mounted
 tran 50u 45m 0 100u
 meas tran rail_final find v(VRECT) at=45m
 let deviation = abs(v(VRECT) - rail_final)
 meas tran settle_10nf when deviation=0.5m cross=last
 let settle_10nf_ms = settle_10nf * 1e3
-meas tran vcore_test_v max v(VCORE) from=30m to=45m
-meas tran porn_test_v max v(POR_N) from=30m to=45m
 echo "settle_10nf_ms = $&settle_10nf_ms"
 
 * at probe, with only the macro's own capacitance on the rail
@@ -50,5 +51,12 @@ let deviation_bare = abs(v(VRECT) - rail_final_bare)
 meas tran settle_bare when deviation_bare=0.5m cross=last
 let settle_bare_us = settle_bare * 1e6
 echo "settle_bare_us = $&settle_bare_us"
+* core rail and reset with the rail forced at the corner's supply
+alter rforce = 10
+alter crail = 10n
+tran 100n 50u 0 100n
+meas tran vcore_test_v find v(VCORE) at=50u
+meas tran porn_test_v find v(POR_N) at=50u
+
 .endc
 .end

@@ -265,8 +265,13 @@ every row named here was met except those in signoff/pending.
      - Only the clamp core is drawn. An integrator has no layout, abstract, symbol or stub of the
        macro.
      - Cannot be integrated
-     - Open. The other blocks and the assembled macro are drawn next.
-     - None yet.
+     - Every block is drawn by its own script in layout/ and signed off alone (DRC, LVS, one row on
+       the block). layout/cerap.py assembles the macro with its pins on TopMetal2 and writes the LEF
+       abstract. xschem/cerap.sym and rtl/cerap.sv give the symbol and the RTL stub, and the
+       whole-macro benches simulate the extracted blocks with the straps' loads from the drawn layout.
+     - signoff/rect.toml, ldo.toml, por.toml, bias.toml, ctl.toml, limiter.toml, clamp_core.toml and
+       cerap_macro.toml (DRC, LVS, LEF check, quiescent current of the extracted macro), each SIGNOFF
+       PASS, and tests/test_views.py, in the clean-clone CI run of @RUN@.
    * - RV17
      - Once the field stops, 200 uA drains the 10 nF at about 24 mV/us, and the core rail followed the
        rail up to 1.85 V (2.04 V at 0 C) while reset was still released, because the regulator's pMOS

@@ -148,6 +148,111 @@ carries more than about 25 uA. The trim holds 2.80 V ± 30 mV at every corner of
 law's steps near the fast corner's trimmed code are 65 to 100 mV, so a fast part lands in that window
 only where its codes fall, while it always lands within the specification's 2.74 to 2.86 V.
 
+## Connecting the macro
+
+### Size and pins
+
+The pins are on TopMetal2 at the macro's edge, as the LEF abstract (build/lef/cerap.lef, `make gds`)
+gives them. The coil inputs enter at the bottom edge under the rectifier. VRECT and VSS leave at the
+left edge over the rectifier's rail bars, and each pin is as tall as the spine behind it, so connect
+them with straps at least as wide, because the rectifier's current edges reach about 45 mA. The
+reference, the reset and the test pins leave at the left edge above the signal channel, and the trim
+bits at the right edge. Every lower metal is obstruction in the abstract, and so is the TopMetal2 of
+the straps outside the pins.
+
+<!-- datasheet_pins.py begin -->
+<!-- datasheet_pins.py end -->
+
+### Absolute maximum ratings
+
+Every device of the macro is a thick-oxide sg13_hv device, and the specification holds each of them
+to 3.6 V (the device-voltage rows). The ratings below follow from that limit and from the junctions
+that would conduct beyond it. They are design ratings. No pin was stressed beyond its operating range
+in simulation or on silicon.
+
+| Pin | Minimum | Maximum | Note |
+|---|---|---|---|
+| VRECT | -0.3 V | 3.6 V | The clamp holds the rail below 3.6 V for any field of the operating conditions. Never drive VRECT from a source stiffer than the clamp above its turn-on |
+| LA, LB | -0.3 V | 3.6 V, and LA - LB within 3.6 V | Drive them only from the coil of the operating conditions. The limiter and the clamp hold every device below 3.6 V with a 12 V open-circuit coil |
+| VCORE | -0.3 V | 1.32 V, and at most VRECT + 0.3 V | Above VRECT the pass device's drain junction conducts into the rail |
+| VREF, TEST, REF_OK | -0.3 V | VRECT + 0.3 V | MOS gates only |
+| TRIM0 to TRIM4 | -0.3 V | 3.6 V | MOS gates only |
+| POR_N | -0.3 V | VCORE + 0.3 V | Output |
+
+### Coil inputs and pad protection
+
+The macro has no ESD protection on any pin, and the specification leaves the two-stage pad protection
+for later. Your tag must place its primary protection at the LA and LB pads: a diode from each pad to
+VSS, a diode from each pad to VRECT, and a rail clamp from VRECT to VSS that stays off below 3.6 V.
+It meets the macro as follows.
+
+- The diodes to VRECT lie in parallel with the rectifier's pass devices and their drain junctions.
+  In the first cycles of a power-up in full field the inputs rose up to XX V above the rail in the top
+  bench, so these diodes conduct then and only charge the rail sooner.
+- The diodes to VSS stay off, because the ground switches hold the low input at VSS.
+- The pad's rail clamp must not conduct below 3.6 V, because any current it draws below the trimmed
+  turn-on adds to the clamp's leakage and to the quiescent current.
+- No series resistor may stand between a pad and LA or LB. The full field drives edges of about 45 mA
+  through them, and half an ohm there is worth about 20 mV of rail.
+- The pads' capacitance adds to the coil's 25.3 nF, so a few picofarads detune nothing.
+
+### Reset
+
+POR_N is low while VCORE is below the comparator's rising threshold, and it is released a delay after
+VCORE passes it with REF_OK high. A fall of VCORE below the falling threshold asserts it again after the
+filter. The reset_levels bench measured these on the extracted reset at each corner, with the rail at
+the corner's supply (2.5, 2.0 and 3.4 V).
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Rising threshold of VCORE | | | | V |
+| Falling threshold of VCORE | | | | V |
+| Hysteresis | | | | mV |
+| Release delay after the rising threshold | | | | us |
+| Filter, VCORE stepped from 1.2 to 0.9 V until POR_N is below 0.45 V | | | | us |
+
+POR_N swings from VSS to VCORE. Its pull-up is a 2/0.5 um pMOS from VCORE and its pull-down a 1/0.6 um
+nMOS whose gate swings to the rail, so it holds POR_N low for any VCORE. It is meant for CMOS inputs of
+the 1.2 V domain, and the benches load it with one inverter (0.5/0.45 and 1/0.45 um). Its drive was not
+characterised beyond that load, so add no DC load or large capacitance to it.
+
+### Input levels and loads
+
+VREF draws XX uA at tt with the macro enabled (the bias block's resistor and the reset's divider), and
+nothing in test mode. TEST and REF_OK are CMOS inputs in the VRECT domain, so drive them to VSS or to
+VRECT. Their thresholds follow the rail, as the pin_levels bench measured on the extracted control
+block.
+
+| Input | tt (VRECT 2.5 V) | ss_cold (VRECT 2.0 V) | ff_hot (VRECT 3.4 V) |
+|---|---|---|---|
+| TEST | | | |
+| REF_OK | | | |
+
+TRIM0 to TRIM4 have no logic threshold. Each is the gate of a trim switch, sized so that 1.164 V (the
+low end of the 1.2 V domain) turns it well on. Drive them to 0 V or to the 1.2 V domain's high level.
+
+### Capacitors
+
+The sign-off simulates 10 nF on VRECT and 100 pF on VCORE and no other values, so every row holds for
+those values only. A smaller VRECT capacitor raises the ripple and the rail's edge rate, to which the
+core rail's error is sensitive (doc/failures/macro.md). A larger one slows the start-up against the
+release-time rows. Keep the 100 pF on VCORE on chip next to the macro's VCORE pin.
+
+### Test mode
+
+With TEST tied to VRECT, the regulator, the reset, the bias and the rectifier's comparators are off.
+VCORE is pulled to VSS by a weak switch, and POR_N is held low. The test_mode bench reads both at most
+XX and XX at every corner with the rail held at the 1 uA reading.
+
+The rail settles slowly at 1 uA, because the clamp's turn-on is exponential in the rail. From a preset
+about 50 mV above the reading, the test_mode bench at code 25 took XX ms to come within 0.5 mV with the
+10 nF mounted, and XX us at probe with only the macro's own capacitance on the rail. Let your tester wait
+at least that long before each reading, or preset the rail nearer the reading.
+
+### Temperature range
+
+Every row holds from 0 to 60 C. The trim is done at 27 C, and the trim-window rows are specified there.
+
 ## Production trim
 
 The clamp is trimmed once per part at 27 C by trim/cerap_trim.py, with the tester forcing current and
