@@ -30,8 +30,11 @@ def main():
 
     # Sweep all codes at 27 C
     sweep = []
+    # Sweep each code from just below the last reading, because the law rises with the code and
+    # no step exceeds 0.2 V; a reading outside that window takes the whole range.
     for code in range(32):
-        sweep.append(tester.rail(code))
+        window = (sweep[-1] - 0.05, min(SWEEP_V[1], sweep[-1] + 0.35)) if sweep else None
+        sweep.append(tester.rail(code, window))
         print(f"clamp: sweep code {code:2d} -> {sweep[-1]:.4f} V", flush=True)
     steps_mv = [(sweep[code + 1] - sweep[code]) * 1e3 for code in range(31)]
     write_sweep(corner["workdir"] / TRIM_SWEEP_FILE, sweep)

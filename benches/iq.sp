@@ -2,8 +2,6 @@
 .include $ROOT/cells/cerap.spice
 .include $ROOT/benches/common/reference.sp
 
-* Solve with KLU for speed.
-.options klu
 
 * forced rail, no field
 vrail rail_source 0 pwl(0 0 200u {vdd})

@@ -40,16 +40,22 @@ rstep sw_drive SW 1k
 
 .control
 set num_threads=1
-save v(POR_N) v(VCORE) v(SW) v(VRECT)
+save v(POR_N) v(VCORE) v(SW) v(VRECT) v(step_timer)
 * Cap the step at 20 ns, as in the rect bench, so a comparator's turn-on is not entered on a full step.
+* Stop 45 us after the load step. The run reaches 650 us, 100 us after a release at the 500 us limit,
+* only when the release comes that late.
+stop when v(step_timer) > 1.45
 tran 100n 650u 0 20n
+let end_time = time[length(time) - 1]
+let grid_points = floor(end_time / 0.5u)
+set grid = "$&grid_points"
 
 * write the start-up for the datasheet on a 0.5 us grid
 set wr_singlescale
 set wr_vecnames
 set startup_plot = $curplot
 setplot new
-let startup_time = vector(1301) * 0.5u
+let startup_time = vector($grid) * 0.5u
 setscale startup_time
 let vrect = interpolate({$startup_plot}.v(vrect))
 let vcore = interpolate({$startup_plot}.v(vcore))
@@ -85,7 +91,6 @@ end
 * lowest POR_N after release, VCORE dip at the step
 let after_release = release_time + 1u
 let before_step = step_time - 2u
-let end_time = 650u
 meas tran porn_min min v(POR_N) from=$&after_release to=$&end_time
 meas tran vcore_before find v(VCORE) at=$&before_step
 meas tran vcore_low min v(VCORE) from=$&step_time to=$&end_time

@@ -15,7 +15,8 @@ TRIM_TEMP_C = 27
 FORCED_A = 1e-6
 # Stop the sweep at 3.7 V, above the highest reading (code 31 at ss, about 3.55 V). At 3.9 V a fast
 # mismatch sample carried about 1 A and the sweep stopped with a timestep too small in the reset block.
-SWEEP_V = (1.8, 3.7, 0.01)
+# Start it at 2.0 V, 0.25 V below the lowest reading (code 0 at ff_hot, about 2.25 V).
+SWEEP_V = (2.0, 3.7, 0.01)
 PROMPT_TIMEOUT_S = 120
 
 # The TRIM pins driven from the 1.2 V domain through 1 kohm, shared by every deck of the clamp core
@@ -100,6 +101,9 @@ class Tester:
             seen = [float(found) for found in re.findall(r"TEMP = ([-+0-9.eE]+)", output)]
             if not seen or any(abs(found - temp) > 1e-6 for found in seen):
                 raise RuntimeError(f"expected {temp} C, ngspice ran at {seen} during: {text}")
+        # A measure that fails keeps its old value, so a failure must never be read as an answer.
+        if re.search(r"^\s*meas.*failed!?\s*$", output, re.M | re.I):
+            raise RuntimeError(f"a measure failed during: {text}\n{output[-2000:]}")
         found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)", output, re.M)
         if len(found) != 1:
             raise RuntimeError(f"no single value of {name} from: {text}\n{output[-2000:]}")
@@ -109,16 +113,23 @@ class Tester:
         # Alter the sources rather than reset, so each sweep starts from the last solution.
         self.command("\n".join(f"alter vbit{bit} dc={self.vlogic * ((code >> bit) & 1)}" for bit in range(5)))
 
-    def rail(self, code):
+    def rail(self, code, window=None):
+        # Sweep only the window when one is given, and the whole range when the reading lies outside it
         self.set_code(code)
+        if window:
+            try:
+                return self.forced("vforce", FORCED_A, TRIM_TEMP_C, window)
+            except RuntimeError:
+                self.log.write(f"tester: code {code} not within {window[0]:.3f} to {window[1]:.3f} V, full sweep\n")
         return self.forced("vforce", FORCED_A, TRIM_TEMP_C)
 
-    def forced(self, source, current, temp):
+    def forced(self, source, current, temp, window=None):
         # Sweep the rail and read where the current crosses the forced value, which is
         # the point a current-forcing tester settles at. A current-forced op fails at ss.
         # A point of the sweep may still be found by ngspice's transient fallback. The
         # bare core beside the macro is the cross-check (test_mode_error_mv).
-        return self.value(f"dc vforce {SWEEP_V[0]} {SWEEP_V[1]} {SWEEP_V[2]}\n"
+        low, high = window or SWEEP_V[:2]
+        return self.value(f"dc vforce {low:.3f} {high:.3f} {SWEEP_V[2]}\n"
                           f"meas dc reading when i({source})={-current}\nprint reading", "reading", temp)
 
     def close(self):

@@ -343,7 +343,14 @@ in signoff/pending, so signoff/cerap.toml cannot pass them, and the macro is not
 
 ## Open rows
 
-signoff/pending is empty: every block, the assembled macro, its views and its layout fault are built.
+Every block, the assembled macro, its views and its layout fault are built. One row of the project's
+own stands in signoff/pending, so the macro's sign-off ends in SIGNOFF OPEN:
+
+- `field_sag_vcore_high`: when the full field returns after the rail has sagged to 2.25 V, the core
+  rail of the extracted macro rises to 1.2490 V at ss_cold against at most 1.236 V. The regulator lets
+  VCORE follow the rail's fast rise at the return (the mechanism of RV17), and the straps and the
+  extracted blocks make that rise larger than the schematics did. Three attempts in the rectifier and
+  on VCORE are recorded in doc/failures/macro.md, and the fix lies in the regulator.
 
 ## Known costs
 

@@ -174,7 +174,7 @@ in simulation or on silicon.
 |---|---|---|---|
 | VRECT | -0.3 V | 3.6 V | The clamp holds the rail below 3.6 V for any field of the operating conditions. Never drive VRECT from a source stiffer than the clamp above its turn-on |
 | LA, LB | -0.3 V | 3.6 V, and LA - LB within 3.6 V | Drive them only from the coil of the operating conditions. The limiter and the clamp hold every device below 3.6 V with a 12 V open-circuit coil |
-| VCORE | -0.3 V | 1.32 V, and at most VRECT + 0.3 V | Above VRECT the pass device's drain junction conducts into the rail |
+| VCORE | -0.3 V | VRECT + 0.3 V | Above VRECT the pass device's drain junction conducts into the rail |
 | VREF, TEST, REF_OK | -0.3 V | VRECT + 0.3 V | MOS gates only |
 | TRIM0 to TRIM4 | -0.3 V | 3.6 V | MOS gates only |
 | POR_N | -0.3 V | VCORE + 0.3 V | Output |
@@ -201,15 +201,15 @@ It meets the macro as follows.
 POR_N is low while VCORE is below the comparator's rising threshold, and it is released a delay after
 VCORE passes it with REF_OK high. A fall of VCORE below the falling threshold asserts it again after the
 filter. The reset_levels bench measured these on the extracted reset at each corner, with the rail at
-the corner's supply (2.5, 2.0 and 3.4 V).
+the corner's supply (2.5, 2.0 and 3.4 V), in the run of `make characterise` at commit 94d1054.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Rising threshold of VCORE | | | | V |
-| Falling threshold of VCORE | | | | V |
-| Hysteresis | | | | mV |
-| Release delay after the rising threshold | | | | us |
-| Filter, VCORE stepped from 1.2 to 0.9 V until POR_N is below 0.45 V | | | | us |
+| Rising threshold of VCORE | 1.1031 | 1.1050 | 1.1008 | V |
+| Falling threshold of VCORE | 0.9778 | 0.9797 | 0.9750 | V |
+| Hysteresis | 125.3 | 125.3 | 125.8 | mV |
+| Release delay after the rising threshold | 59.1 | 66.4 | 55.8 | us |
+| Filter, VCORE stepped from 1.2 to 0.9 V until POR_N is below 0.45 V | 4.49 | 5.00 | 4.44 | us |
 
 POR_N swings from VSS to VCORE. Its pull-up is a 2/0.5 um pMOS from VCORE and its pull-down a 1/0.6 um
 nMOS whose gate swings to the rail, so it holds POR_N low for any VCORE. It is meant for CMOS inputs of
@@ -225,8 +225,10 @@ block.
 
 | Input | tt (VRECT 2.5 V) | ss_cold (VRECT 2.0 V) | ff_hot (VRECT 3.4 V) |
 |---|---|---|---|
-| TEST | | | |
-| REF_OK | | | |
+| TEST, falling edge of RUN | 1.186 V | 0.955 V | 1.622 V |
+| REF_OK, falling edge of ENB with TEST low | 1.072 V | 0.897 V | 1.403 V |
+
+These thresholds come from the same `make characterise` run.
 
 TRIM0 to TRIM4 have no logic threshold. Each is the gate of a trim switch, sized so that 1.164 V (the
 low end of the 1.2 V domain) turns it well on. Drive them to 0 V or to the 1.2 V domain's high level.
@@ -241,13 +243,16 @@ release-time rows. Keep the 100 pF on VCORE on chip next to the macro's VCORE pi
 ### Test mode
 
 With TEST tied to VRECT, the regulator, the reset, the bias and the rectifier's comparators are off.
-VCORE is pulled to VSS by a weak switch, and POR_N is held low. The test_mode bench reads both at most
-XX and XX at every corner with the rail held at the 1 uA reading.
+VCORE is pulled to VSS by a weak switch, and POR_N is held low. With the rail forced at the corner's
+supply, the test_mode bench read VCORE and POR_N at most 6.2 mV (ff_hot) in the `make characterise`
+run at commit 94d1054.
 
-The rail settles slowly at 1 uA, because the clamp's turn-on is exponential in the rail. From a preset
-about 50 mV above the reading, the test_mode bench at code 25 took XX ms to come within 0.5 mV with the
-10 nF mounted, and XX us at probe with only the macro's own capacitance on the rail. Let your tester wait
-at least that long before each reading, or preset the rail nearer the reading.
+The rail settles slowly at 1 uA, because the clamp's current is exponential in the rail. At tt and
+code 25, from a preset 53 mV above the 2.8169 V reading, the same run took 3.1 ms to come within
+0.5 mV with the 10 nF mounted, and 76 us at probe with only the macro's own capacitance on the rail.
+At ss_cold and ff_hot code 25 is not the trimmed code, and the preset lay 0.32 V below and 0.51 V above
+the reading, which took 6.3 and 4.8 ms (96 and 150 us at probe). Let your tester wait at least that
+long before each reading, or preset the rail nearer the reading.
 
 ### Temperature range
 

@@ -70,3 +70,21 @@ The larger capacitor on VCORE changed nothing, so the excursion is not charge fr
 regulator's slow response to the rail's rise, the mechanism of RV17 in doc/design_review.rst, which
 the straps and the extracted blocks now make larger. The fix lies in the regulator's cascode bias and
 compensation and was not made, so the row stands in signoff/pending with its best figure.
+
+## Weak-field source node stopped a mismatch sample
+
+In the clean-clone run of 4b7b071 the rect bench's tt sample 3 stopped at 317.7 us with a timestep too
+small at the weak-field source's node np. The source floats between LA and LB, each through 5 ohm,
+and its common mode hung only on two 100 Mohm paths to ground whenever both sides of the rectifier
+were off. The same deck ran through with 5 pF from each input to ground, as a pad and its wiring give,
+so benches/common/weak_field.sp now has them. The iq bench of the same run stopped at 218 us at the
+rail with KLU, which it had just been given, and it went back to Sparse.
+
+## Whole-macro CPU time
+
+The first clean-clone run with every block extracted (372eae9) took 14 453 s of CPU against the 170
+minutes (10 200 s) allowed, with limiter_step and field_sag four to six times slower than on the
+schematics (the rectifier without its comparator MIM). With the 8 fF MIM, KLU in the reset,
+reset-case and no-field decks and the tester, the second (4b7b071) took 9459 s. The start-up bench now
+stops 45 us after its load step instead of running to 650 us, and the clamp bench sweeps each code of
+its 32-code law from just below the last reading, not over the whole range.
