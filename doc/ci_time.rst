@@ -1,15 +1,140 @@
 CI time
 =======
 
-CI runs ``.ci/run``, which sets up the Python environment, runs the project's tests, draws and checks
-the clamp core, extracts it, and then runs ``signoff run signoff/cerap.toml`` (tt, ss_cold and ff_hot,
-tt and ff_hot at 0 C for the cold rows, the mismatch samples, the planted faults) with ``signoff run
-signoff/clamp_core.toml`` beside it. It must finish within 120 minutes on the two cores that this
-project's machines usually have, so the clean-clone run may take at most 170 minutes of CPU (user plus
-system), and no single simulation may take over 20 minutes.
+CI runs ``.ci/run``, which sets up the Python environment, runs the project's tests, draws every block
+and the macro with their rule checks, extracts them, and then runs ``signoff run
+signoff/cerap.toml`` (tt, ss_cold and ff_hot, tt and ff_hot at 0 C for the cold rows, the mismatch
+samples, the planted faults) with the drawn blocks' and the assembled macro's sign-offs one after the
+other beside it (signoff/clamp_core.toml, rect, ldo, por, bias, ctl, limiter and cerap_macro, each on
+one core). It must finish within 120 minutes on the two cores that this project's machines usually
+have, so the clean-clone run may take at most 170 minutes of CPU (user plus system), and no single
+simulation may take over 20 minutes.
 
 Clean-clone run
 ---------------
+
+``bash .ci/run`` in a fresh clone of commit a49b8e5 with an empty HOME, started on 2026-12-25 on
+8 cores under ``/usr/bin/time -v``, exited 0. signoff/cerap.toml ended in SIGNOFF OPEN, with the one
+row in signoff/pending (field_sag_vcore_high) as its only failure, and every other configuration in
+SIGNOFF PASS. Every whole-macro bench simulated the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Value
+   * - CPU time, user plus system
+     - 7867 s (131.1 min), against the limit of 170 min
+   * - Wall time on 8 cores
+     - 19 min 44 s
+   * - Wall time expected on 2 cores
+     - about 66 min, the CPU time over two
+   * - Longest single simulation
+     - 174 s (limiter_step at one corner), against the limit of 20 min
+
+By bench, each run's time is the wall time from its command file to the last write of its log in
+build/signoff/cerap/spec. Every run is a single-thread ngspice job, and no more jobs than cores ran
+at once (the drawn blocks' sign-offs took one more), so this is close to its CPU time. The table was
+written by ``python3 doc/ci_bench_time.py build/signoff/cerap/spec`` from that run. The macro's faults
+took 127 s more, and the drawn blocks' and the macro's own sign-offs ran beside it; their spec stages
+took 291 s (clamp_core), 217 s (rect), 27 s (ldo), 124 s (por), 33 s (bias), 21 s (ctl), 61 s
+(limiter) and 122 s (cerap_macro). The setup, the 239 tests, the layout and the extraction took the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Total (s)
+   * - rect
+     - 11
+     - 129 to 159
+     - 1636
+   * - clamp
+     - 25
+     - 30 to 51
+     - 902
+   * - limiter_step
+     - 5
+     - 157 to 174
+     - 826
+   * - top
+     - 5
+     - 136 to 167
+     - 769
+   * - por
+     - 22
+     - 29 to 38
+     - 735
+   * - ldo
+     - 26
+     - 17 to 24
+     - 508
+   * - reset_cases
+     - 3
+     - 150 to 157
+     - 464
+   * - stress
+     - 3
+     - 126 to 134
+     - 389
+   * - field_sag
+     - 3
+     - 106 to 111
+     - 326
+   * - nofield
+     - 6
+     - 50 to 56
+     - 321
+   * - startup
+     - 3
+     - 99 to 110
+     - 315
+   * - model
+     - 3
+     - 55 to 81
+     - 191
+   * - iq
+     - 1
+     - 29 to 29
+     - 29
+   * - relations
+     - 3
+     - 3 to 3
+     - 9
+   * - clamp_loop
+     - 3
+     - 2 to 2
+     - 5
+   * - all benches
+     - 122
+     -
+     - 7424
+
+Runs of the drawn macro that failed
+-----------------------------------
+
+Two clean-clone runs before a49b8e5, each on 8 cores with an empty HOME on 2026-12-25, exited 2.
+doc/failures/macro.md gives each cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What failed
+     - Time
+   * - 372eae9 (every block extracted, no MIM on the rectifier's comparator outputs)
+     - field_sag_vcore_high at tt and ss_cold (1.2419 V); CPU time over the limit, with limiter_step
+       at 593 to 654 s a run and field_sag at up to 583 s
+     - 35 min 44 s, 14 453 s of CPU (241 min)
+   * - 4b7b071 (8 fF MIM, KLU in more decks)
+     - iq stopped with a timestep too small under KLU; rect tt sample 3 stopped at the weak-field
+       source's node; field_sag_vcore_high, by then in signoff/pending
+     - 26 min 6 s, 9459 s of CPU (158 min)
+
+Runs before the blocks were drawn
+---------------------------------
 
 ``bash .ci/run`` in a fresh clone of commit 685dcff with an empty HOME, started on 2026-12-25 on
 8 cores under ``/usr/bin/time -v``, ended in SIGNOFF PASS for signoff/cerap.toml (the blocks not drawn

@@ -271,7 +271,7 @@ every row named here was met except those in signoff/pending.
        whole-macro benches simulate the extracted blocks with the straps' loads from the drawn layout.
      - signoff/rect.toml, ldo.toml, por.toml, bias.toml, ctl.toml, limiter.toml, clamp_core.toml and
        cerap_macro.toml (DRC, LVS, LEF check, quiescent current of the extracted macro), each SIGNOFF
-       PASS, and tests/test_views.py, in the clean-clone CI run of @RUN@.
+       PASS, and tests/test_views.py, in the clean-clone CI run of a49b8e5 (2026-12-25, exit 0).
    * - RV17
      - Once the field stops, 200 uA drains the 10 nF at about 24 mV/us, and the core rail followed the
        rail up to 1.85 V (2.04 V at 0 C) while reset was still released, because the regulator's pMOS

@@ -94,7 +94,6 @@ class Macro:
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.blocks = {}
         self.top = None
-        self.straps = []
         self.pins = []
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -284,9 +283,9 @@ def build(macro):
     rect = place(macro, "rect", MARGIN + 10.0, COIL_CHANNEL)
     rect_box = box_of(rect)
     clamp = blocks["clamp_core"]
-    (cx0, cy0), (cx1, cy1) = clamp.cell.bounding_box()
+    (cx0, _), _ = clamp.cell.bounding_box()
     clamp_left = rect_box[2] + GAP
-    gate_layer, gate_line = clamp.ports["GATE"][0]
+    _, gate_line = clamp.ports["GATE"][0]
     gate_x = clamp_left - cx0 + (gate_line[0] + gate_line[2]) / 2
     limiter = blocks["limiter"]
     _, limiter_gate = limiter.ports["GATE"][0]

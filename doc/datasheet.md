@@ -78,46 +78,46 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | Parameter | Condition | Min | Typical | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
 | **Clamp** | | | | | | | |
-| Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7966 | 2.8169 | 2.8169 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
-| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7834 |  | 2.8161 | 2.74 to 2.86 | V | extracted |
-| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.9 | 6.063 | 6.251 | at least 1 | mV | extracted |
-| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.646 | 0.812 | 1.418 | at most 2 | mV | extracted |
-| VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.363 | 3.3685 | 3.3769 | at most 3.6 | V | extracted |
-| VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4421 |  | 3.5338 | at most 3.6 | V | extracted |
-| Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 5.534 | 22.441 | 108.48 | at most 250 (stretch at most 100) | nA | extracted |
-| Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 67.08 | 67.87 | 69.54 | at least 45 | deg | extracted (core alone) |
-| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.2278 | 3.2993 | 3.3397 | at most 3.6 | V | extracted |
-| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.4014 |  | 3.4566 | at most 3.6 | V | extracted |
-| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.2438 | 3.3116 | 3.3534 | at most 3.6 | V | extracted |
-| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.4133 |  | 3.4705 | at most 3.6 | V | extracted |
+| Turn-on at 1 uA after trim | 27 C, each process corner: turn-on voltage at 1 uA after the production trim | 2.7966 | 2.8167 | 2.8167 | 2.74 to 2.86 (stretch 2.77 to 2.83) | V | extracted |
+| Turn-on at 1 uA after trim, mismatch | 27 C, typical process with mismatch: turn-on voltage at 1 uA after the production trim | 2.7834 |  | 2.817 | 2.74 to 2.86 | V | extracted |
+| Smallest trim step | 27 C, every corner: smallest step of the turn-on over the 32 codes, so the logarithmic law never turns over | 5.826 | 6.001 | 6.276 | at least 1 | mV | extracted |
+| Test-mode reading error | 27 C, every corner: the test-mode reading of the whole macro against the bare clamp core at the trimmed code | 0.662 | 0.824 | 1.259 | at most 2 | mV | extracted |
+| VRECT with 5 mA shunted | every corner: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.3635 | 3.3687 | 3.3777 | at most 3.6 | V | extracted |
+| VRECT with 5 mA shunted, 0 C | tt and ff at 0 C: the rail with 5 mA shunted, at the code that the production trim chose at 27 C | 3.4422 |  | 3.5345 | at most 3.6 | V | extracted |
+| Leakage at VRECT = 2.2 V | every corner: clamp leakage at a 2.2 V rail, at the trimmed code | 5.532 | 22.439 | 108.49 | at most 250 (stretch at most 100) | nA | extracted |
+| Shunt loop phase margin | every corner: smallest phase margin of the clamp's shunt loop on the 10 nF rail at 10 uA, 1 mA and 5 mA, codes 0 and 31 | 66.99 | 67.78 | 69.46 | at least 45 | deg | extracted (core alone) |
+| VRECT peak, full field | every corner: highest rail under full field from zero, trimmed code loaded after release | 3.2315 | 3.3026 | 3.3434 | at most 3.6 | V | extracted |
+| VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.4045 |  | 3.4602 | at most 3.6 | V | extracted |
+| Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.2452 | 3.3152 | 3.3577 | at most 3.6 | V | extracted |
+| Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.4169 |  | 3.4729 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
-| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.3155 | 2.6408 | 2.6833 | at least 2.2 | V | extracted |
-| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.616 |  | 2.6431 | at least 2.2 | V | extracted |
-| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 2.9215e-06 | 0.015355 (VRECT 2.0 V), 2.9215e-06 (VRECT 3.4 V) | 0.66821 | at most 300 | mV | extracted |
+| VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.318 | 2.6429 | 2.6812 | at least 2.2 | V | extracted |
+| VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.4952 |  | 2.6311 | at least 2.2 | V | extracted |
+| LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0055993 | 0.015935 (VRECT 2.0 V), 21.493 (VRECT 3.4 V) | 47.411 | at most 300 | mV | extracted |
 | **Regulator** | | | | | | | |
-| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1712 | 1.1729 (VRECT 2.0 V), 1.1753 (VRECT 3.4 V) | 1.1761 | at least 1.164 | V | schematic |
-| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2089 | 1.2136 (VRECT 2.0 V), 1.2117 (VRECT 3.4 V) | 1.2169 | at most 1.236 | V | schematic |
-| VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1705 |  | 1.1783 | at least 1.164 | V | schematic |
-| VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2092 |  | 1.2162 | at most 1.236 | V | schematic |
-| Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 101.17 | 102.13 (VRECT 2.0 V), 101.92 (VRECT 3.4 V) | 102.51 | at least 45 | deg | schematic |
-| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 0.90108 | 1.2125 | 1.5422 | at most 3 | % | extracted |
+| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1703 | 1.1718 (VRECT 2.0 V), 1.1744 (VRECT 3.4 V) | 1.175 | at least 1.164 | V | extracted (regulator alone) |
+| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2101 | 1.2149 (VRECT 2.0 V), 1.2128 (VRECT 3.4 V) | 1.2182 | at most 1.236 | V | extracted (regulator alone) |
+| VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1686 |  | 1.1785 | at least 1.164 | V | extracted (regulator alone) |
+| VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2113 |  | 1.2183 | at most 1.236 | V | extracted (regulator alone) |
+| Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 100.6 | 101.6 (VRECT 2.0 V), 101.39 (VRECT 3.4 V) | 102.02 | at least 45 | deg | extracted (regulator alone) |
+| VCORE error, full field | every corner: core rail error under full field (12 V open-circuit coil) from zero field with 200 uA load | 2.0068 | 2.3878 | 2.7817 | at most 3 | % | extracted |
 | **Reset** | | | | | | | |
-| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 115.57 | 124.07 | 139.77 | at most 500 | us | extracted |
-| VCORE at release | every corner: core rail at reset release | 1.1908 | 1.1923 | 1.194 | 1.164 to 1.236 | V | extracted |
-| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.176 | 1.1775 | 1.178 | at least 0.6 | V | extracted |
-| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.0022707 | 0.0031706 | 0.0034597 | at most 0.3 | V | extracted |
-| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 161.11 | 238.16 (VRECT 2.0 V), 180.59 (VRECT 3.4 V) | 253.14 | at most 500 | us | extracted |
-| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1913 | 1.1926 (VRECT 2.0 V), 1.1936 (VRECT 3.4 V) | 1.1936 | 1.164 to 1.236 | V | extracted |
-| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.0018827 | 0.0026197 | 0.0030034 | at most 0.3 | V | extracted |
-| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.1822 | 1.1841 | 1.1841 | at least 1.164 | V | extracted |
+| Release time from zero field | every corner: time from zero field (2.8 V peak drive, 10 uA load) to reset release | 121.15 | 133.92 | 157.59 | at most 500 | us | extracted |
+| VCORE at release | every corner: core rail at reset release | 1.1894 | 1.2033 | 1.2033 | 1.164 to 1.236 | V | extracted |
+| POR_N after release, 200 uA step | every corner: lowest POR_N after release, through the 200 uA load step (released means above half of 1.2 V) | 1.1766 | 1.1767 | 1.1841 | at least 0.6 | V | extracted |
+| POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.028019 | 0.035897 | 0.040098 | at most 0.3 | V | extracted |
+| Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 169.47 | 246.72 (VRECT 2.0 V), 193.09 (VRECT 3.4 V) | 264.71 | at most 500 | us | extracted |
+| VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1912 | 1.1927 (VRECT 2.0 V), 1.1937 (VRECT 3.4 V) | 1.1938 | 1.164 to 1.236 | V | extracted |
+| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.019644 | 0.030768 | 0.036622 | at most 0.3 | V | extracted |
+| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.1731 | 1.1754 | 1.1758 | at least 1.164 | V | extracted |
 | **Quiescent current** | | | | | | | |
-| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.714 | 12.714 | 12.714 | at most 15 | uA | extracted |
+| VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.718 | 12.718 | 12.718 | at most 15 | uA | extracted |
 | **Model and relations** | | | | | | | |
-| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.366 | 5.017 | 11.542 | at most 25 | mV | model against extracted core |
-| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 2.592 | 3.536 | 5.181 | at most 8 | mV | extracted (core alone) |
-| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.517 | 1.196 | 6.726 | at most 15 | % | extracted (core alone) |
+| Model VRECT at 5 mA, error | Every corner: the Verilog-A model's rail at 5 mA shunted against the extracted clamp's, parameters from this corner's block simulations | 1.568 | 4.974 | 11.582 | at most 25 | mV | model against extracted core |
+| Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 2.463 | 3.522 | 5.179 | at most 8 | mV | extracted (core alone) |
+| Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.518 | 1.038 | 7.215 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit 15b0e9c with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit a49b8e5 with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
 The untrimmed turn-on at 1 uA and code 0 is `von_untrim_v` of the clamp bench. On the extracted core
@@ -130,20 +130,27 @@ doc/relations.rst.
 When the field stops, your 200 uA load drains the 10 nF at about 24 mV/us, and the core rail must stay
 in regulation for as long as POR_N is released. The reset_cases bench ramps the rail from 3.4 V down
 through the bottom of the range and back at 25 mV/us with 200 uA, and the field_sag bench cuts the full
-field until the rail has sagged to about 2.1 V and then restores it. In the 15b0e9c run VCORE stayed
-within 1.1819 to 1.1961 V while released on the ramp at every corner, and reached at most 1.2304 V
-(ss_cold) in the field case, with POR_N never below 1.1895 V after release. On the ramp VCORE never
-rose above 1.1966 V at any time, released or not.
+field until the rail has sagged to about 2.1 V and then restores it. In the a49b8e5 run VCORE stayed
+within 1.1711 to 1.1944 V while released on the ramp at every corner, and never rose above 1.1957 V
+on the ramp, released or not. In the field case POR_N never fell below 1.1876 V after release, but
+VCORE reached 1.2426 V at tt and 1.2490 V at ss_cold when the field returned, above the 1.236 V that
+the project's row allows (see What is not met).
 
 ## What is not met
 
-Every row of the specification is met in the 15b0e9c run. The stretch goal on leakage (below 100 nA
-at 2.2 V) is missed at ff_hot with 108.48 nA. It gates nothing, and the specification's 250 nA is met.
-Every block is drawn, and every figure of the table comes from the extracted blocks.
+Every row of the specification is met in the a49b8e5 run, with every block drawn and every figure of
+the table from the extracted blocks. The stretch goal on leakage (below 100 nA at 2.2 V) is missed at
+ff_hot with 108.49 nA. It gates nothing, and the specification's 250 nA is met.
+
+One row of the project's own is not met. When the full field returns after the rail has sagged, VCORE
+rises to 1.2490 V at ss_cold against the row's 1.236 V (3 % above 1.2 V), for a few microseconds while
+the regulator catches up with the rail's fast rise. The core rail row under steady full field (`main`)
+is met with 2.78 % at ss_cold against 3 %. doc/failures/macro.md records the attempts; the fix lies in
+the regulator.
 
 Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
-(2.3155 V in the table). The limiter's sinks then draw from the coil as well, whenever the shunt
+(2.3180 V in the table). The limiter's sinks then draw from the coil as well, whenever the shunt
 carries more than about 25 uA. The trim holds 2.80 V ± 30 mV at every corner of the run, but the log
 law's steps near the fast corner's trimmed code are 65 to 100 mV, so a fast part lands in that window
 only where its codes fall, while it always lands within the specification's 2.74 to 2.86 V.
@@ -161,6 +168,26 @@ bits at the right edge. Every lower metal is obstruction in the abstract, and so
 the straps outside the pins.
 
 <!-- datasheet_pins.py begin -->
+The macro is 741.72 um wide and 885.17 um high, origin at its lower-left corner.
+
+| Pin | Direction | Layer | Edge | x0 | y0 | x1 | y1 |
+|---|---|---|---|---|---|---|---|
+| LA | inout | TopMetal2 | bottom | 94.41 | 0.00 | 114.41 | 8.00 |
+| LB | inout | TopMetal2 | bottom | 250.63 | 0.00 | 270.63 | 8.00 |
+| VSS | inout | TopMetal2 | left | 0.00 | 99.60 | 8.00 | 164.60 |
+| VRECT | inout | TopMetal2 | left | 0.00 | 178.72 | 8.00 | 271.37 |
+| VCORE | inout | TopMetal2 | left | 0.00 | 547.20 | 8.00 | 557.20 |
+| VREF | input | TopMetal2 | left | 0.00 | 560.70 | 8.00 | 563.70 |
+| POR_N | output | TopMetal2 | left | 0.00 | 566.70 | 8.00 | 569.70 |
+| REF_OK | input | TopMetal2 | left | 0.00 | 572.70 | 8.00 | 575.70 |
+| TEST | input | TopMetal2 | left | 0.00 | 578.70 | 8.00 | 581.70 |
+| TRIM0 | input | TopMetal2 | right | 733.72 | 464.70 | 741.72 | 467.70 |
+| TRIM1 | input | TopMetal2 | right | 733.72 | 470.70 | 741.72 | 473.70 |
+| TRIM2 | input | TopMetal2 | right | 733.72 | 476.70 | 741.72 | 479.70 |
+| TRIM3 | input | TopMetal2 | right | 733.72 | 482.70 | 741.72 | 485.70 |
+| TRIM4 | input | TopMetal2 | right | 733.72 | 488.70 | 741.72 | 491.70 |
+
+Generated by doc/datasheet_pins.py from build/lef/cerap.lef of the clean-clone CI run of commit a49b8e5 (make gds).
 <!-- datasheet_pins.py end -->
 
 ### Absolute maximum ratings
@@ -187,8 +214,8 @@ VSS, a diode from each pad to VRECT, and a rail clamp from VRECT to VSS that sta
 It meets the macro as follows.
 
 - The diodes to VRECT lie in parallel with the rectifier's pass devices and their drain junctions.
-  In the first cycles of a power-up in full field the inputs rose up to XX V above the rail in the top
-  bench, so these diodes conduct then and only charge the rail sooner.
+  In the first cycles of a power-up in full field the inputs rose up to 1.37 V above the rail in the
+  top bench (ss_cold, CI run of a49b8e5), so these diodes conduct then and only charge the rail sooner.
 - The diodes to VSS stay off, because the ground switches hold the low input at VSS.
 - The pad's rail clamp must not conduct below 3.6 V, because any current it draws below the trimmed
   turn-on adds to the clamp's leakage and to the quiescent current.
@@ -218,8 +245,8 @@ characterised beyond that load, so add no DC load or large capacitance to it.
 
 ### Input levels and loads
 
-VREF draws XX uA at tt with the macro enabled (the bias block's resistor and the reset's divider), and
-nothing in test mode. TEST and REF_OK are CMOS inputs in the VRECT domain, so drive them to VSS or to
+VREF draws 0.69 uA at tt with the macro enabled (the bias block's resistor and the reset's divider,
+iq bench in the CI run of a49b8e5), and nothing in test mode. TEST and REF_OK are CMOS inputs in the VRECT domain, so drive them to VSS or to
 VRECT. Their thresholds follow the rail, as the pin_levels bench measured on the extracted control
 block.
 
@@ -339,7 +366,7 @@ the shunt, for the limiter's sense. doc/layout_plot.py draws both pictures from 
 ## Curves
 
 doc/datasheet_plots.py draws these curves from the run folders of a sign-off run (`make datasheet`
-reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the 15b0e9c
+reads build/signoff/cerap/spec). The curves below were drawn from the run folders of the a49b8e5
 run named under the table, and the footer of each PNG names the folder and the date of its files.
 
 ![Clamp I-V](datasheet_clamp_iv.png)
@@ -370,6 +397,6 @@ POR_N is released about 50 us after VCORE is good and REF_OK is high.
 ![Rail rejection](datasheet_rail_rejection.png)
 
 The rejection from VRECT to VCORE against frequency at 200 uA with the loop closed, from the ldo
-bench's AC run. At the rectifier's ripple of 250 kHz it is 27.8 to 29.0 dB over the corners, and near
-9 MHz, where the regulator's inner loop is lightly damped, the rail-to-VCORE gain peaks at about
--11 dB.
+bench's AC run on the extracted regulator. At the rectifier's ripple of 250 kHz it is 27.7 to 28.9 dB
+over the corners, and near 9 MHz, where the regulator's inner loop is lightly damped, the rail-to-VCORE
+gain peaks at -6.9 to -7.8 dB (about -11 dB on the schematic).
