@@ -59,6 +59,10 @@ xbare bare bare_gate trim0 trim1 trim2 trim3 trim4 0 clamp_core
 
 
 
+class MeasureMissed(RuntimeError):
+    """A measure of a sweep that ran to its end found no crossing."""
+
+
 class Tester:
     """ngspice in pipe mode, answering readings of the rail."""
 
@@ -92,6 +96,10 @@ class Tester:
             lines.append(line)
         output = "".join(lines)
         if re.search(r"^(Error|ERROR)|Timestep too small|iteration limit|simulation\(s\) aborted", output, re.M):
+            errors = re.findall(r"^(?:Error|ERROR).*$", output, re.M)
+            stopped = re.search(r"Timestep too small|iteration limit|simulation\(s\) aborted", output)
+            if errors and not stopped and all(re.match(r"Error: measure ", error) for error in errors):
+                raise MeasureMissed(f"a measure found nothing during: {text}\n{output[-2000:]}")
             raise RuntimeError(f"ngspice failed during: {text}\n{output[-2000:]}")
         return output
 
@@ -103,7 +111,7 @@ class Tester:
                 raise RuntimeError(f"expected {temp} C, ngspice ran at {seen} during: {text}")
         # A measure that fails keeps its old value, so a failure must never be read as an answer.
         if re.search(r"^\s*meas.*failed!?\s*$", output, re.M | re.I):
-            raise RuntimeError(f"a measure failed during: {text}\n{output[-2000:]}")
+            raise MeasureMissed(f"a measure failed during: {text}\n{output[-2000:]}")
         found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)", output, re.M)
         if len(found) != 1:
             raise RuntimeError(f"no single value of {name} from: {text}\n{output[-2000:]}")
@@ -119,7 +127,7 @@ class Tester:
         if window:
             try:
                 return self.forced("vforce", FORCED_A, TRIM_TEMP_C, window)
-            except RuntimeError:
+            except MeasureMissed:
                 self.log.write(f"tester: code {code} not within {window[0]:.3f} to {window[1]:.3f} V, full sweep\n")
         return self.forced("vforce", FORCED_A, TRIM_TEMP_C)
 
