@@ -216,9 +216,11 @@ It meets the macro as follows.
 - The diodes to VRECT lie in parallel with the rectifier's pass devices and their drain junctions.
   In the first cycles of a power-up in full field the inputs rose up to 1.37 V above the rail in the
   top bench (ss_cold, CI run of a49b8e5), so these diodes conduct then and only charge the rail sooner.
-- The diodes to VSS stay off, because the ground switches hold the low input at VSS.
-- The pad's rail clamp must not conduct below 3.6 V, because any current it draws below the trimmed
-  turn-on adds to the clamp's leakage and to the quiescent current.
+- The diodes to VSS are meant to stay off, because the ground switches hold the low input near VSS.
+  The benches read the inputs' excursion with no field (at most 47 mV) but not their lowest voltage
+  under field.
+- The pad's rail clamp must stay off up to 3.6 V and leak little below the trimmed turn-on, because
+  its current adds to the clamp's leakage and to the quiescent current.
 - No series resistor may stand between a pad and LA or LB. The full field drives edges of about 45 mA
   through them, and half an ohm there is worth about 20 mV of rail.
 - The pads' capacitance adds to the coil's 25.3 nF, so a few picofarads detune nothing.
