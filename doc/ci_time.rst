@@ -112,6 +112,12 @@ took 291 s (clamp_core), 217 s (rect), 27 s (ldo), 124 s (por), 33 s (bias), 21 
      -
      - 7424
 
+A second clean-clone run, of commit b9afcc0 (the docs from the run above, and the tester's fall-back
+to a whole sweep narrowed to a measure that found nothing), ended the same way with exit 0: SIGNOFF
+OPEN for signoff/cerap.toml with field_sag_vcore_high (1.2490 V) as its only failure, and SIGNOFF PASS
+for every other configuration, in 24 min 36 s on 8 cores with 8668 s (144.5 min) of CPU. The figures
+of the README and the datasheet come from the run of a49b8e5 above.
+
 Runs of the drawn macro that failed
 -----------------------------------
 
