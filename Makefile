@@ -110,11 +110,11 @@ crossings: venv
 # Draw every block, each from its own script, then the macro and its abstract
 gds: venv $(BLOCKS:%=build/gds/%.gds) build/gds/cerap.gds
 
-build/gds/%.gds: layout/%.py layout/clamp_core.py cells/%.spice | venv
+build/gds/%.gds: layout/%.py layout/clamp_core.py layout/subckt.py layout/ldo.py cells/%.spice | venv
 	@echo "make: drawing $*"
 	$(VENV_PY) layout/$*.py --out $@
 
-build/gds/cerap.gds: layout/cerap.py $(BLOCKS:%=build/gds/%.gds) | venv
+build/gds/cerap.gds: layout/cerap.py layout/lvs_netlist.py cells/cerap.spice $(BLOCKS:%=build/gds/%.gds) | venv
 	@echo "make: assembling the macro and its LEF abstract"
 	$(VENV_PY) layout/cerap.py --out $@ --lef build/lef/cerap.lef
 
