@@ -14,6 +14,8 @@ xpor vrect_clamp VCORE VREF ib_por en enb POR_N vss_clamp por
 * assembled macro's extraction less the blocks' own (layout/strap_loads.py), both of the layout
 * that make gds draws. VRECT and VSS each run as one spine from the pin over the rectifier, past the
 * limiter's stub, to the clamp; the small blocks hang on the clamp's end.
+* The signal tracks' resistance (tens of ohms on Metal3) is left out, because they carry gate
+* charge and bias currents under 1 uA.
 xw_la_rect LA la_rect Rparasitic r=0.045
 xw_la_limiter la_rect la_limiter Rparasitic r=0.210
 xw_lb_rect LB lb_rect Rparasitic r=0.042
