@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from clamp_core import (METAL3, NWELL, PSD, THICKOX, VIA1, Drawing,  # noqa: E402
                         SchematicError, column_vias, mos, snap, tap_ring)
-from subckt import (check_mos, check_ports, check_ports_on_edge, draw_columns, move_to_origin, port,  # noqa: E402
-                    read_subckt)
+from subckt import (check_mos, check_ports, draw_columns, port,  # noqa: E402
+                    read_subckt, write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ctl.spice"
@@ -139,21 +139,7 @@ def main():
     # Draw, check the ports and write
     drawing = Drawing("ctl")
     build(drawing, sizes)
-    move_to_origin(drawing)
-    try:
-        edges = check_ports_on_edge(drawing, PORTS)
-    except ValueError as error:
-        print(f"layout: {error}", flush=True)
-        return 2
-    for name, (edge, box) in edges.items():
-        print(f"layout: port {name} on the {edge} edge, Metal4 " + " ".join(f"{v:.2f}" for v in box), flush=True)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(str(out))
-    box = drawing.cell.bounding_box()
-    print(f"layout: wrote {out}, {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, "
-          f"{len(drawing.cell.polygons)} shapes", flush=True)
-    return 0
+    return write_block(drawing, PORTS, args.out)
 
 
 if __name__ == "__main__":

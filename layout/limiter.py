@@ -11,8 +11,8 @@ from bias import resistor_row  # noqa: E402
 from clamp_core import (METAL1, METAL3, NWELL, PSD, THICKOX, VIA1, VIA2, VIA3,  # noqa: E402
                         Drawing, SchematicError, column_vias, mos, shunt_group, snap, tap_ring)
 from clamp_core import read_sizes as read_core_sizes  # noqa: E402
-from subckt import (check_device, check_equal, check_mos, check_ports, check_ports_on_edge,  # noqa: E402
-                    draw_columns, move_to_origin, port, read_subckt)
+from subckt import (check_device, check_equal, check_mos, check_ports,  # noqa: E402
+                    draw_columns, port, read_subckt, write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "limiter.spice"
@@ -249,21 +249,7 @@ def main():
     except ValueError as error:
         print(f"layout: {error}", flush=True)
         return 2
-    move_to_origin(drawing)
-    try:
-        edges = check_ports_on_edge(drawing, PORTS)
-    except ValueError as error:
-        print(f"layout: {error}", flush=True)
-        return 2
-    for name, (edge, box) in edges.items():
-        print(f"layout: port {name} on the {edge} edge, Metal4 " + " ".join(f"{v:.2f}" for v in box), flush=True)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(str(out))
-    box = drawing.cell.bounding_box()
-    print(f"layout: wrote {out}, {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, "
-          f"{len(drawing.cell.polygons)} shapes", flush=True)
-    return 0
+    return write_block(drawing, PORTS, args.out)
 
 
 if __name__ == "__main__":

@@ -9,8 +9,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from clamp_core import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5,  # noqa: E402
                         MIM, NWELL, POLYRES, PSD, SALBLOCK, THICKOX, TOPMETAL1, VIA1, VIA2,
-                        VIA3, VIA4, VMIM, Device, Drawing, SchematicError, column_contacts, column_vias,
-                        mos, number, snap)
+                        VIA3, VIA4, VMIM, Drawing, SchematicError, column_contacts, column_vias,
+                        mos, snap)
+from subckt import read_subckt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "rect.spice"
@@ -103,31 +104,6 @@ class Part:
     fingers: int
 
 
-def read_devices(path):
-    # Ports and instances of rect, inline comments dropped
-    ports, devices = None, {}
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "rect":
-            ports = words[2:]
-        elif ports is not None and words[0][0] in "xX":
-            names = [word for word in words[1:] if "=" not in word]
-            params = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = number(value)
-            devices[words[0].lower()] = Device(words[0].lower(), names[:-1], names[-1], params)
-        elif words[0].lower().startswith(".ends") and ports is not None:
-            break
-    if ports is None:
-        raise SchematicError("no subcircuit rect")
-    return ports, devices
-
-
 def drawn_wiring():
     wiring = dict(CENTRE)
     for name, (nodes, model) in SIDE_A.items():
@@ -138,10 +114,7 @@ def drawn_wiring():
 
 def read_sizes(path=SCHEMATIC):
     """Sizes of every device, checked against the drawn wiring and the matching."""
-    try:
-        ports, devices = read_devices(path)
-    except OSError as error:
-        raise SchematicError(f"cannot read {path}: {error.strerror}") from None
+    ports, devices = read_subckt(path, "rect")
 
     # Ports and wiring as drawn
     if sorted(ports) != sorted(PORTS):

@@ -169,3 +169,22 @@ def check_ports_on_edge(drawing, names):
             raise ValueError(f"port {name} is under 3 um by 3 um")
         edges[name] = (touching[0], (x0, y0, x1, y1))
     return edges
+
+
+def write_block(drawing, ports, out):
+    """Move the block to the origin, check its ports on the outline and write it; returns the exit status."""
+    move_to_origin(drawing)
+    try:
+        edges = check_ports_on_edge(drawing, ports)
+    except ValueError as error:
+        print(f"layout: {error}", flush=True)
+        return 2
+    for name, (edge, box) in edges.items():
+        print(f"layout: port {name} on the {edge} edge, Metal4 " + " ".join(f"{v:.2f}" for v in box), flush=True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.library.write_gds(str(out))
+    box = drawing.cell.bounding_box()
+    print(f"layout: wrote {out}, {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, "
+          f"{len(drawing.cell.polygons)} shapes", flush=True)
+    return 0
