@@ -56,7 +56,6 @@ end
 
 * average current of every source over the last 100 us, after release has settled
 meas tran iq_avg avg i(vrail) from=500u to=600u
-meas tran iq_early avg i(vrail) from=450u to=500u
 meas tran ivref_avg avg i(vvref) from=500u to=600u
 meas tran ila_avg avg i(vla) from=500u to=600u
 meas tran ilb_avg avg i(vlb) from=500u to=600u
@@ -66,12 +65,6 @@ let irail_ua = -iq_avg * 1e6
 let ivref_ua = abs(ivref_avg) * 1e6
 let icoil_ua = (abs(ila_avg) + abs(ilb_avg)) * 1e6
 let iq_ua = irail_ua + ivref_ua + icoil_ua
-let iq_drift_na = (iq_early - iq_avg) * 1e9
 echo "iq_ua = $&iq_ua"
-echo "irail_ua = $&irail_ua"
-echo "ivref_ua = $&ivref_ua"
-echo "icoil_ua = $&icoil_ua"
-echo "iq_drift_na = $&iq_drift_na"
-echo "vcore_v = $&vcore_end"
 .endc
 .end
