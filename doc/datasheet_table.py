@@ -51,6 +51,10 @@ DATASHEET = (
         entry("VRECT peak, full field, 0 C", "top_rail_peak_cold"),
         entry("Largest device voltage, full field", "top_device_voltage"),
         entry("Largest device voltage, full field, 0 C", "top_device_voltage_cold"),
+        entry("VRECT peak, field returning after a gap", "field_return_rail_peak"),
+        entry("VRECT peak, field returning after a gap, 0 C", "field_return_rail_peak_cold"),
+        entry("Largest device voltage, field returning after a gap", "field_return_device_voltage"),
+        entry("Largest device voltage, field returning after a gap, 0 C", "field_return_device_voltage_cold"),
     )),
     ("Rectifier", (
         entry("VRECT minimum, weak field", "rail_min_weak_field"),

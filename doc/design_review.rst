@@ -11,7 +11,8 @@ carries, and the bench or run that shows it. No limit was eased for any of them.
 
 The cases DR1 to DR11, R2-1 and R2-2 were found in the plan, RV1 to RV8 in the netlists and waveforms
 of the first whole macro, RV9 to RV17 in the macro with every row built, and LM1 to LM6 in the plan of
-the coil-side limiter and the new trim law, reviewed before they were sized. A bench named with its
+the coil-side limiter and the new trim law, reviewed before they were sized, and FR1 in a run
+of the finished macro. A bench named with its
 figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot. "In CI" names
 the run of ``bash .ci/run`` given in doc/ci_time.rst, whose figures the README's results give; there
 every row named here was met except those in signoff/pending.
@@ -328,3 +329,10 @@ every row named here was met except those in signoff/pending.
      - The model has the limiter and the 2 pF, and the bench reads the gate's capacitances, the
        sinks' gain and knee and the rectifier's on-resistances at each corner (doc/model.rst).
      - Row ``model_rail_5ma``, in CI. ``make envelope`` with the transistors beside it, run once.
+   * - FR1
+     - Full field returning after a gap, at the trimmed code: the extracted rail crests at 3.7320 V
+       (tt, 0 C).
+     - Breaks the rail rows
+     - None found; attempts in doc/failures/limiter.md.
+     - ``field_return`` bench, in CI; rows in signoff/pending.
+

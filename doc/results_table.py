@@ -9,7 +9,7 @@ from pathlib import Path
 
 # Benches that instantiate the whole macro, so they simulate every block extracted, and those that
 # simulate the clamp core or the regulator alone
-WITH_CORE = {"clamp", "field_sag", "iq", "limiter_step", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
+WITH_CORE = {"clamp", "field_return", "field_sag", "iq", "limiter_step", "nofield", "por", "rect", "reset_cases", "startup", "stress", "top"}
 CORE_ALONE = {"clamp_loop", "relations"}
 REGULATOR_ALONE = {"ldo"}
 ROOT = Path(__file__).resolve().parent.parent

@@ -120,8 +120,8 @@ build/signoff/cerap.sim.BENCH, with signoff's table in spec/table.md.
 
 The table gives the time of each run of the bench in the clean-clone CI run of a49b8e5 (doc/ci_time.rst),
 on eight cores with one single-thread ngspice job a core. `make sim` adds about two minutes to draw and
-extract every block and the macro. The command benches (clamp, top, limiter_step) include the
-production trim. clamp_ramp, reset_levels, pin_levels and test_mode run in no CI row. clamp_ramp's
+extract every block and the macro. The command benches (clamp, top, limiter_step, field_return) include
+the production trim. clamp_ramp, reset_levels, pin_levels and test_mode run in no CI row. clamp_ramp's
 time was measured with `make sim` in a fresh clone of commit f17c2e6, before the blocks were drawn,
 and `make characterise` runs the other three (about 5 minutes on two cores).
 
@@ -348,14 +348,22 @@ signoff/pending, so signoff/cerap.toml cannot pass them, and the macro is not si
 
 ## Open rows
 
-Every block, the assembled macro, its views and its layout fault are built. One row of the project's
-own stands in signoff/pending, so the macro's sign-off ends in SIGNOFF OPEN:
+Every block, the assembled macro, its views and its layout fault are built. Four rows of the
+project's own stand in signoff/pending, so the macro's sign-off ends in SIGNOFF OPEN:
 
 - `field_sag_vcore_high`: when the full field returns after the rail has sagged to 2.25 V, the core
   rail of the extracted macro rises to 1.2490 V at ss_cold against at most 1.236 V. The regulator lets
   VCORE follow the rail's fast rise at the return (the mechanism of RV17), and the straps and the
   extracted blocks make that rise larger than the schematics did. Three attempts in the rectifier and
   on VCORE are recorded in doc/failures/macro.md, and the fix lies in the regulator.
+- `field_return_rail_peak_cold`, `field_return_device_voltage_cold` and `field_return_device_voltage`:
+  when the full field returns after a gap in which the rail has sagged to 2.25 V, TRIM is still at the
+  trimmed code, and the rectifier's first pulses lift the rail by about 0.5 V each before the shunt gate,
+  and so the limiter's gate, catch up. On the extracted macro (`signoff sim` of the field_return bench,
+  2026-12-26) the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, the largest of LA,
+  LB and LA - LB reaches 3.7461 and 3.7123 V there and 3.6059 V at ss_cold, against at most 3.6 V. The
+  attempts in the limiter and the clamp's speed-up path are recorded in doc/failures/limiter.md; each
+  either missed the return or broke the core rail's error, the limiter's settling or the start-up.
 
 ## Known costs
 

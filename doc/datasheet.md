@@ -142,11 +142,23 @@ Every row of the specification is met in the a49b8e5 run, with every block drawn
 the table from the extracted blocks. The stretch goal on leakage (below 100 nA at 2.2 V) is missed at
 ff_hot with 108.49 nA. It gates nothing, and the specification's 250 nA is met.
 
-One row of the project's own is not met. When the full field returns after the rail has sagged, VCORE
+Four rows of the project's own are not met. When the full field returns after the rail has sagged, VCORE
 rises to 1.2490 V at ss_cold against the row's 1.236 V (3 % above 1.2 V), for a few microseconds while
 the regulator catches up with the rail's fast rise. The core rail row under steady full field (`main`)
 is met with 2.78 % at ss_cold against 3 %. doc/failures/macro.md records the attempts; the fix lies in
 the regulator.
+
+The same return lifts the rail and the coil inputs past 3.6 V, which the field_return bench shows and
+the a49b8e5 run did not yet have. The field is cut at 200 us and restored once the rail has sagged to
+2.25 V with 200 uA, while TRIM stays at the trimmed code. The rectifier's first pulses then lift the rail
+by about 0.5 V each, faster than the shunt gate, and with it the limiter's gate, can follow, so the
+surplus of those pulses lands on the 10 nF. On the extracted macro (`signoff sim` of the field_return
+bench, 2026-12-26) the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, and the largest
+of LA, LB and LA - LB reaches 3.7461 V and 3.7123 V there and 3.6059 V at ss_cold, against at most
+3.6 V. At tt and ff_hot the return holds (at most 3.5954 V), and at ss_cold the rail holds with
+3.5874 V. A field that rises from zero
+holds every device below 3.6 V, because TRIM is at code 0 until release. doc/failures/limiter.md
+records the attempts, none of which held the return without breaking another row.
 
 Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
@@ -199,8 +211,8 @@ in simulation or on silicon.
 
 | Pin | Minimum | Maximum | Note |
 |---|---|---|---|
-| VRECT | -0.3 V | 3.6 V | The clamp holds the rail below 3.6 V for any field of the operating conditions. Never drive VRECT from a source stiffer than the clamp above its turn-on |
-| LA, LB | -0.3 V | 3.6 V, and LA - LB within 3.6 V | Drive them only from the coil of the operating conditions. The limiter and the clamp hold every device below 3.6 V with a 12 V open-circuit coil |
+| VRECT | -0.3 V | 3.6 V | The clamp holds the rail below 3.6 V in a field that rises from zero and in a steady field of the operating conditions. When the full field returns after a gap in which the rail has sagged, the rail passes 3.6 V at 0 C at the fast and typical corners (see What is not met). Never drive VRECT from a source stiffer than the clamp above its turn-on |
+| LA, LB | -0.3 V | 3.6 V, and LA - LB within 3.6 V | Drive them only from the coil of the operating conditions. The limiter and the clamp hold every device below 3.6 V with a 12 V open-circuit coil whose field rises from zero. When the full field returns after a gap, the rail and LA - LB pass 3.6 V at 0 C at the fast and typical corners, and LA - LB passes it at ss_cold too (see What is not met) |
 | VCORE | -0.3 V | VRECT + 0.3 V | Above VRECT the pass device's drain junction conducts into the rail |
 | VREF, TEST, REF_OK | -0.3 V | VRECT + 0.3 V | MOS gates only |
 | TRIM0 to TRIM4 | -0.3 V | 3.6 V | MOS gates only |

@@ -105,3 +105,46 @@ out 17.7, 24.6 and 36.7 at ss_cold, tt and ff_hot, which says more about the cop
 The testbench now ramps GATE through 10 kohm and reads the sinks where a 1/100 copy of the shunt, with
 its drain on VRECT as in the clamp, carries 5 uA. The figure is then 9.86, 11.7 and 13.45 on the
 schematic.
+
+## Rail over 3.6 V when the full field returns after a gap
+
+The field_return bench cuts the full field at 200 us, restores it once the rail has sagged to 2.25 V
+with 200 uA on VCORE, and reads the rail and the coil inputs from the return to the end, at the code
+that the production trim chose. It shows the rail over 3.6 V at tt and ff at 0 C, and LA - LB over
+3.6 V at ss_cold too (figures in the README's results). In the start-up from zero field TRIM stays at
+code 0 until release, so the shunt and the limiter come on at a low rail, and no earlier bench read the
+rail after a return.
+
+Cause: during the gap the rail falls below the clamp's turn-on, the shunt gate falls to about 0.15 V
+and the limiter gate lg falls to VSS through its bleed, while TRIM stays at the high code. When the
+field returns, the rectifier's pulses raise the rail by about 0.5 V each half-cycle (2.14, 2.70, 3.19,
+3.62 V on the schematic at ff and 0 C). The shunt gate lags its DC curve, because its 12 mm device is
+charged from the string and the 2 pF, so lg stays near VSS until the third pulse and the sinks take
+nothing from the coil. The surplus of the first pulses goes into the 10 nF and the shunt alone, and at ff
+and 0 C the shunt alone puts the rail at 3.5345 V with 5 mA already (row clamp_rail_5ma_cold).
+
+Attempts, each in a scratch copy of cells/limiter.spice or cells/clamp_core.spice on the schematic
+macro. "Return" is the field_return rail at ff and 0 C (3.6551 V as drawn); "main" is the top bench's
+vcore_err_pct at ss_cold (1.7688 % as drawn, 3 % allowed); "settle" is limiter_step's
+step_settle_mv at ss_cold (2.133 mV as drawn, 10 mV allowed). The extracted main of the drawn macro is
+2.78 % at ss_cold.
+
+| Attempt | Return | Cost |
+|---|---|---|
+| Four times the limiter's gain (96), by a mirror of gain 16 or a smaller diode, the bleed kept or raised two or four times | 3.597 to 3.631 V | none measured; the gate still lags |
+| Speed-up capacitor from 2 to 6 pF | not read | the start-up at code 0 stalled: the rising rail coupled the shunt on and held the rail's slew |
+| 1 pF more from VRECT to the shunt gate | 3.603 V | main 1.823 % |
+| 6, 10 or 20 pF from VRECT to lg | unchanged | the sinks' gate and the diode absorb it; the 10 pF copy stopped one run with a timestep too small |
+| A capacitor from the mirror's input to VSS | not read | the input floated above the sagging rail |
+| A pMOS driven by a high-pass of the rail into lg, or an nMOS into the mirror's input | unchanged | the rise did not reach their thresholds |
+| Sense gate on its own node, 1 Mohm rppd from GATE and 1 pF MIM from VRECT | 3.483 V | main 2.03 %, settle 1.7 mV; with the devices added by hand to the extracted limiter, return 3.5145 V and main 3.17 %, over 3 % |
+| As above with 3 Mohm | 3.471 V | main 1.890 %, settle 3.1 mV; extracted by hand, return 3.4934 V and main 3.0036 %, over 3 % |
+| Other pairs, 0.5 to 2 pF with 0.5 to 10 Mohm | 3.456 to 3.573 V | main 1.80 to 1.92 %, or settle 11.96 mV (2 pF, 500 kohm) and a limit cycle of 48.6 mV (10 Mohm) |
+| Sense gate through 1 Mohm from GATE, pulled to VRECT by a 40 um pMOS whose gate sits on a 20 us low-pass of the rail | 3.5636 V (3.4498 V at tt and 0 C) | the start-up at code 0 slowed: release at ss_cold at 212.9 us instead of 100.78 us, and the limiter_step run stopped early |
+| The same with a 10 us low-pass | 3.6018 V (3.6284 V at tt and 0 C) | release at ss_cold at 172.84 us |
+
+Every path that takes the surplus from the first half-cycles also acts where nothing should change: a
+faster path from the rail into the sinks passes the rail's ripple to them and raises main past 3 % once
+extracted, and a detector of the rail's rise also fires in the start-up at code 0 and delays the
+release. None of the attempts holds both the return and the rows that hold now, so the drawn limiter is
+unchanged, and the return rows that it misses stand in signoff/pending with their figures.
