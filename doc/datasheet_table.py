@@ -31,10 +31,12 @@ class TableError(Exception):
 class Entry:
     parameter: str
     rows: tuple
+    # A condition under which the rows hold that their own words leave out
+    extra: str = ""
 
 
-def entry(parameter, *rows):
-    return Entry(parameter, rows)
+def entry(parameter, *rows, extra=""):
+    return Entry(parameter, rows, extra)
 
 
 DATASHEET = (
@@ -62,8 +64,8 @@ DATASHEET = (
         entry("LA and LB excursion, no field", "coil_inputs_no_field"),
     )),
     ("Regulator", (
-        entry("VCORE, lowest", "vcore_low"),
-        entry("VCORE, highest", "vcore_high"),
+        entry("VCORE, lowest", "vcore_low", extra="load steps of 0 to 200 uA with 1 us edges"),
+        entry("VCORE, highest", "vcore_high", extra="load steps of 0 to 200 uA with 1 us edges"),
         entry("VCORE, lowest, mismatch", "vcore_low_mismatch"),
         entry("VCORE, highest, mismatch", "vcore_high_mismatch"),
         entry("Loop phase margin", "ldo_phase_margin"),
@@ -226,7 +228,10 @@ def measured(item, config_rows, values, not_measured):
         raise TableError(f"rows {', '.join(item.rows)} come from more than one bench or unit")
     bench, unit = benches.pop(), units.pop()
     gating = [row for row in rows if not row.get("stretch", False)] or rows
-    cells = [item.parameter, condition_of(gating)]
+    condition = condition_of(gating)
+    if item.extra:
+        condition += f", {item.extra}"
+    cells = [item.parameter, condition]
 
     found = [name for name in item.rows if name in values]
     if not found:

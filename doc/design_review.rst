@@ -11,7 +11,7 @@ carries, and the bench or run that shows it. No limit was eased for any of them.
 
 The cases DR1 to DR11, R2-1 and R2-2 were found in the plan, RV1 to RV8 in the netlists and waveforms
 of the first whole macro, RV9 to RV17 in the macro with every row built, and LM1 to LM6 in the plan of
-the coil-side limiter and the new trim law, reviewed before they were sized, and FR1 in a run
+the coil-side limiter and the new trim law, reviewed before they were sized, and FR1 and DS1 in runs
 of the finished macro. A bench named with its
 figure runs in CI through ``signoff run signoff/cerap.toml`` at tt, ss_cold and ff_hot. "In CI" names
 the run of ``bash .ci/run`` given in doc/ci_time.rst, whose figures the README's results give; there
@@ -335,4 +335,8 @@ every row named here was met except those in signoff/pending.
      - Breaks the rail rows
      - None found; attempts in doc/failures/limiter.md.
      - ``field_return`` bench, in CI; rows in signoff/pending.
-
+   * - DS1
+     - REF_OK high on a rail below 1.8 V, or a 100 ns load edge, takes VCORE out of its window.
+     - Datasheet silent
+     - Both are operating conditions in the datasheet.
+     - The benches' reference and 1 us load edges.

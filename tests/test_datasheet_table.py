@@ -60,6 +60,17 @@ def test_worst_in_every_order(order):
     assert cells[2:5] == ["1", f"{order[0]:g}", "4"]
 
 
+def test_extra_condition_follows_the_rows_words():
+    print("datasheet_table: a condition that the rows' words leave out")
+    rows = generator.read_rows(CONFIG)
+    values = {"clamp_loop_margin": {"tt": (1.0, "deg")}}
+    plain = line_of(generator.table(rows, values, (("Clamp", (entry("Margin", "clamp_loop_margin"),)),)), "Margin")
+    extra = line_of(generator.table(rows, values, (("Clamp", (entry("Margin", "clamp_loop_margin",
+                                                                      extra="edges of 1 us"),)),)), "Margin")
+    assert extra[1] == f"{plain[1]}, edges of 1 us"
+    assert extra[2:] == plain[2:]
+
+
 def test_missing_row_in_the_run_fails(monkeypatch, capsys):
     print("datasheet_table: a row missing from the run")
     assert run(monkeypatch, CASE / "values_missing_row.csv") == 1

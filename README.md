@@ -437,7 +437,7 @@ and model benches stop at their first import and their rows give no value.
 | VRECT | supply out | rail | Rectified rail, 10 nF external capacitor to VSS |
 | VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA, 100 pF on chip placed by the tag |
 | VREF | analog in | 1.2 V | Reference from the tag's bandgap, 0 V or undriven in test mode |
-| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value |
+| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value. Driven by a logic output. Must be low whenever VRECT is below 1.8 V, and fall as VRECT falls through it |
 | POR_N | digital out | VCORE | Reset, low while asserted and whenever VCORE is absent |
 | TRIM[4:0] | digital in | 1.2 V | Clamp trim code, 0 while the tag's logic is in reset |
 | TEST | digital in | VRECT | Tied to VRECT by the tester: regulator, reset, bias, limiter and rectifier comparators off |

@@ -35,7 +35,7 @@ The pins are those of the subcircuit `cerap` in cells/cerap.spice, in this order
 | VRECT | supply out | rail | Rectified rail. Connect 10 nF from VRECT to VSS outside the macro |
 | VCORE | supply out | 1.2 V | Core rail, 0 to 200 uA. You must place 100 pF from VCORE to VSS on chip |
 | VREF | analog in | 1.2 V | Reference from your tag's bandgap. It may be 0 V or undriven in test mode |
-| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value. Low asserts the reset at once |
+| REF_OK | digital in | VRECT | High while VREF is within 1 % of its value. Low asserts the reset at once. Driven by a logic output. Must be low whenever VRECT is below 1.8 V, and fall as VRECT falls through it |
 | POR_N | digital out | VCORE | Reset, low while asserted and whenever VCORE is absent |
 | TRIM0 to TRIM4 | digital in | 1.2 V | Clamp trim code, TRIM0 is the LSB. MOS gates only |
 | TEST | digital in | VRECT | High (tied to VRECT) turns off the regulator, reset, bias and rectifier comparators for the trim. Tie to VSS in use |
@@ -54,11 +54,19 @@ so you must drive all three.
 | Weak field, for the rectifier and start-up rows | 2.8 V peak differential at LA and LB |
 | VREF | 1.2 V from your reference, with REF_OK |
 | TRIM high level | 1.2 V within 3 % (1.164 to 1.236 V), from the 1.2 V domain |
-| VCORE load | 0 to 200 uA, with 100 pF on chip |
+| REF_OK | Low whenever VRECT is below 1.8 V, as the benches' reference gives it |
+| VCORE load | 0 to 200 uA, with 100 pF on chip, in steps whose edges take 1 us or longer |
 | VRECT capacitor | 10 nF, external |
 
 The testbenches model the coil as 64 uH, 25.3 nF and 1.0 kohm in parallel (Q of 20 at 125 kHz), so
 full field delivers about 6 mA into the clamped rail.
+
+With REF_OK high on a lower rail, the reset can release while VCORE is outside the 3 % window, and
+stays released while VCORE falls with the rail. The macro's benches hold REF_OK at VSS or
+drive it from benches/common/reference.sp, whose VREF is VRECT less 0.6 V up to 1.2 V, so its REF_OK
+is low below a 1.79 V rail (0.6 V above 99 % of 1.2 V) and falls about 0.5 us after VREF leaves its
+window, with an edge of about 0.1 us. A REF_OK that falls slowly lets VCORE leave the window before
+POR_N falls, so drive it from a logic output.
 
 ## Electrical characteristics
 
@@ -128,7 +136,9 @@ doc/relations.rst.
 ### Core rail when the field fades
 
 When the field stops, your 200 uA load drains the 10 nF at about 24 mV/us, and the core rail must stay
-in regulation for as long as POR_N is released. The reset_cases bench ramps the rail from 3.4 V down
+in regulation for as long as POR_N is released. It stays there because REF_OK falls as the rail
+passes 1.8 V and asserts the reset; the comparator's falling threshold lies below the window, so the
+comparator alone would not. The reset_cases bench ramps the rail from 3.4 V down
 through the bottom of the range and back at 25 mV/us with 200 uA, and the field_sag bench cuts the full
 field until the rail has sagged to about 2.1 V and then restores it. In the a49b8e5 run VCORE stayed
 within 1.1711 to 1.1944 V while released on the ramp at every corner, and never rose above 1.1957 V
@@ -400,7 +410,9 @@ VCORE against a DC load of 0 to 200 uA at each corner with VRECT at 2.0 and 3.4 
 
 ![Core rail load step](datasheet_core_rail_step.png)
 
-VCORE through a 200 uA load step on top of 10 uA, from the same ldo bench.
+VCORE through a 200 uA load step on top of 10 uA, from the same ldo bench, with load steps of 0 to
+200 uA with 1 us edges. The VCORE rows hold for such edges: a step from no load with a 100 ns edge
+takes VCORE below 1.164 V.
 
 ![Start-up](datasheet_startup.png)
 
