@@ -142,9 +142,14 @@ step_settle_mv at ss_cold (2.133 mV as drawn, 10 mV allowed). The extracted main
 | Other pairs, 0.5 to 2 pF with 0.5 to 10 Mohm | 3.456 to 3.573 V | main 1.80 to 1.92 %, or settle 11.96 mV (2 pF, 500 kohm) and a limit cycle of 48.6 mV (10 Mohm) |
 | Sense gate through 1 Mohm from GATE, pulled to VRECT by a 40 um pMOS whose gate sits on a 20 us low-pass of the rail | 3.5636 V (3.4498 V at tt and 0 C) | the start-up at code 0 slowed: release at ss_cold at 212.9 us instead of 100.78 us, and the limiter_step run stopped early |
 | The same with a 10 us low-pass | 3.6018 V (3.6284 V at tt and 0 C) | release at ss_cold at 172.84 us |
+| The 10 um pMOS on the 20 us low-pass, through three (or two) diode-connected nMOS so that it acts only above about 3 V, onto the sense gate | 3.6236 V (3.5720 V at tt and 0 C); two diodes 3.6292 V (3.5908 V) | release (101.0 us), main (1.650 %) and settle (2.29 mV) held; the kick held the rail near 3.2 V for about 12 us and drained the tank, and the rail crested again when it ended |
+| The same detector through two or three diodes onto a separate nMOS (2 or 20 um, 20 or 50 kohm in its source) from the mirror's input, 20 or 40 us low-pass | 3.5884 to 3.6168 V (3.5824 to 3.7130 V at tt and 0 C) | release, main and settle held; the kick and the lagging shunt gate handed over in a relaxation that crested near 3.59 V |
 
-Every path that takes the surplus from the first half-cycles also acts where nothing should change: a
-faster path from the rail into the sinks passes the rail's ripple to them and raises main past 3 % once
-extracted, and a detector of the rail's rise also fires in the start-up at code 0 and delays the
-release. None of the attempts holds both the return and the rows that hold now, so the drawn limiter is
-unchanged, and the return rows that it misses stand in signoff/pending with their figures.
+Every path that takes the surplus from the first half-cycles either acts where nothing should change or
+hands back too early: a faster linear path from the rail into the sinks passes the rail's ripple to them
+and raises main past 3 % once extracted, a detector of the rail's rise without a level also fires in the
+start-up at code 0 and delays the release, and with a level it leaves the rail to the lagging shunt gate
+when it lets go, so the rail crests again near 3.59 V on the schematic (the extracted limiter added 0.04 V
+at ff and 0 C as drawn). None of the attempts holds both the return and the rows that hold now, so the
+drawn limiter is unchanged, and the return rows that it misses stand in signoff/pending with their
+figures.
