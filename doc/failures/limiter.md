@@ -143,7 +143,9 @@ step_settle_mv at ss_cold (2.133 mV as drawn, 10 mV allowed). The extracted main
 | Sense gate through 1 Mohm from GATE, pulled to VRECT by a 40 um pMOS whose gate sits on a 20 us low-pass of the rail | 3.5636 V (3.4498 V at tt and 0 C) | the start-up at code 0 slowed: release at ss_cold at 212.9 us instead of 100.78 us, and the limiter_step run stopped early |
 | The same with a 10 us low-pass | 3.6018 V (3.6284 V at tt and 0 C) | release at ss_cold at 172.84 us |
 | The 10 um pMOS on the 20 us low-pass, through three (or two) diode-connected nMOS so that it acts only above about 3 V, onto the sense gate | 3.6236 V (3.5720 V at tt and 0 C); two diodes 3.6292 V (3.5908 V) | release (101.0 us), main (1.650 %) and settle (2.29 mV) held; the kick held the rail near 3.2 V for about 12 us and drained the tank, and the rail crested again when it ended |
-| The same detector through two or three diodes onto a separate nMOS (2 or 20 um, 20 or 50 kohm in its source) from the mirror's input, 20 or 40 us low-pass | 3.5884 to 3.6168 V (3.5824 to 3.7130 V at tt and 0 C) | release, main and settle held; the kick and the lagging shunt gate handed over in a relaxation that crested near 3.59 V |
+| The 10 or 4 um pMOS on the 20 us low-pass through two diodes straight into lg | 3.6082 V and 3.6399 V (3.6582 V and 3.6927 V at tt and 0 C) | lg reached only 0.18 V by the end of the second pulse, where the detector had just reached its threshold |
+| The same detector through two or three diodes onto a separate nMOS (2 or 20 um, 20 or 50 kohm in its source, 1 Mohm or 300 kohm from its gate to VSS) from the mirror's input, 20 or 40 us low-pass | 3.5884 to 3.6168 V (3.5824 to 3.7130 V at tt and 0 C) | release, main and settle held; the kick and the lagging shunt gate handed over in a relaxation that crested near 3.59 V |
+| As the last, 20 um and 20 kohm, with 5 or 10 pF on the separate nMOS's gate and 2 Mohm to VSS, so that the kick lets go over 10 or 20 us | 3.5976 V and 3.6194 V (3.6130 V and 3.6523 V at tt and 0 C) | the gate charged late through the diodes, so the kick came after the third pulse; with 10 pF it then drained the tank to LA at 0.2 V and the rail to 2.8 V |
 
 Every path that takes the surplus from the first half-cycles either acts where nothing should change or
 hands back too early: a faster linear path from the rail into the sinks passes the rail's ripple to them
