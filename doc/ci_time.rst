@@ -13,6 +13,119 @@ simulation may take over 20 minutes.
 Clean-clone run
 ---------------
 
+``bash .ci/run`` in a fresh clone of commit 38f6208 with an empty HOME, started on 2026-12-26 on
+8 cores under ``/usr/bin/time -v``, exited 0. signoff/cerap.toml ended in SIGNOFF OPEN, with the four
+rows in signoff/pending (field_sag_vcore_high and the three field_return rows) as its only failures,
+and every other configuration in SIGNOFF PASS. Every whole-macro bench simulated the extracted blocks.
+
+This run is over the CPU limit, and it stands in signoff/pending as ``ci_cpu_time``. Its machine ran
+each bench 1.2 to 2.0 times slower than the machine of the a49b8e5 run below (rect 2797 s against
+1636 s, por 1469 s against 735 s, ldo 903 s against 508 s, with the same decks and the same
+circuits), and the regulator bench at tt took 29.6 s on it with nothing else running, against 17 to
+24 s a run in the a49b8e5 run with eight at once. The field_return bench, new in this run, took 962 s
+of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Value
+   * - CPU time, user plus system
+     - 14 107 s (235.1 min), against the limit of 170 min
+   * - Wall time on 8 cores
+     - 34 min 24 s
+   * - Wall time expected on 2 cores of this machine
+     - about 118 min, the CPU time over two, against CI's stop at 120 min
+   * - Longest single simulation
+     - 275 s (rect at one corner), against the limit of 20 min
+
+By bench, each run's time is the wall time from its command file to the last write of its log in
+build/signoff/cerap/spec. Every run is a single-thread ngspice job, and no more jobs than cores ran
+at once (the drawn blocks' sign-offs took one more), so this is close to its CPU time. The table was
+written by ``python3 doc/ci_bench_time.py build/signoff/cerap/spec`` from that run. The macro's faults
+took 216 s more, and the drawn blocks' and the macro's own sign-offs ran beside it; their spec stages
+took 370 s (clamp_core), 292 s (rect), 41 s (ldo), 185 s (por), 28 s (bias), 29 s (ctl), 57 s
+(limiter) and 133 s (cerap_macro). The setup, the 240 tests, the layout and the extraction took the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Total (s)
+   * - rect
+     - 11
+     - 239 to 275
+     - 2797
+   * - clamp
+     - 25
+     - 49 to 81
+     - 1489
+   * - por
+     - 22
+     - 60 to 73
+     - 1469
+   * - top
+     - 5
+     - 244 to 265
+     - 1253
+   * - limiter_step
+     - 5
+     - 225 to 252
+     - 1207
+   * - field_return
+     - 5
+     - 164 to 210
+     - 962
+   * - ldo
+     - 26
+     - 29 to 43
+     - 903
+   * - startup
+     - 3
+     - 203 to 211
+     - 620
+   * - reset_cases
+     - 3
+     - 182 to 196
+     - 566
+   * - field_sag
+     - 3
+     - 164 to 199
+     - 534
+   * - stress
+     - 3
+     - 149 to 197
+     - 533
+   * - nofield
+     - 6
+     - 76 to 88
+     - 482
+   * - model
+     - 3
+     - 85 to 132
+     - 310
+   * - iq
+     - 1
+     - 52 to 52
+     - 52
+   * - relations
+     - 3
+     - 4 to 6
+     - 14
+   * - clamp_loop
+     - 3
+     - 3 to 4
+     - 10
+   * - all benches
+     - 127
+     -
+     - 13203
+
+Run of a49b8e5
+--------------
+
 ``bash .ci/run`` in a fresh clone of commit a49b8e5 with an empty HOME, started on 2026-12-25 on
 8 cores under ``/usr/bin/time -v``, exited 0. signoff/cerap.toml ended in SIGNOFF OPEN, with the one
 row in signoff/pending (field_sag_vcore_high) as its only failure, and every other configuration in
@@ -115,8 +228,9 @@ took 291 s (clamp_core), 217 s (rect), 27 s (ldo), 124 s (por), 33 s (bias), 21 
 A second clean-clone run, of commit b9afcc0 (the docs from the run above, and the tester's fall-back
 to a whole sweep narrowed to a measure that found nothing), ended the same way with exit 0: SIGNOFF
 OPEN for signoff/cerap.toml with field_sag_vcore_high (1.2490 V) as its only failure, and SIGNOFF PASS
-for every other configuration, in 24 min 36 s on 8 cores with 8668 s (144.5 min) of CPU. The figures
-of the README and the datasheet come from the run of a49b8e5 above.
+for every other configuration, in 24 min 36 s on 8 cores with 8668 s (144.5 min) of CPU. The tables
+of the README and the datasheet come from the run of 38f6208; figures in their text that name the
+a49b8e5 run come from this one.
 
 Runs of the drawn macro that failed
 -----------------------------------

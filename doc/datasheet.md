@@ -98,13 +98,17 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | VRECT peak, full field, 0 C | tt and ff at 0 C: highest rail under full field from zero, trimmed code loaded after release | 3.4045 |  | 3.4602 | at most 3.6 | V | extracted |
 | Largest device voltage, full field | every corner: largest of the rail, LA, LB and LA - LB under full field from zero | 3.2452 | 3.3152 | 3.3577 | at most 3.6 | V | extracted |
 | Largest device voltage, full field, 0 C | tt and ff at 0 C: largest of the rail, LA, LB and LA - LB under full field from zero | 3.4169 |  | 3.4729 | at most 3.6 | V | extracted |
+| VRECT peak, field returning after a gap | every corner: highest rail from the full field's return to the end, the field cut at 200 us until the rail sags to 2.25 V with 200 uA, at the code that the production trim chose | 3.4258 | 3.5785 | 3.5874 | at most 3.6 | V | extracted |
+| VRECT peak, field returning after a gap, 0 C | tt and ff at 0 C: highest rail from the full field's return after a gap to the end, at the code that the production trim chose | 3.6944 |  | 3.732 | at most 3.6 | V | extracted |
+| Largest device voltage, field returning after a gap | every corner: largest of LA, LB and LA - LB from the full field's return after a gap to the end, at the code that the production trim chose | 3.4509 | 3.5954 | 3.6059 | at most 3.6 | V | extracted |
+| Largest device voltage, field returning after a gap, 0 C | tt and ff at 0 C: largest of LA, LB and LA - LB from the full field's return after a gap to the end, at the code that the production trim chose | 3.7123 |  | 3.7461 | at most 3.6 | V | extracted |
 | **Rectifier** | | | | | | | |
 | VRECT minimum, weak field | every corner: rail minimum, ripple included, with 2.8 V peak differential at the rectifier inputs and 200 uA load | 2.318 | 2.6429 | 2.6812 | at least 2.2 | V | extracted |
 | VRECT minimum, weak field, mismatch | typical process with mismatch: rail minimum in weak field with 200 uA load, because the comparators' offsets set the reverse current | 2.4952 |  | 2.6311 | at least 2.2 | V | extracted |
 | LA and LB excursion, no field | every corner: largest excursion of LA and LB from VSS with the rail forced at 2.0 and 3.4 V and no field | 0.0055993 | 0.015935 (VRECT 2.0 V), 21.493 (VRECT 3.4 V) | 47.411 | at most 300 | mV | extracted |
 | **Regulator** | | | | | | | |
-| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip | 1.1703 | 1.1718 (VRECT 2.0 V), 1.1744 (VRECT 3.4 V) | 1.175 | at least 1.164 | V | extracted (regulator alone) |
-| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip | 1.2101 | 1.2149 (VRECT 2.0 V), 1.2128 (VRECT 3.4 V) | 1.2182 | at most 1.236 | V | extracted (regulator alone) |
+| VCORE, lowest | every corner: lowest core rail over 0 to 200 uA loads with 100 pF on chip, load steps of 0 to 200 uA with 1 us edges | 1.1703 | 1.1718 (VRECT 2.0 V), 1.1744 (VRECT 3.4 V) | 1.175 | at least 1.164 | V | extracted (regulator alone) |
+| VCORE, highest | every corner: highest core rail over 0 to 200 uA loads with 100 pF on chip, load steps of 0 to 200 uA with 1 us edges | 1.2101 | 1.2149 (VRECT 2.0 V), 1.2128 (VRECT 3.4 V) | 1.2182 | at most 1.236 | V | extracted (regulator alone) |
 | VCORE, lowest, mismatch | typical process with mismatch: lowest core rail over 0 to 200 uA loads | 1.1686 |  | 1.1785 | at least 1.164 | V | extracted (regulator alone) |
 | VCORE, highest, mismatch | typical process with mismatch: highest core rail over 0 to 200 uA loads | 1.2113 |  | 1.2183 | at most 1.236 | V | extracted (regulator alone) |
 | Loop phase margin | every corner: smallest loop phase margin of the regulator over 0 to 200 uA loads with 100 pF | 100.6 | 101.6 (VRECT 2.0 V), 101.39 (VRECT 3.4 V) | 102.02 | at least 45 | deg | extracted (regulator alone) |
@@ -116,8 +120,8 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | POR_N before release | every corner: highest POR_N from zero field until 1 us before release | 0.028019 | 0.035897 | 0.040098 | at most 0.3 | V | extracted |
 | Release time, rail forced | every corner: time from the rail's ramp to reset release, rail forced at 2.0 and 3.4 V | 169.47 | 246.72 (VRECT 2.0 V), 193.09 (VRECT 3.4 V) | 264.71 | at most 500 | us | extracted |
 | VCORE at release, rail forced | every corner: core rail at reset release, rail forced at 2.0 and 3.4 V | 1.1912 | 1.1927 (VRECT 2.0 V), 1.1937 (VRECT 3.4 V) | 1.1938 | 1.164 to 1.236 | V | extracted |
-| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V | 0.019644 | 0.030768 | 0.036622 | at most 0.3 | V | extracted |
-| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA | 1.1731 | 1.1754 | 1.1758 | at least 1.164 | V | extracted |
+| POR_N with the rail stopped at 1.7 V | every corner: highest POR_N while the rail stops at 1.7 V, REF_OK low below a 1.8 V rail | 0.019644 | 0.030768 | 0.036622 | at most 0.3 | V | extracted |
+| VCORE while released, rail sagging | every corner: lowest core rail while reset is released, rail sagging from 2.4 to 1.2 V in 60 us at 200 uA, REF_OK low below a 1.8 V rail | 1.1731 | 1.1754 | 1.1758 | at least 1.164 | V | extracted |
 | **Quiescent current** | | | | | | | |
 | VRECT current, no field, no load | typical: rail current at a 2.5 V rail with no field and no load, clamp included, taken from a transient | 12.718 | 12.718 | 12.718 | at most 15 | uA | extracted |
 | **Model and relations** | | | | | | | |
@@ -125,7 +129,7 @@ The table was written by doc/datasheet_table.py from the spec/values.csv of the 
 | Turn-on relation, largest error | 27 C, every corner: largest error of the turn-on relation over the 32 codes, parameters from this corner's device sweeps | 2.463 | 3.522 | 5.179 | at most 8 | mV | extracted (core alone) |
 | Leakage relation, largest error | every corner: largest error of the leakage relation at a 2.2 V rail over the 32 codes, parameters from this corner's device sweeps | 0.518 | 1.038 | 7.215 | at most 15 | % | extracted (core alone) |
 
-Figures from one run: bash .ci/run in a fresh clone of commit a49b8e5 with an empty HOME, started on 2026-12-25. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
+Figures from one run: bash .ci/run in a fresh clone of commit 38f6208 with an empty HOME, started on 2026-12-26. The table was written by doc/datasheet_table.py from that run's spec/values.csv and signoff/cerap.toml.
 <!-- datasheet_table.py end -->
 
 The untrimmed turn-on at 1 uA and code 0 is `von_untrim_v` of the clamp bench. On the extracted core
@@ -148,8 +152,8 @@ the project's row allows (see What is not met).
 
 ## What is not met
 
-Every row of the specification is met in the a49b8e5 run, with every block drawn and every figure of
-the table from the extracted blocks. The stretch goal on leakage (below 100 nA at 2.2 V) is missed at
+Every row of the specification is met in the 38f6208 run named under the table, with every block drawn
+and every figure of the table from the extracted blocks. The stretch goal on leakage (below 100 nA at 2.2 V) is missed at
 ff_hot with 108.49 nA. It gates nothing, and the specification's 250 nA is met.
 
 Four rows of the project's own are not met. When the full field returns after the rail has sagged, VCORE
@@ -158,16 +162,15 @@ the regulator catches up with the rail's fast rise. The core rail row under stea
 is met with 2.78 % at ss_cold against 3 %. doc/failures/macro.md records the attempts; the fix lies in
 the regulator.
 
-The same return lifts the rail and the coil inputs past 3.6 V, which the field_return bench shows and
-the a49b8e5 run did not yet have. The field is cut at 200 us and restored once the rail has sagged to
+The same return lifts the rail and the coil inputs past 3.6 V, which the field_return bench shows. The
+field is cut at 200 us and restored once the rail has sagged to
 2.25 V with 200 uA, while TRIM stays at the trimmed code. The rectifier's first pulses then lift the rail
 by about 0.5 V each, faster than the shunt gate, and with it the limiter's gate, can follow, so the
-surplus of those pulses lands on the 10 nF. On the extracted macro (`signoff sim` of the field_return
-bench, 2026-12-26) the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, and the largest
+surplus of those pulses lands on the 10 nF. In the 38f6208 run the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, and the largest
 of LA, LB and LA - LB reaches 3.7461 V and 3.7123 V there and 3.6059 V at ss_cold, against at most
 3.6 V. At tt and ff_hot the return holds (at most 3.5954 V), and at ss_cold the rail holds with
-3.5874 V. A field that rises from zero
-holds every device below 3.6 V, because TRIM is at code 0 until release. doc/failures/limiter.md
+3.5874 V. A field that rises from zero holds every device below 3.6 V, because TRIM is at code 0 until
+release. doc/failures/limiter.md
 records the attempts, none of which held the return without breaking another row.
 
 Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
