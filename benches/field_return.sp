@@ -88,7 +88,7 @@ let restore_us = restore_time * 1e6
 let return_rail_peak_v = return_rail_max
 let return_dev_max_v = max(max(return_la_max, return_lb_max), max(return_diff_max, -return_diff_min))
 let coil_ref_v = (ref_high - ref_low) / 2
-echo "restore_us = $&restore_us"
+echo "field_return: field restored at $&restore_us us"
 echo "return_rail_peak_v = $&return_rail_peak_v"
 echo "return_dev_max_v = $&return_dev_max_v"
 echo "coil_ref_v = $&coil_ref_v"
