@@ -153,8 +153,8 @@ the project's row allows (see What is not met).
 ## What is not met
 
 Every row of the specification is met in the 38f6208 run named under the table, with every block drawn
-and every figure of the table from the extracted blocks. The stretch goal on leakage (below 100 nA at 2.2 V) is missed at
-ff_hot with 108.49 nA. It gates nothing, and the specification's 250 nA is met.
+and every figure of the table from the extracted blocks. The stretch goal on leakage (below 100 nA at
+2.2 V) is missed at ff_hot with 108.49 nA. It gates nothing, and the specification's 250 nA is met.
 
 Four rows of the project's own are not met. When the full field returns after the rail has sagged, VCORE
 rises to 1.2490 V at ss_cold against the row's 1.236 V (3 % above 1.2 V), for a few microseconds while
@@ -163,15 +163,15 @@ is met with 2.78 % at ss_cold against 3 %. doc/failures/macro.md records the att
 the regulator.
 
 The same return lifts the rail and the coil inputs past 3.6 V, which the field_return bench shows. The
-field is cut at 200 us and restored once the rail has sagged to
-2.25 V with 200 uA, while TRIM stays at the trimmed code. The rectifier's first pulses then lift the rail
-by about 0.5 V each, faster than the shunt gate, and with it the limiter's gate, can follow, so the
-surplus of those pulses lands on the 10 nF. In the 38f6208 run the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, and the largest
-of LA, LB and LA - LB reaches 3.7461 V and 3.7123 V there and 3.6059 V at ss_cold, against at most
-3.6 V. At tt and ff_hot the return holds (at most 3.5954 V), and at ss_cold the rail holds with
+field is cut at 200 us and restored once the rail has sagged to 2.25 V with 200 uA, while TRIM stays at
+the trimmed code. The rectifier's first pulses then lift the rail by about 0.5 V each, faster than the
+shunt gate, and with it the limiter's gate, can follow, so the surplus of those pulses lands on the
+10 nF. In the 38f6208 run the rail crests at 3.7320 V at tt and 0 C and 3.6944 V at ff and 0 C, and the
+largest of LA, LB and LA - LB reaches 3.7461 V and 3.7123 V there and 3.6059 V at ss_cold, against at
+most 3.6 V. At tt and ff_hot the return holds (at most 3.5954 V), and at ss_cold the rail holds with
 3.5874 V. A field that rises from zero holds every device below 3.6 V, because TRIM is at code 0 until
-release. doc/failures/limiter.md
-records the attempts, none of which held the return without breaking another row.
+release. doc/failures/limiter.md records the attempts, none of which held the return without breaking
+another row.
 
 Note three costs of the design. While your tag is in reset, TRIM is at code 0, where the clamp already
 conducts at the weak-field rail at ff_hot, so the weak-field rail minimum there is set by the clamp
