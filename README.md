@@ -3,7 +3,7 @@
 Cerap is a power-entry hard macro on IHP SG13G2 for a battery-free sensor tag. A 125 kHz coil of up
 to 12 V open-circuit swing feeds a full-wave active rectifier (rect) that charges the rail VRECT on an
 external 10 nF capacitor. A trimmed diode-string-triggered shunt clamp (clamp_core) holds VRECT below
-3.6 V, and in a strong field a limiter driven from the clamp's shunt gate takes the surplus from the
+3.6 V (not yet when the full field returns after a gap at 0 C, see Open rows), and in a strong field a limiter driven from the clamp's shunt gate takes the surplus from the
 coil before the rectifier. A low-dropout regulator (ldo) makes the 1.2 V core rail VCORE from the tag's
 reference VREF, and a hysteretic comparator (por) holds the tag in reset until VCORE is in regulation.
 

@@ -2,7 +2,8 @@
 
 Cerap is the power entry of a battery-free sensor tag on IHP SG13G2. A 125 kHz coil on LA and LB feeds
 a full-wave active rectifier, which charges the rail VRECT on your external 10 nF capacitor. A trimmed
-shunt clamp holds VRECT below 3.6 V, a low-dropout regulator makes the 1.2 V core rail VCORE from it,
+shunt clamp holds VRECT below 3.6 V (not yet when the full field returns after a gap at 0 C, see What
+is not met), a low-dropout regulator makes the 1.2 V core rail VCORE from it,
 and a hysteretic comparator holds your tag in reset (POR_N low) until VCORE is in regulation and your
 reference reports good on REF_OK.
 
