@@ -373,6 +373,10 @@ project's own stand in signoff/pending, so the macro's sign-off ends in SIGNOFF 
   the return or broke the core rail's error, the limiter's settling, the start-up or the tank's
   recovery after the return.
 
+signoff/pending also carries `ci_cpu_time`: the clean-clone CI run of 38f6208 took 235 minutes of CPU
+against the 170 allowed, on a machine that ran each bench 1.2 to 2.0 times slower than the machine of
+the a49b8e5 run, which took 131 minutes (doc/ci_time.rst).
+
 ## Known costs
 
 - The weak-field rows run the part at code 0, the lowest turn-on, where the untrimmed clamp already
