@@ -4,23 +4,16 @@
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
 .include $ROOT/benches/common/trim_drive.sp
+.include $ROOT/benches/common/field_gap.sp
 .options klu
 
 * benches/top.py sets the code that the production trim chose
 .param code=0
 .param cut_time=200u sag_level=2.25
 
-* field gate
-* The gate opens again once the rail has sagged to sag_level, and a latch holds it open.
-* Both edges take 0.5 us, because a hard step in a behavioural source stalls the time step.
-bsagged 0 sagged i = (time > {cut_time} && v(VRECT) < {sag_level}) ? 1e-6 * min(1, max(0, (1.5 - v(sagged)) / 0.05)) : 0
-csagged sagged 0 1p
-rsagged sagged 0 1g
-bgate gate 0 v = max(min(1, max(0, ({cut_time} - time) / 0.5u)), min(1, max(0, (v(sagged) - 0.5) / 0.5)))
-
-* coil with the gated field
+* coil with the full field, cut at cut_time and restored once the rail has sagged to sag_level
 xcoil LA LB coil ipk=0
-bfield LB LA i = 12m * sin(2 * pi * 125k * time) * v(gate)
+xfield LA LB VRECT field_gap cut_time={cut_time} sag_level={sag_level}
 crail VRECT 0 10n
 
 * unloaded full-field copy
@@ -36,15 +29,17 @@ xtrim POR_N VCORE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_after_release code={code}
 
 xcerap LA LB VRECT VCORE VREF REF_OK POR_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST 0 cerap
 
-* core rail: 200 uA from the start
+* core rail: 200 uA from the start, and the reset input of the core logic
 ccore VCORE 0 100p
 xload VCORE SW 0 core_load
 vsw sw_drive 0 pulse(0 {vlogic} 0 1u 1u 1 2)
 rsw sw_drive SW 1k
+xlogic_n logic_reset POR_N 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
-save v(VRECT) v(LA) v(LB) v(POR_N) v(gate) v(REF_LA) v(REF_LB)
+save v(VRECT) v(LA) v(LB) v(POR_N) v(xfield.gate) v(REF_LA) v(REF_LB)
 echo "field_return: full field, cut at 200 us, restored once the rail sags to 2.25 V"
 tran 50n 300u 0 50n
 
@@ -59,12 +54,12 @@ if porn_at_cut < 0.6
   echo "error: reset not released before the cut"
   quit 1
 end
-let gate_end = v(gate)[length(time) - 1]
+let gate_end = v(xfield.gate)[length(time) - 1]
 if gate_end < 0.99
   echo "error: the rail never sagged to 2.25 V, so the field was not restored"
   quit 1
 end
-meas tran restore_time when v(gate)=0.5 rise=1
+meas tran restore_time when v(xfield.gate)=0.5 rise=1
 if restore_time > 280u
   echo "error: the field returned less than 20 us before the end"
   quit 1

@@ -4,22 +4,15 @@
 .include $ROOT/benches/common/reference.sp
 .include $ROOT/benches/common/load.sp
 .include $ROOT/benches/common/trim_drive.sp
+.include $ROOT/benches/common/field_gap.sp
 .options klu
 
 * Use code 24, the code that the production trim chooses at tt.
 .param code=24 cut_time=200u sag_level=2.25
 
-* field gate
-* The gate opens again once the rail has sagged to sag_level, and a latch holds it open.
-* Both edges take 0.5 us, because a hard step in a behavioural source stalls the time step.
-bsagged 0 sagged i = (time > {cut_time} && v(VRECT) < {sag_level}) ? 1e-6 * min(1, max(0, (1.5 - v(sagged)) / 0.05)) : 0
-csagged sagged 0 1p
-rsagged sagged 0 1g
-bgate gate 0 v = max(min(1, max(0, ({cut_time} - time) / 0.5u)), min(1, max(0, (v(sagged) - 0.5) / 0.5)))
-
-* coil with the gated field
+* coil with the full field, cut at cut_time and restored once the rail has sagged to sag_level
 xcoil LA LB coil ipk=0
-bfield LB LA i = 12m * sin(2 * pi * 125k * time) * v(gate)
+xfield LA LB VRECT field_gap cut_time={cut_time} sag_level={sag_level}
 crail VRECT 0 10n
 
 * unloaded full-field copy
@@ -45,7 +38,7 @@ xlogic_p logic_reset POR_N VCORE VCORE sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.3
 
 .control
 set num_threads=1
-save v(VRECT) v(VCORE) v(POR_N) v(gate) v(REF_LA) v(REF_LB)
+save v(VRECT) v(VCORE) v(POR_N) v(xfield.gate) v(REF_LA) v(REF_LB)
 echo "field_sag: full field, cut at 200 us, restored once the rail sags to 2.25 V"
 tran 50n 330u 0 50n
 
@@ -60,13 +53,13 @@ if porn_at_cut < 0.6
   echo "error: reset not released before the cut"
   quit 1
 end
-let gate_end = v(gate)[length(time) - 1]
+let gate_end = v(xfield.gate)[length(time) - 1]
 if gate_end < 0.99
   echo "error: the rail never sagged to 2.25 V, so the field was not restored"
   quit 1
 end
 meas tran release_time when v(POR_N)=0.6 rise=1
-meas tran restore_time when v(gate)=0.5 rise=1
+meas tran restore_time when v(xfield.gate)=0.5 rise=1
 meas tran vrect_cut_max max v(VRECT) from=190u to=200u
 meas tran vrect_sag_min min v(VRECT) from=200u to=330u
 
